@@ -13,23 +13,16 @@ XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 vin vins 0 0.9
 rsp vins in_p 50
 rsn vins in_n 50
-rlp vins lin_p 50
-rln vins lin_n 50
 
-Xbias ibias vgn vgp vbn vbnc vbp vbpc vbi vbd vdd_b 0 jured_bias
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
 
-* closed loop for the operating point
-Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbp vbpc vdd_sq 0 jured_sq
-Xint out_p out_n 0 vdd_l vdd_l 0 vref vbi o_p o_n vdd_l 0 jured_int
-Xdac 0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l 0 0 0 0 0 out_p out_n vbd vdd_l 0 jured_dac
-
-* copy broken between the error amplifier (ea) and the correction slices (slice)
-Xcore lin_p lin_n lout_p lout_n lvcm slice vgn vgp vbnc vbpc vdd_sq 0 jured_sq_core
-Xcmfb lvcm vref ea vbn vdd_sq 0 jured_sq_cmfb
+* loop broken between the error amplifier (ea) and the correction slices (slice); the 0 V
+* source keeps it closed for the operating point
+Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl ea slice vdd_sq 0 jured_sq
 vtst slice ea dc 0 ac 1
 itst 0 ea dc 0 ac 0
-Xlint lout_p lout_n 0 vdd_l vdd_l 0 vref vbi lo_p lo_n vdd_l 0 jured_int
-Xldac 0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l 0 0 0 0 0 lout_p lout_n vbd vdd_l 0 jured_dac
+Xint out_p out_n 0 vdd_l vdd_l 0 vref vbi o_p o_n vdd_l 0 jured_int
+Xdac 0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l 0 0 0 0 0 out_p out_n vbd vdd_l 0 jured_dac
 
 .control
 set num_threads=1

@@ -19,8 +19,8 @@ vsn srcn 0 sin(0.9 {-amp} 4g)
 rsp srcp in_p 50
 rsn srcn in_n 50
 
-Xbias ibias vgn vgp vbn vbnc vbp vbpc vbi vbd vdd_b 0 jured_bias
-Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbp vbpc vdd_sq 0 jured_sq
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
+Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd_sq 0 jured_sq
 
 * load: integrator held in reset, DAC at its centre code
 Xint out_p out_n 0 vdd_l vdd_l 0 vref vbi o_p o_n vdd_l 0 jured_int

@@ -1,5 +1,5 @@
 * jured_bias: replica bias for the complementary squarer
-.subckt jured_bias ibias vgn vgp vbn vbnc vbp vbpc vbi vbd vdd vss
+.subckt jured_bias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd vss
 
 * reference diode, also the integrator's tail reference
 XMref ibias ibias vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ the integrator mirrors this exact diode
@@ -42,8 +42,6 @@ XMrnc vgn vbnc srn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0
 XMrn srn vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrp srp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=3 mult=3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XMrpc vgp vbpc srp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-
-* vbp is no longer used by the squarer and stays open here.
 
 * estimated wire loads
 Cw1 vgn vss 5f

@@ -1,11 +1,13 @@
 * jured_sq: complementary squarer with its common-mode feedback
-.subckt jured_sq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbp vbpc vdd vss
-* vbp stays on the port list but is no longer connected
-Xcore in_p in_n out_p out_n vcm vc vgn vgp vbnc vbpc vdd vss jured_sq_core
+.subckt jured_sq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vcs vdd vss
+* The error amplifier's output (vc) and the slice gates (vcs) are separate ports, joined one level
+* up, so that the drawn and extracted cell's common-mode loop can still be broken for its bench.
+* gln and gpl are the copy loads' gate networks, where the coarse trim enters.
+Xcore in_p in_n out_p out_n vcm vcs vgn vgp vbnc vbpc gln gpl vdd vss jured_sq_core
 Xcmfb vcm vref vc vbn vdd vss jured_sq_cmfb
 .ends jured_sq
 
-.subckt jured_sq_core in_p in_n out_p out_n vcm vc vgn vgp vbnc vbpc vdd vss
+.subckt jured_sq_core in_p in_n out_p out_n vcm vc vgn vgp vbnc vbpc gln gpl vdd vss
 
 * input coupling and gate bias
 XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 20 ohm at 4 GHz

@@ -3,8 +3,8 @@
 + t5_d t4_d t3_d t2_d t1_d t0_d q vdd vss
 
 * bias, squarer, trim DAC
-xbias ibias vgn vgp vbn vbnc vbp vbpc vbi vbd vdd vss jured_bias
-xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbp vbpc vdd vss jured_sq
+xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd vss jured_bias
+xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd vss jured_sq
 xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 out_p out_n vbd vdd vss jured_dac
 
 * integrate-and-dump, comparator
