@@ -4,37 +4,40 @@ BUILD := build
 
 .PHONY: all rtl netlist stimulus tables test signoff check detect budget clean
 
-all: rtl netlist stimulus
+all: rtl netlist stimulus layout extracted
 
 rtl: $(BUILD)/rtl/jured_ctrl $(BUILD)/rtl/jured_ctrl_settled
 
-$(BUILD)/rtl/jured_ctrl: rtl/jured_ctrl.sv
+$(BUILD)/rtl/jured_ctrl: rtl/jured_ctrl.sv Makefile
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# Benches that start from a settled operating point skip most of the wait for the biases.
-$(BUILD)/rtl/jured_ctrl_settled: rtl/jured_ctrl.sv
+# Benches that start from a settled operating point skip most of the wait for the biases, and
+# decide each search bit on one frame.
+$(BUILD)/rtl/jured_ctrl_settled: rtl/jured_ctrl.sv Makefile
 	@mkdir -p $(dir $@)
-	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=4 -o $@ $<
+	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=4 -P jured_ctrl.VOTES=1 -o $@ $<
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 netlist: $(BUILD)/rtl/jured_ctrl_gl.spice
 
-$(BUILD)/rtl/jured_ctrl_gl.spice: rtl/jured_ctrl.sv flow/synth.ys model/gl_spice.py
+$(BUILD)/rtl/jured_ctrl_gl.spice: rtl/jured_ctrl.sv flow/synth.ys flow/gl_spice.py
 	@mkdir -p $(dir $@)
 	cp $(HD)/lib/sky130_fd_sc_hd__tt_025C_1v80.lib $(BUILD)/rtl/
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -s flow/synth.ys
-	$(PYTHON) model/gl_spice.py $(BUILD)/rtl/jured_ctrl_gl.json $(HD)/spice/sky130_fd_sc_hd.spice --out $@
+	$(PYTHON) flow/gl_spice.py $(BUILD)/rtl/jured_ctrl_gl.json $(HD)/spice/sky130_fd_sc_hd.spice --out $@
 
-# Pulse peaks 10 ns into the windows of frames 12 (30 mVp) and 14 (20 mVp): frame n starts at
+# Pulse peaks 10 ns into the windows of frames 81 (30 mVp) and 83 (20 mVp): frame n starts at
 # 8 ns + n*56 ns and its window opens 16 ns later. benches/detect.sp reads the same frames.
+# Each peak sits 2.5 ps off the 5 ps grid, so that no point of the PWL falls on a clock edge: a
+# shared breakpoint there stopped the transient with a time step too small.
 stimulus: $(BUILD)/stim/detect_pulses.spice
 
-$(BUILD)/stim/detect_pulses.spice: model/stimulus.py
-	$(PYTHON) model/stimulus.py --pulse 0.030@706e-9 --pulse 0.020@818e-9 --out $@
+$(BUILD)/stim/detect_pulses.spice: benches/stimulus.py Makefile
+	$(PYTHON) benches/stimulus.py --pulse 0.030@4570.0025e-9 --pulse 0.020@4682.0025e-9 --out $@
 
 tables:
-	$(PYTHON) model/sweep_tables.py --out tables
+	$(PYTHON) budget/sweep_tables.py --out tables
 
 test:
 	$(PYTHON) -m pytest -q tests
@@ -46,14 +49,28 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: all test budget signoff
+check: all test signoff budget
 
-# K at tt from the sqgain bench (schematic)
+# runs the sqgain deck and the squarer's operating point at tt; sizes come from cells/jured_sq.spice
 budget:
-	$(PYTHON) model/budget.py --k-tt 52.7
+	$(PYTHON) budget/budget.py
 
-detect: rtl
+detect: rtl stimulus extracted
 	signoff sim signoff/jured.toml detect --corner tt
+
+# drawn squarer (the script takes a second, so it always runs) and its plan view for the docs
+.PHONY: layout layout_png
+layout:
+	$(PYTHON) layout/jured_sq.py $(BUILD)/gds/jured_sq.gds
+
+layout_png: layout
+	$(PYTHON) layout/plot_layout.py $(BUILD)/gds/jured_sq.gds --cell jured_sq --out doc/jured_sq_layout.png
+
+# Magic's extraction of the drawn squarer, with its parallel units merged for the system benches
+.PHONY: extracted
+extracted: layout
+	signoff extract signoff/jured_sq.toml jured_sq
+	$(PYTHON) layout/merge_units.py $(BUILD)/extracted/jured_sq.spice --out $(BUILD)/extracted/jured_sq_merged.spice
 
 clean:
 	rm -rf $(BUILD)

@@ -21,8 +21,8 @@ Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl ea slice vdd_sq 0 jured_sq
 vtst slice ea dc 0 ac 1
 itst 0 ea dc 0 ac 0
-Xint out_p out_n 0 vdd_l vdd_l 0 vref vbi o_p o_n vdd_l 0 jured_int
-Xdac 0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l 0 0 0 0 0 out_p out_n vbd vdd_l 0 jured_dac
+Xint out_p out_n 0 vdd_l vdd_l 0 vref vbi o_p o_n pcm pcm vdd_l 0 jured_int
+Xdac 0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l 0 0 0 0 0 0 vdd_l out_p out_n vbd vdd_l 0 jured_dac
 
 .control
 set num_threads=1

@@ -32,7 +32,11 @@ XJ2 tb2 0 0 vdd vdd t2 sky130_fd_sc_hd__inv_2
 XJ1 tb1 0 0 vdd vdd t1 sky130_fd_sc_hd__inv_2
 XJ0 tb0 0 0 vdd vdd t0 sky130_fd_sc_hd__inv_2
 
-XDUT t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 outp outn vbd vddac 0 jured_dac
+* half-step unit, off during the sweep
+vh h 0 0
+vhb hb 0 {vdd}
+
+XDUT t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 h hb outp outn vbd vddac 0 jured_dac
 
 * outputs held at 0.9 V through current meters
 vhp hp 0 dc 0.9 ac 1
@@ -105,6 +109,19 @@ echo "inl_lsb = $&inl_lsb"
 echo "mono = $&mono"
 echo "p_dac_mw = $&p_dac_mw"
 echo "leak_pa = $&leak_pa"
+set step_a = $&step
+
+* half-step unit in steps, at the last code of the sweep
+op
+let off_diff = i(vmn) - i(vmp)
+set off_a = $&off_diff
+alter vh dc = $&vddc
+alter vhb dc = 0
+op
+let half_step = (i(vmn) - i(vmp) - $off_a) / $step_a
+echo "half_step = $&half_step"
+alter vh dc = 0
+alter vhb dc = $&vddc
 
 * output resistance and capacitance at mid code
 alter vc5 dc = 0
@@ -121,6 +138,7 @@ let held[1] = i(vmp)
 let rout_gohm = 1e-9 * 0.1 / abs(held[1] - held[0])
 echo "rout_gohm = $&rout_gohm"
 alter vhp dc = 0.9
+
 ac lin 1 10meg 10meg
 let cout_ff = 1e15 * abs(imag(i(vmp))) / (2 * pi * 10e6)
 echo "cout_ff = $&cout_ff"

@@ -17,7 +17,7 @@ rthp thp_s thr_p 1k
 xcthp thr_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * 100 ohm differential source, 0.9 V common mode, amplitude is the open-circuit peak
-* 30 mVp in frame 12 and 20 mVp in frame 14, each peaking 10 ns into the window
+* 30 mVp in frame 81 and 20 mVp in frame 83, each peaking 10 ns into the window
 .include ../build/stim/detect_pulses.spice
 rsrc_p src_p in_p 50
 rsrc_n src_n in_n 50
@@ -31,52 +31,65 @@ aclk cnt d_clk clock
 .model clock d_osc cntl_array=[-1 1] freq_array=[125meg 125meg] duty_cycle=0.5 init_phase=180
 + rise_delay=10p fall_delay=10p
 vrstn rst_n 0 pwl(0 0 12n 0 12.1n {vdd})
-aadc [rst_n q] [d_rst_n d_q] adc_in
+vrecal recal 0 0
+aadc [rst_n recal q] [d_rst_n d_recal d_q] adc_in
 .model adc_in adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1n fall_delay=1n
 
 * controller in Icarus behind bridges with stated edges
 * The deck starts from a settled operating point, so the controller is built with a 4-frame
-* wait (frames 0 to 3); the search takes frames 4 to 9, the check frame is 10, and detection
-* starts in frame 11.
-actrl [d_clk d_rst_n d_q] [d_int d_rst d_stb d_cal d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_det d_done d_rail] ctrl
+* wait (frames 0 to 3) and one vote a decision, with the product's settling waits between coarse
+* decisions. The coarse search takes frames 4 to 64, the fine search 65 to 78, the check frame
+* is 79, and detection starts in frame 80.
+actrl [d_clk d_rst_n d_recal d_q] [d_int d_rst d_stb d_cal d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_det d_done d_rail] ctrl
 .model ctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/jured_ctrl_settled"] delay=10p
-adac [d_clk d_int d_rst d_stb d_cal d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_det d_done d_rail]
-+ [clk int_d rst_d stb_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d det done rail] dac_out
+adac [d_clk d_int d_rst d_stb d_cal d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
++ d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_det d_done d_rail]
++ [clk int_d rst_d stb_d cal_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
++ t5_d t4_d t3_d t2_d t1_d t0_d half_d det done rail] dac_out
 .model dac_out dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
 xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d stb_d cal_d
-+ t5_d t4_d t3_d t2_d t1_d t0_d q vdd 0 jured_top
++ c6_d c5_d c4_d c3_d c2_d c1_d c0_d t5_d t4_d t3_d t2_d t1_d t0_d half_d q sq_p sq_n vdd 0 jured_top
+
+* forced offset at the squarer outputs, in nA of differential current (positive raises Vod)
+.param ioff_na=0
+ioff sq_n sq_p dc {ioff_na*1n}
 
 .control
 set num_threads=1
-save vdd thr_p thr_n in_p in_n xdut.o_p xdut.o_n xdut.out_p xdut.out_n det done rail t5_d t4_d t3_d t2_d t1_d t0_d q int_d
-tran 20p 880n 0 50p
+save vdd thr_p thr_n in_p in_n xdut.o_p xdut.o_n sq_p sq_n det done rail
++ c6_d c5_d c4_d c3_d c2_d c1_d c0_d t5_d t4_d t3_d t2_d t1_d t0_d half_d q int_d
+tran 20p 4750n 0 50p
 let vod = v(xdut.o_p) - v(xdut.o_n)
 let code = (v(t5_d)*32 + v(t4_d)*16 + v(t3_d)*8 + v(t2_d)*4 + v(t1_d)*2 + v(t0_d))/v(vdd)
+let ccode = (v(c6_d)*64 + v(c5_d)*32 + v(c4_d)*16 + v(c3_d)*8 + v(c2_d)*4 + v(c1_d)*2 + v(c0_d))/v(vdd)
 * end-of-window outputs, sampled in each frame's hold cycle
-meas tran vod_e1 find vod at={8n + 11*56n + 51n}
-meas tran vod_p1 find vod at={8n + 12*56n + 51n}
-meas tran vod_e2 find vod at={8n + 13*56n + 51n}
-meas tran vod_p2 find vod at={8n + 14*56n + 51n}
+meas tran vod_e1 find vod at={8n + 80*56n + 51n}
+meas tran vod_p1 find vod at={8n + 81*56n + 51n}
+meas tran vod_e2 find vod at={8n + 82*56n + 51n}
+meas tran vod_p2 find vod at={8n + 83*56n + 51n}
 * det shows the previous frame's decision
-meas tran det_e1 find v(det) at={8n + 12*56n + 30n}
-meas tran det_p1 find v(det) at={8n + 13*56n + 30n}
-meas tran det_e2 find v(det) at={8n + 14*56n + 30n}
-meas tran det_p2 find v(det) at={8n + 15*56n + 30n}
-meas tran done_v find v(done) at=875n
-meas tran rail_v find v(rail) at=875n
-meas tran end_code find code at=875n
-meas tran vdd_v find v(vdd) at=875n
+meas tran det_e1 find v(det) at={8n + 81*56n + 30n}
+meas tran det_p1 find v(det) at={8n + 82*56n + 30n}
+meas tran det_e2 find v(det) at={8n + 83*56n + 30n}
+meas tran det_p2 find v(det) at={8n + 84*56n + 30n}
+meas tran done_v find v(done) at=4745n
+meas tran rail_v find v(rail) at=4745n
+meas tran end_code find code at=4745n
+meas tran coarse_code find ccode at=4745n
+meas tran half_v find v(half_d) at=4745n
+meas tran vdd_v find v(vdd) at=4745n
 let thr_d = v(thr_p) - v(thr_n)
-meas tran thr_v find thr_d at=875n
-let half = vdd_v/2
+meas tran thr_v find thr_d at=4745n
+let mid = vdd_v/2
 let thr_mv = thr_v*1000
-let hit_e1 = det_e1 gt half
-let hit_p1 = det_p1 gt half
-let hit_e2 = det_e2 gt half
-let hit_p2 = det_p2 gt half
-let ok = (hit_p1 and not hit_e1 and not hit_e2 and (done_v gt half)) ? 1 : 0
-let ok20 = (hit_p2 and not hit_e1 and not hit_e2 and (done_v gt half)) ? 1 : 0
+let hit_e1 = det_e1 gt mid
+let hit_p1 = det_p1 gt mid
+let hit_e2 = det_e2 gt mid
+let hit_p2 = det_p2 gt mid
+let ok = (hit_p1 and not hit_e1 and not hit_e2 and (done_v gt mid) and (half_v gt mid)) ? 1 : 0
+let ok20 = (hit_p2 and not hit_e1 and not hit_e2 and (done_v gt mid)) ? 1 : 0
 let s_mv = (vod_p1 - vod_e1)*1000
 let s20_mv = (vod_p2 - vod_e2)*1000
 let empty_mv = vod_e1*1000
@@ -86,6 +99,9 @@ let margin_empty_mv = thr_mv - worst_empty*1000
 echo "ok = $&ok"
 echo "ok20 = $&ok20"
 echo "end_code = $&end_code"
+echo "coarse_code = $&coarse_code"
+let half_on = half_v gt mid
+echo "half_on = $&half_on"
 echo "cal_rail = $&rail_v"
 echo "s_mv = $&s_mv"
 echo "s20_mv = $&s20_mv"

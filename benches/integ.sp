@@ -38,7 +38,7 @@ xbuf_cal cal_in 0 0 vdd vdd cal sky130_fd_sc_hd__buf_2
 xinv_cal cal_in 0 0 vdd vdd calb sky130_fd_sc_hd__inv_2
 
 * device under test and its load
-xint in_p in_n int intb rst rstb vref vbi o_p o_n vdd_int 0 jured_int
+xint in_p in_n int intb rst rstb vref vbi o_p o_n pcm pcm vdd_int 0 jured_int
 xcmp o_p o_n thr_p vref cal calb clk q vdd 0 jured_cmp
 xq_load q 0 0 vdd vdd q_next sky130_fd_sc_hd__inv_2
 

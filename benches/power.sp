@@ -29,9 +29,10 @@ xbclk clk_s 0 0 vdd vdd clk sky130_fd_sc_hd__buf_4
 vrstn rst_s 0 pwl(0 0 12n 0 12.1n {vdd})
 xbrst rst_s 0 0 vdd vdd rst_n sky130_fd_sc_hd__buf_2
 
-xctrl clk rst_n q int_d rst_d stb_d cal_d t5_d t4_d t3_d t2_d t1_d t0_d det done rail vdd 0 jured_ctrl_gl
+xctrl clk rst_n 0 q int_d rst_d stb_d cal_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
++ t5_d t4_d t3_d t2_d t1_d t0_d half_d det done rail vdd 0 jured_ctrl_gl
 xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d stb_d cal_d
-+ t5_d t4_d t3_d t2_d t1_d t0_d q vdd 0 jured_top
++ c6_d c5_d c4_d c3_d c2_d c1_d c0_d t5_d t4_d t3_d t2_d t1_d t0_d half_d q sq_p sq_n vdd 0 jured_top
 
 .control
 set num_threads=1

@@ -1,4 +1,7 @@
 * Jured start-up: supply ramps from 0 to vdd in 1 us, output common mode read at 2 us
+* rst_n would rise at the end of the ramp, so the controller's 80-frame wait (4.48 us) ends at
+* 5.48 us. The deck reads Vod and the common mode there, against the settled operating point, with
+* the codes that the controller holds until then.
 .include ../cells/jured_top.spice
 
 * supply ramp from a real source
@@ -18,22 +21,37 @@ vin_cm src 0 0.9
 rsrc_p src in_p 50
 rsrc_n src in_n 50
 
-* controller held in reset: reset asserted, mid code, cal on
+* controller in its wait: reset asserted, cal on, coarse code 64, fine code parked at 8, half off
 xdut in_p in_n ibias vref thr_p thr_n 0 0 vdd 0 vdd
-+ vdd 0 0 0 0 0 q vdd 0 jured_top
++ vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 q sq_p sq_n vdd 0 jured_top
 
 .control
 set num_threads=1
-save vdd vref xdut.out_p xdut.out_n
-tran 1n 2u 0 5n uic
-let vcm_t = (v(xdut.out_p) + v(xdut.out_n))/2
-let vod_t = v(xdut.out_p) - v(xdut.out_n)
+save vdd vref sq_p sq_n
+tran 1n 5.5u 0 5n uic
+let vcm_t = (v(sq_p) + v(sq_n))/2
+let vod_t = v(sq_p) - v(sq_n)
 meas tran vcm find vcm_t at=2u
 meas tran vod find vod_t at=2u
 meas tran vref_v find v(vref) at=2u
+meas tran vcm_w find vcm_t at=5.48u
+meas tran vod_w find vod_t at=5.48u
 let vcm_err_mv = (vcm - vref_v)*1000
 let vod_mv = vod*1000
+set vcm_w = $&vcm_w
+set vod_w = $&vod_w
+set vref_v = $&vref_v
+
+* settled operating point with the same codes
+op
+let vod_dc = v(sq_p) - v(sq_n)
+let vcm_wait_err_mv = ($vcm_w - $vref_v)*1000
+let vod_wait_err_s = ($vod_w - vod_dc)*1000/2.534
+let vod_dc_s = vod_dc*1000/2.534
 echo "vcm_err_mv = $&vcm_err_mv"
 echo "vod_mv = $&vod_mv"
+echo "vcm_wait_err_mv = $&vcm_wait_err_mv"
+echo "vod_wait_err_s = $&vod_wait_err_s"
+echo "vod_dc_s = $&vod_dc_s"
 .endc
 .end

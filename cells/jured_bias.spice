@@ -8,12 +8,12 @@ XCvbi vbi vss sky130_fd_pr__cap_mim_m3_1 w=16 l=16 $ 0.5 pF, 10 ns with the resi
 
 * NMOS mirror outputs
 XMnpr pref ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA into the PMOS reference
-XMngp vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ three PMOS unit currents
+XMngp vgp ibias vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ twelve PMOS unit currents
 XMncp vbpc ibias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 $ 2.2 uA
 
 * PMOS mirror outputs
 XMppr pref pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMpgn vgn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=3 mult=3 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ three NMOS unit currents
+XMpgn vgn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 m=12 mult=12 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ twelve NMOS unit currents
 XMpcn vbnc pref vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 2.8 uA
 XMpbd vbd pref vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1.57 ad=0.122 as=0.122 pd=1.42 ps=1.42 $ trimmed for 1.0 uA at tt
 XMpbn vbn pref vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 4.4 uA
@@ -35,13 +35,14 @@ XMcp vbpc vbpc scp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=
 
 * pair replicas
 * The squarer's loads copy its pairs, so replica noise and error reach both outputs alike and need
-* no filter here. Each replica has three units because 16 pF of gate network hangs on each of vgn
-* and vgp and must follow the supply ramp, and because replica mismatch becomes common-mode
-* current that the CMFB has to absorb.
-XMrnc vgn vbnc srn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the core cascode
-XMrn srn vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=3 mult=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrp srp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=3 mult=3 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
-XMrpc vgp vbpc srp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 m=3 mult=3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+* no filter here. Replica mismatch becomes common-mode current that the slices must absorb: with
+* three units a replica's sigma was about 20 uA against the slices' 72 uA, and one tt sample of 30
+* lost the common mode by 43 mV. Twelve units halve it. They also charge the 16 pF of gate network
+* on each of vgn and vgp quickly after a supply ramp.
+XMrnc vgn vbnc srn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the core cascode
+XMrn srn vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrp srp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=12 mult=12 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
+XMrpc vgp vbpc srp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 m=12 mult=12 ad=0.725 as=0.725 pd=5.58 ps=5.58
 
 * estimated wire loads
 Cw1 vgn vss 5f

@@ -1,5 +1,5 @@
 * jured_dac: 6-bit offset-binary current-steering trim DAC at the squarer outputs
-.subckt jured_dac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 out_p out_n vbd vdd vss
+.subckt jured_dac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 h hb out_p out_n vbd vdd vss
 
 * 1 uA down to 85 nA
 XMD01 vp vbd xd1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ copies of the vbd diode, ten in series
@@ -127,6 +127,15 @@ XMS0P out_p tb0 d0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218
 * fixed unit on out_n, so that code 31 is zero
 XMUF xf vbu vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCF out_n vcas xf vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* half-step unit
+* One unit on out_n is half a step, because a step moves a unit from one output to the other.
+* After the search it moves the residual from [-1, 0) steps to [-1/2, 1/2); during the search it
+* runs into vdd, so the unit's current and cascode stay settled.
+XMUH xh vbu vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCH dh vcas xh vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSHN out_n h dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMSHD vdd hb dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 CW_OUT_P out_p vss 2f $ short run to the squarer

@@ -1,5 +1,7 @@
 * Jured integrate-and-dump
-.subckt jured_int in_p in_n int intb rst rstb vref vbi o_p o_n vdd vss
+.subckt jured_int in_p in_n int intb rst rstb vref vbi o_p o_n pcm pcmg vdd vss
+* The sense mirror's diode (pcm) and the load gates it drives (pcmg) are separate ports, joined
+* one level up, so that the common-mode loop can be broken for its bench.
 
 * bias from vbi
 XMB1 pbias vbi vss vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 10 uA copy of vbi
@@ -23,8 +25,8 @@ XMK2 cascode_n cascode_bias drain_n vss sky130_fd_pr__nfet_01v8 w=30 l=0.3 ad=8.
 * loads, fixed part and CMFB part
 XML1 load_p pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58 $ 44 uA of the 70 uA, long for output resistance
 XML2 load_n pbias vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=2 ad=14.5 as=14.5 pd=100.58 ps=100.58
-XMC1 load_p pcm vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three times the CMFB sense current, 0 to 55 uA
-XMC2 load_n pcm vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
+XMC1 load_p pcmg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58 $ three times the CMFB sense current, 0 to 55 uA
+XMC2 load_n pcmg vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=1 ad=6.96 as=6.96 pd=48.58 ps=48.58
 
 * steering into the caps or the dump
 XMS1 o_n int cascode_p vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58

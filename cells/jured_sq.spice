@@ -68,39 +68,18 @@ XMsnc out_n vbnc ssn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 
 * common-mode sense and differential load
 XR1 out_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ 20 kohm, sets K and the 3.2 ns output pole
 XR2 vcm out_n vss sky130_fd_pr__res_high_po_0p35 l=20.5
-
-* estimated wire loads
-Cw1 out_p vss 5f
-Cw2 out_n vss 5f
-Cw3 gnp vss 3f
-Cw4 gnn vss 3f
-Cw5 gpp vss 3f
-Cw6 gpn vss 3f
-Cw7 dn vss 3f
-Cw8 dp vss 3f
-Cw9 vcm vss 3f
-Cw10 vc vss 3f
-Cw11 gln vss 3f
-Cw12 gpl vss 3f
-Cw13 dln vss 3f
-Cw14 dlp vss 3f
 .ends jured_sq_core
 
 .subckt jured_sq_cmfb vcm vref vc vbn vdd vss
 
 * error amplifier
-XMe1 ed vcm et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 1.25 uA/um for gain
-XMe2 vc vref et vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMe3 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
-XMe4 vc ed vdd vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XMe1 ed vcm et vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ 0.6 uA/um for gain, 8 um^2 so its offset stays a few mV
+XMe2 vc vref et vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMe3 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 um^2, the mirror's offset counts in full
+XMe4 vc ed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMet et vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.9 uA
 
 * compensation
 XRz vc vz vss sky130_fd_pr__res_high_po_0p35 l=1 $ 2 kohm, zero near 20 MHz, below the 50 to 60 MHz crossover
 XCc vz vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, dominant pole at the slice gates
-
-* estimated wire loads
-Cw1 ed vss 2f
-Cw2 et vss 2f
-Cw3 vz vss 2f
 .ends jured_sq_cmfb

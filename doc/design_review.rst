@@ -22,7 +22,7 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
      - NMOS and PMOS gates of each side linked by a MIM, so the baseband noise is common at both
        outputs and the CMFB removes it. The loads copy the pairs on the same gate biases, so
        bias noise is common too. The budget still finds 1.35 S (1/f of pairs and loads): open.
-     - ``model/budget.py`` (.noise of bias, squarer and loaded integrator, weighted by
+     - ``budget/budget.py`` (.noise of bias, squarer and loaded integrator, weighted by
        abs(T sinc(fT))^2); hand case in ``tests/test_noise.py``
    * - R2
      - A CMFB that drives the pairs' gates through RB and CB has a pole near 4 MHz inside the loop
@@ -55,7 +55,7 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
      - The offset estimate's pair does not fit the power row.
      - major
      - Power, fT and area solved together in the error budget.
-     - ``model/budget.py``; ``power`` bench at tt
+     - ``budget/budget.py``; ``power`` bench at tt
    * - R7
      - Offsets read through a saturating integrator come out too small.
      - major
@@ -90,14 +90,14 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
      - blocker
      - Confirmed by the error budget, which gives sigma = 71 S at tt for the present pairs and
        loads (model). Not built yet: a coarse trim stage ahead of the 6-bit DAC.
-     - ``model/budget.py``; pending (trim bench, offset_trim)
+     - ``budget/budget.py``; pending (trim bench, offset_trim)
    * - C2
      - The gate links cannot share noise slower than their own RC, and channel noise of the four
        squaring devices is missing from the budget.
      - major
      - The budget's .noise run includes every device, so channel noise is carried, and it
        prints sigma_n and the false-flag rate: 1.35 S and 39%, a listed miss.
-     - ``model/budget.py``
+     - ``budget/budget.py``
    * - C3
      - A part trimmed at one temperature drifts after warming, and nothing asks for a new search.
      - major

@@ -1,42 +1,63 @@
 // Jured frame and trim controller
 //
 // Every frame is seven 125 MHz cycles: two of reset, four of integration and one in which the
-// comparator is strobed. After rst_n is released we wait SETTLE_FRAMES frames (4.5 us) for the
-// squarer's gate biases, which settle with a time constant near 0.45 us after a supply ramp,
-// then run a successive-approximation search for the trim code over empty frames with the
-// comparator in cal (threshold zero), MSB first, one frame a bit, and one check frame. A raised
-// trim code raises the differential output, so a bit is kept when the comparator still reads low.
-// From then on det carries the comparator's decision of each frame.
+// comparator is strobed. After rst_n or recal we wait SETTLE_FRAMES frames for the squarer's
+// biases, then search the trim over empty frames with the comparator in cal (threshold zero):
+// the coarse code MSB first with the fine code parked at FINE_PARK, then the fine code MSB
+// first. Each decision is the majority of VOTES frames. A raised code raises the differential
+// output, so a bit is kept when the comparator reads low. The search leaves the output in
+// [-1, 0) fine steps, so the half-step unit is then switched on to centre it. After one check
+// frame, det carries the comparator's decision of each frame.
+//
+// The coarse trim reaches the squarer through its gate networks, which settle with a time
+// constant near 135 ns (2.4 frames). After each coarse change we therefore skip
+// COARSE_WAIT + COARSE_WAIT_STEP * k frames before voting on bit k (the change just made is
+// 2^k coarse steps), and FINE_WAIT frames before the first fine vote.
 `timescale 1ns / 1ps
 
 module jured_ctrl #(
-    parameter int SETTLE_FRAMES = 80
+    parameter int SETTLE_FRAMES = 80,
+    parameter int VOTES = 63,
+    parameter int FINE_PARK = 8,
+    parameter int COARSE_WAIT = 4,
+    parameter int COARSE_WAIT_STEP = 2,
+    parameter int FINE_WAIT = 8
 ) (
     input  logic       clk,
     input  logic       rst_n,
+    input  logic       recal,
     input  logic       q,
     output logic       int_en,
     output logic       rst,
     output logic       strobe,
     output logic       cal,
+    output logic [6:0] coarse,
     output logic [5:0] trim,
+    output logic       half,
     output logic       det,
     output logic       cal_done,
     output logic       cal_rail
 );
 
     localparam int FRAME_CYCLES = 7;
-    localparam int HOLD_CYCLE = 6;
+    localparam int HOLD_CYCLE = FRAME_CYCLES - 1;
 
-    typedef enum logic [1:0] {SETTLE, SEARCH, CHECK, DETECT} state_t;
+    typedef enum logic [2:0] {SETTLE, COARSE, FINE, CHECK, DETECT} state_t;
 
     state_t state;
     logic [2:0] cycle;
     logic [$clog2(SETTLE_FRAMES + 1)-1:0] settle_count;
+    logic [$clog2(VOTES + 1)-1:0] vote_count;
+    logic [$clog2(VOTES + 1)-1:0] high_votes;
     logic [2:0] bit_index;
-    logic [5:0] code;
+    logic [4:0] wait_count;
+    logic [1:0] recal_sync;
+    logic recal_seen;
 
     wire frame_end = (cycle == 3'(HOLD_CYCLE));
+    wire last_vote = (vote_count == ($bits(vote_count))'(VOTES - 1));
+    wire [$bits(high_votes)-1:0] votes_now = high_votes + {{($bits(high_votes) - 1){1'b0}}, q};
+    wire reads_high = (votes_now > ($bits(high_votes))'(VOTES / 2));
 
     // frame timing
     always_ff @(posedge clk or negedge rst_n) begin
@@ -49,43 +70,100 @@ module jured_ctrl #(
     assign int_en = (cycle >= 3'd2) && (cycle < 3'(HOLD_CYCLE));
     assign strobe = frame_end;
 
+    // recal arrives from another clock domain; a rising edge is held until the frame ends
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            recal_sync <= '0;
+            recal_seen <= 1'b0;
+        end else begin
+            recal_sync <= {recal_sync[0], recal};
+            if (recal_sync == 2'b01) recal_seen <= 1'b1;
+            else if (frame_end) recal_seen <= 1'b0;
+        end
+    end
+
     // q is sampled on the edge that ends the strobe cycle, when the SR latch has settled
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= SETTLE;
             settle_count <= '0;
-            bit_index <= 3'd5;
-            code <= 6'b100000;
+            vote_count <= '0;
+            high_votes <= '0;
+            wait_count <= '0;
+            bit_index <= 3'd6;
+            coarse <= 7'b1000000;
+            trim <= 6'(FINE_PARK);
+            half <= 1'b0;
+            det <= 1'b0;
+            cal_done <= 1'b0;
+            cal_rail <= 1'b0;
+        end else if (frame_end && (recal_seen || recal_sync == 2'b01)) begin
+            state <= SETTLE;
+            settle_count <= '0;
+            vote_count <= '0;
+            high_votes <= '0;
+            wait_count <= '0;
+            bit_index <= 3'd6;
+            coarse <= 7'b1000000;
+            trim <= 6'(FINE_PARK);
+            half <= 1'b0;
             det <= 1'b0;
             cal_done <= 1'b0;
             cal_rail <= 1'b0;
         end else if (frame_end) begin
             case (state)
                 SETTLE: begin
-                    if (settle_count == ($bits(settle_count))'(SETTLE_FRAMES - 1)) state <= SEARCH;
+                    if (settle_count == ($bits(settle_count))'(SETTLE_FRAMES - 1)) state <= COARSE;
                     else settle_count <= settle_count + 1'b1;
                 end
-                SEARCH: begin
-                    if (q) code[bit_index] <= 1'b0;
-                    if (bit_index != 3'd0) begin
-                        code[bit_index - 3'd1] <= 1'b1;
-                        bit_index <= bit_index - 3'd1;
+
+                COARSE, FINE: begin
+                    if (wait_count != 5'd0) begin
+                        wait_count <= wait_count - 5'd1;
+                    end else if (!last_vote) begin
+                        vote_count <= vote_count + 1'b1;
+                        high_votes <= votes_now;
                     end else begin
-                        state <= CHECK;
+                        vote_count <= '0;
+                        high_votes <= '0;
+                        if (state == COARSE) begin
+                            if (reads_high) coarse[bit_index] <= 1'b0;
+                            if (bit_index != 3'd0) begin
+                                coarse[bit_index - 3'd1] <= 1'b1;
+                                bit_index <= bit_index - 3'd1;
+                                wait_count <= 5'(COARSE_WAIT + COARSE_WAIT_STEP * (bit_index - 3'd1));
+                            end else begin
+                                state <= FINE;
+                                bit_index <= 3'd5;
+                                trim <= 6'b100000;
+                                wait_count <= 5'(FINE_WAIT);
+                            end
+                        end else begin
+                            if (reads_high) trim[bit_index] <= 1'b0;
+                            if (bit_index != 3'd0) begin
+                                trim[bit_index - 3'd1] <= 1'b1;
+                                bit_index <= bit_index - 3'd1;
+                            end else begin
+                                state <= CHECK;
+                                half <= 1'b1;
+                            end
+                        end
                     end
                 end
+
                 CHECK: begin
                     state <= DETECT;
                     cal_done <= 1'b1;
-                    cal_rail <= (code == 6'd0) || (code == 6'd63);
+                    cal_rail <= (coarse == 7'd0) || (coarse == 7'd127) || (trim == 6'd0) || (trim == 6'd63);
                 end
+
                 DETECT: det <= q;
+
                 default: state <= SETTLE;
             endcase
         end
     end
 
     assign cal = (state != DETECT);
-    assign trim = code;
 
 endmodule

@@ -1,4 +1,6 @@
 import sys
 from pathlib import Path
 
-sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "model"))
+ROOT = Path(__file__).resolve().parent.parent
+for folder in ("budget", "flow", "benches", "layout"):
+    sys.path.insert(0, str(ROOT / folder))

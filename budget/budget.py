@@ -11,7 +11,10 @@ from pathlib import Path
 
 import numpy as np
 
+import netlist
 import noise
+import offset
+import simulate
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -21,23 +24,24 @@ SIGMA_T = 0.966e-9
 WINDOW = 32e-9
 PULSE_AREA_S = SIGMA_T * math.sqrt(math.pi)
 
-# kit Pelgrom coefficients for threshold mismatch (V um), from sw_mm_vth0 in the kit's
-# models_global.spice
-AVT = {"nfet": 3.4e-3, "pfet": 5.9e-3}
+AVT = offset.AVT
 
-# Design point, as drawn in cells/. Currents are per device at tt, 1.8 V, 27 C.
+# Typed figures from the schematic benches at tt (dac bench, supply currents of each block).
 DESIGN = {
-    "pair_n": {"kind": "nfet", "w": 18.0, "l": 0.15, "id": 79.7e-6, "count": 2},
-    "pair_p": {"kind": "pfet", "w": 43.75, "l": 0.15, "id": 115.6e-6, "count": 2},
-    "load_p": {"kind": "pfet", "w": 87.5, "l": 0.15, "id": 231.2e-6, "count": 1},
-    "load_n": {"kind": "nfet", "w": 36.0, "l": 0.15, "id": 159.4e-6, "count": 1},
     "dac_unit_a": 16.9e-9,
     "power_ma": {"bias": 0.052, "squarer": 0.470, "integrator": 0.185, "dac": 0.0013},
 }
 
+CONFIG = ROOT / "signoff/jured.toml"
+VALUES = ROOT / "build/signoff/jured/spec/values.csv"
+MONTE_CARLO_FIGURE = "sqoff.offset_s"
+
+# pairs and copy loads of the corner table, by the instance that stands for each
+PAIRS_AND_LOADS = {"pair_n": ("XMn1", 2), "pair_p": ("XMp1", 2), "load_p": ("XMlp", 1), "load_n": ("XMln", 1)}
+
 
 def read_rows(path, need):
-    """Rows of a table written by model/sweep_tables.py, numbers as floats, the corner as text."""
+    """Rows of a table written by budget/sweep_tables.py, numbers as floats, the corner as text."""
     rows = []
     with open(path) as table:
         lines = [line for line in table if not line.startswith("#")]
@@ -104,6 +108,11 @@ def margins(pulse, empty, threshold):
     return (pulse[worst_pulse] - threshold, worst_pulse), (threshold - empty[worst_empty], worst_empty)
 
 
+def signal_vod(k_per_v):
+    """Static Vod that integrates over the window to S, the 30 mVp pulse."""
+    return k_per_v * AMPLITUDE**2 * PULSE_AREA_S / WINDOW
+
+
 def corners_of_lock(path):
     import tomllib
     with open(path, "rb") as lock:
@@ -126,8 +135,8 @@ rp in_s in_p 50
 rn in_s in_n 50
 xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
 xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
-xdac vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd out_p out_n vbd vdd 0 jured_dac
-xint out_p out_n 0 vdd vdd 0 vref vbi o_p o_n vdd 0 jured_int
+xdac vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd out_p out_n vbd vdd 0 jured_dac
+xint out_p out_n 0 vdd vdd 0 vref vbi o_p o_n pcm pcm vdd 0 jured_int
 .control
 set num_threads=1
 set sqrnoise
@@ -157,24 +166,107 @@ def squarer_noise(workdir):
     return math.sqrt(noise.window_variance(freq, psd, WINDOW))
 
 
+def squarer_gain(workdir, corner):
+    """K (V^-1) and the differential output resistance (ohm) from a run of the sqgain deck."""
+    deck = simulate.bench_deck(ROOT / "benches/sqgain.sp", corner, CONFIG, ROOT)
+    log = simulate.run_ngspice(workdir, "sqgain", deck)
+    figures = simulate.printed(log, {"k_per_v", "rdiff_kohm"})
+    if figures["k_per_v"] <= 0 or figures["rdiff_kohm"] <= 0:
+        raise ValueError(f"sqgain printed K = {figures['k_per_v']} and rdiff = {figures['rdiff_kohm']} kohm")
+    return figures["k_per_v"], figures["rdiff_kohm"] * 1e3
+
+
+def device_points(workdir, devices):
+    """ID, gm and gds of each named squarer device at the tt operating point."""
+    text = offset.SQUARER.read_text()
+    probes = {}
+    for name, device in devices.items():
+        path = netlist.instance_path(text, "jured_sq", device["cell"])
+        inner = f"{path}." if path else ""
+        probes[name] = f"@m.xsq.{inner}{name.lower()}.msky130_fd_pr__{device['kind']}_01v8"
+    control = ["op"] + [f"print {probe}[id] {probe}[gm] {probe}[gds]" for probe in probes.values()]
+    deck = NOISE_DECK.split(".control")[0].format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), root=ROOT)
+    deck += ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
+    log = simulate.run_ngspice(workdir, "op", deck)
+    wanted = {f"{probe}[{what}]" for probe in probes.values() for what in ("id", "gm", "gds")}
+    values = simulate.printed(log, wanted)
+    return {name: {what: abs(values[f"{probe}[{what}]"]) for what in ("id", "gm", "gds")}
+            for name, probe in probes.items()}
+
+
+def print_offset(devices, points, k_per_v, rdiff, monte_carlo, fine_span):
+    contributions, groups, total = offset.pelgrom(devices, points, rdiff, signal_vod(k_per_v))
+    print("| group | device | W um x m | L um | mult | kit factor | sigma Vt mV | acts through | sigma (S) |")
+    print("|---|---|---|---|---|---|---|---|---|")
+    for group, members in offset.GROUPS.items():
+        for name, under in members:
+            device = devices[name]
+            through = f"gds of {', '.join(under)}" if under else f"gm {points[name]['gm'] * 1e3:.3f} mS"
+            print(f"| {group} | {name} | {device['w']:g} x {device['m']:g} | {device['l']:g} | {device['mult']:g} "
+                  f"| {offset.kit_vt_scale(device['kind'], device['w'], device['l']):.2f} | {offset.sigma_vt(device) * 1e3:.2f} "
+                  f"| {through} | {contributions[name]:.1f} |")
+    print()
+    print("| group | sigma (S) | share of variance |")
+    print("|---|---|---|")
+    for group, value in groups.items():
+        print(f"| {group} | {value:.1f} | {value**2 / total**2:.0%} |")
+    print(f"| all | {total:.1f} | |")
+    print()
+    print(f"Pelgrom estimate (threshold mismatch, Avt 3.4 mV um nfet and 5.9 mV um pfet with the kit's "
+          f"geometry factor, gm from the tt operating point): sigma = {total:.1f} S")
+    if monte_carlo is None:
+        print(f"Monte Carlo figure not run: {VALUES.relative_to(ROOT)} holds no sigma of {MONTE_CARLO_FIGURE} at tt")
+        print(f"Trim sizing: the coarse stage is sized from the larger of the two figures. Only the estimate is "
+              f"known until the Monte Carlo runs, so +-4 sigma is +-{4 * total:.0f} S for now, against the fine "
+              f"DAC's +-{fine_span:.1f} S.")
+        return
+    value, where = monte_carlo
+    print(f"transistor Monte Carlo ({MONTE_CARLO_FIGURE}, {where}): sigma = {value:.1f} S")
+    larger, source = (value, "Monte Carlo") if value >= total else (total, "Pelgrom estimate")
+    print(f"Trim sizing: the coarse stage is sized from the larger figure, the {source} at {larger:.1f} S "
+          f"(+-4 sigma = +-{4 * larger:.0f} S, against the fine DAC's +-{fine_span:.1f} S). The estimate holds "
+          f"threshold mismatch at first order only, and 30 samples leave the Monte Carlo sigma uncertain by "
+          f"about 13%, so a range cut to the smaller figure would leave parts at a rail.")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", type=Path, default=ROOT / "tables")
-    parser.add_argument("--k-tt", type=float, required=True,
-                        help="measured squarer conversion at tt (V^-1), sqgain bench")
+    parser.add_argument("--values", type=Path, default=VALUES, help="sign-off values.csv with the Monte Carlo row")
+    parser.add_argument("--work", type=Path, help="keep the ngspice runs in this folder")
     parser.add_argument("--no-noise", action="store_true", help="skip the .noise run")
     args = parser.parse_args(argv)
 
     tables = {kind: read_table(args.tables / f"gmid_{kind}.csv") for kind in ("nfet", "pfet")}
-    corners = [corner for corner in corners_of_lock(ROOT / "signoff/jured.limits.toml") if corner[1] in ("tt", "ss", "ff")]
+    lock = corners_of_lock(ROOT / "signoff/jured.limits.toml")
+    corners = [corner for corner in lock if corner[1] in ("tt", "ss", "ff")]
+    typical = next(corner for corner in lock if corner[0] == "tt")
+    devices = offset.read_squarer()
+    rows = offset.monte_carlo_rows(CONFIG, MONTE_CARLO_FIGURE)
+    if not rows:
+        raise ValueError(f"{CONFIG.relative_to(ROOT)} has no sigma row on {MONTE_CARLO_FIGURE}")
+    monte_carlo = offset.monte_carlo_sigma(args.values, rows)
 
-    print("Jured error budget (model: gm/ID tables, square law, Pelgrom; noise from .noise at tt)")
+    with tempfile.TemporaryDirectory() as scratch:
+        work = args.work or Path(scratch)
+        work.mkdir(parents=True, exist_ok=True)
+        k_tt, rdiff = squarer_gain(work, typical)
+        points = device_points(work, devices)
+        sigma_vs = None if args.no_noise else squarer_noise(work)
+
+    design = {}
+    for key, (name, count) in PAIRS_AND_LOADS.items():
+        device = devices[name]
+        design[key] = {"kind": device["kind"], "w": device["w"] * device["m"], "l": device["l"],
+                       "id": points[name]["id"], "count": count}
+
+    print("Jured error budget (model: gm/ID tables, square law, Pelgrom; K, operating points and noise "
+          "from ngspice at tt)")
     print()
     print("| device | W um | L um | ID uA | count |")
     print("|---|---|---|---|---|")
-    for name in ("pair_n", "pair_p", "load_p", "load_n"):
-        dev = DESIGN[name]
-        print(f"| {name} | {dev['w']:g} | {dev['l']:g} | {dev['id'] * 1e6:g} | {dev['count']} |")
+    for name, dev in design.items():
+        print(f"| {name} | {dev['w']:g} | {dev['l']:g} | {dev['id'] * 1e6:.1f} | {dev['count']} |")
     print()
     total = sum(DESIGN["power_ma"].values())
     print("| block | mW at 1.8 V (schematic benches at tt) |")
@@ -186,21 +278,21 @@ def main(argv=None):
 
     results = {}
     for name, process, vdd, temp in corners:
-        devices = []
-        for key in ("pair_n", "pair_p", "load_p", "load_n"):
-            dev = dict(DESIGN[key])
+        pairs_and_loads = []
+        for key in PAIRS_AND_LOADS:
+            dev = dict(design[key])
             gm_id, ft = operating_point(tables[dev["kind"]], process, dev["l"], dev["id"] / dev["w"])
             dev.update(gm=gm_id * dev["id"], gm_id=gm_id, ft=ft)
-            devices.append(dev)
+            pairs_and_loads.append(dev)
         # Vod = (k_n + k_p) A^2 R / 4 for a tone: one device of each pair, not both
-        k_sum = sum(square_law_coefficient(dev["gm_id"], dev["id"]) for dev in devices[:2])
-        results[name] = {"k_sum": k_sum, "devices": devices,
-                         "sigma_offset": offset_sigma_in_s(devices, k_sum),
+        k_sum = sum(square_law_coefficient(dev["gm_id"], dev["id"]) for dev in pairs_and_loads[:2])
+        results[name] = {"k_sum": k_sum, "devices": pairs_and_loads,
+                         "sigma_offset": offset_sigma_in_s(pairs_and_loads, k_sum),
                          "step": dac_step_in_s(DESIGN["dac_unit_a"], k_sum)}
 
     delays = {row["corner"]: float(row["tpd_ps"]) for row in read_rows(args.tables / "delay_inv.csv", {"corner", "tpd_ps"})}
-    k_tt = results["tt"]["k_sum"]
-    print("| corner | fT pair_n GHz | fT pair_p GHz | S/S_tt (k only) | sigma offset before trim (S) "
+    k_sum_tt = results["tt"]["k_sum"]
+    print("| corner | fT pair_n GHz | fT pair_p GHz | S/S_tt (k only) | sigma offset before trim, square law (S) "
           "| DAC step (S) | range (S) | parts beyond range | strobe path ps |")
     print("|---|---|---|---|---|---|---|---|---|")
     for name, result in results.items():
@@ -208,20 +300,24 @@ def main(argv=None):
         span = 31 * result["step"]
         beyond = 2 * noise.gaussian_tail(span / result["sigma_offset"])
         # the comparator strobe passes an inverter, a NOR and a buffer: about four FO4 delays
-        print(f"| {name} | {pair_n['ft'] / 1e9:.1f} | {pair_p['ft'] / 1e9:.1f} | {result['k_sum'] / k_tt:.2f} "
+        print(f"| {name} | {pair_n['ft'] / 1e9:.1f} | {pair_p['ft'] / 1e9:.1f} | {result['k_sum'] / k_sum_tt:.2f} "
               f"| {result['sigma_offset']:.1f} | {result['step']:.3f} | +-{span:.1f} | {beyond:.0%} "
               f"| {4 * delays[name]:.0f} |")
-    s_min = min(result["k_sum"] / k_tt for result in results.values())
+    s_min = min(result["k_sum"] / k_sum_tt for result in results.values())
     step_max = max(result["step"] for result in results.values())
     threshold = s_min / 2
     print()
     print(f"threshold: {threshold:.2f} S (half the smallest S over these corners)")
     print(f"worst pulse margin after the search: {s_min - threshold - step_max:.2f} S; empty margin: {threshold:.2f} S")
 
-    if not args.no_noise:
-        with tempfile.TemporaryDirectory() as work:
-            sigma_vs = squarer_noise(work)
-        signal_vs = args.k_tt * AMPLITUDE**2 * PULSE_AREA_S
+    print()
+    print(f"K at tt (sqgain deck, ngspice): {k_tt:.1f} V^-1, differential output resistance {rdiff / 1e3:.1f} kohm; "
+          f"S is {signal_vod(k_tt) * 1e3:.3f} mV of static Vod")
+    print()
+    print_offset(devices, points, k_tt, rdiff, monte_carlo, 31 * results["tt"]["step"])
+
+    if sigma_vs is not None:
+        signal_vs = k_tt * AMPLITUDE**2 * PULSE_AREA_S
         sigma_s = sigma_vs / signal_vs
         false_flag, miss = noise.error_rates(1.0, threshold, 0.0, sigma_s)
         print()

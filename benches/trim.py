@@ -1,0 +1,410 @@
+#!/usr/bin/env python3
+"""Trim bench for one mismatch sample: offset, trim steps, a DC search and the drift."""
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import stimulus  # noqa: E402
+
+COARSE_BITS = 7
+FINE_BITS = 6
+FINE_PARK = 8
+COARSE_MID = 64
+FINE_ZERO = 31
+HOLD_OHM = 1e-3
+OPEN_OHM = 1e12
+TEST_VOD = 1e-3
+TONE_PEAK = 0.025
+PULSE_PEAK = 0.03
+ENVELOPE_NS = 1.71
+WINDOW_NS = 32.0
+LINEAR_S = 8.0
+PULSE_AT = 12.0025e-9
+OTHER_TEMP = {-40.0: 85.0}
+SAVE = "save out_p out_n o_p o_n vc vref vmp#branch vmn#branch"
+
+CIRCUIT = """\
+* supply, bias current and reference
+vsup vdd 0 {vdd}
+ib vdd ibias 10u
+vref vrs 0 0.9
+rref vrs vref 1k
+XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
+
+* 100 ohm differential source, quiet until the gain or pulse reading
+{sources}
+rsp srcp in_p 50
+rsn srcn in_n 50
+
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
+Xcdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd 0 jured_cdac
+Xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 h hb out_p out_n vbd vdd 0 jured_dac
+
+* codes: the voltage of ccode and fcode is the code, so that a DC sweep steps through every code
+* from the last solution
+vccode ccode 0 {coarse}
+vfcode fcode 0 {fine}
+vh h 0 {half_level}
+vhb hb 0 {half_bar}
+{code_sources}
+
+* integrator and its comparator load, held in reset unless a transient integrates
+vintd int_d 0 pwl(0 0 1 0)
+vrstd rst_d 0 pwl(0 {vdd} 1 {vdd})
+xinv1 int_d 0 0 vdd vdd intb sky130_fd_sc_hd__inv_2
+xinv2 intb 0 0 vdd vdd int sky130_fd_sc_hd__inv_2
+xinv3 rst_d 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
+xinv4 rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
+Xint out_p out_n int intb rst rstb vref vbi o_p o_n pcm pcm vdd 0 jured_int
+Xcmp o_p o_n vref vref vdd 0 0 q vdd 0 jured_cmp
+
+* output meters: 1 mohm holds both outputs at the common node vo, 1 Tohm lets them go
+vmp out_p mp 0
+rmp mp vo {hold}
+vmn out_n mn 0
+rmn mn vo {hold}
+"""
+
+HOLD = [f"alter rmp = {HOLD_OHM}", f"alter rmn = {HOLD_OHM}"]
+FREE = [f"alter rmp = {OPEN_OHM}", f"alter rmn = {OPEN_OHM}"]
+
+
+def code_sources(vdd):
+    """Bit k of a code node, rounded so that a code voltage lands on whole codes."""
+    lines = []
+    for name, node, bits in (("c", "ccode", COARSE_BITS), ("t", "fcode", FINE_BITS)):
+        for bit in range(bits - 1, -1, -1):
+            level = f"(floor((v({node})+0.5)/{2 ** bit}) - 2*floor((v({node})+0.5)/{2 ** (bit + 1)}))"
+            lines.append(f"B{name}{bit} {name}{bit} 0 V = {vdd}*{level}")
+            lines.append(f"B{name}b{bit} {name}b{bit} 0 V = {vdd}*(1 - {level})")
+    return "\n".join(lines)
+
+
+TONE_SOURCES = "vsp srcp 0 sin(0.9 0 4g)\nvsn srcn 0 sin(0.9 0 4g)"
+
+
+def pulse_sources():
+    """One 30 mVp pulse peaking 10 ns into a window that opens at 2 ns, off the 5 ps grid."""
+    samples = stimulus.points([(PULSE_PEAK, PULSE_AT)])
+    return stimulus.pwl_source("vsp", "srcp", 1, samples) + "\n" + stimulus.pwl_source("vsn", "srcn", -1, samples)
+
+
+def circuit(vdd, sources=TONE_SOURCES):
+    return CIRCUIT.format(vdd=vdd, code_sources=code_sources(vdd), hold=HOLD_OHM, coarse=COARSE_MID,
+                          fine=FINE_ZERO, half_level=0, half_bar=vdd, sources=sources)
+
+
+def codes(vdd, coarse, fine, half):
+    """Control lines that set the codes; each may be a number or a control variable."""
+    return [f"alter vccode dc = {coarse}", f"alter vfcode dc = {fine}",
+            f"let lv = {vdd}*{half}", "alter vh dc = $&lv", f"let lv = {vdd} - lv", "alter vhb dc = $&lv"]
+
+
+def held(tag, vdd, coarse="$cc", fine="$fc", half="$hh"):
+    """Short-circuit differential current at a code, outputs held."""
+    return codes(vdd, coarse, fine, half) + ["op", "let isc = (i(vmp) - i(vmn))/2", f'echo "{tag} = $&isc"']
+
+
+def state(tag, vdd, coarse="$cc", fine="$fc", half="$hh"):
+    """Vod, output common mode and the CMFB control at a code, outputs free."""
+    return codes(vdd, coarse, fine, half) + [
+        "op", "let vod = v(out_p) - v(out_n)", "let vcm = (v(out_p) + v(out_n))/2 - v(vref)",
+        f'echo "{tag}_vod = $&vod"', f'echo "{tag}_vcm = $&vcm"', f'echo "{tag}_vc = $&v(vc)"']
+
+
+def rdiff(tag):
+    """Differential resistance at the codes set, read as the current change for 1 mV of Vod."""
+    return ["op", "let isc = (i(vmp) - i(vmn))/2", "set isc_a = $&isc", f"alter vmp dc = {TEST_VOD}",
+            "op", f"let rd = {TEST_VOD}/($isc_a - (i(vmp) - i(vmn))/2)", f'echo "{tag} = $&rd"',
+            "alter vmp dc = 0"]
+
+
+def window(vdd, lines):
+    """The integrator released from reset for 32 ns from 2 ns around the given transient."""
+    return ([f"alter @vintd[pwl] = [ 0 0 2e-9 0 2.1e-9 {vdd} 34e-9 {vdd} 34.1e-9 0 ]",
+             f"alter @vrstd[pwl] = [ 0 {vdd} 2e-9 {vdd} 2.1e-9 0 ]"] + lines
+            + ["alter @vintd[pwl] = [ 0 0 1 0 ]", f"alter @vrstd[pwl] = [ 0 {vdd} 1 {vdd} ]"])
+
+
+def integrator_gain(tag, vdd):
+    """End-of-window differential output for +-1 mV of static Vod held at the outputs."""
+    lines = []
+    for sign, name in ((1, "plus"), (-1, "minus")):
+        lines += [f"alter vmp dc = {sign * TEST_VOD / 2}", f"alter vmn dc = {-sign * TEST_VOD / 2}",
+                  "tran 50p 36n 0 100p", "let vout = v(o_p) - v(o_n)",
+                  f"meas tran {tag}_{name} find vout at=34n"]
+    return window(vdd, lines + ["alter vmp dc = 0", "alter vmn dc = 0"])
+
+
+def tone_gain(tag):
+    """Squarer gain for a 50 mVp 4 GHz tone at the codes set, outputs free, integrator in
+    reset: the tone's Vod averaged from 20 to 30 ns against the quiet operating point."""
+    return ["op", "let vodq = v(out_p) - v(out_n)", f'echo "{tag}_off = $&vodq"',
+            f"alter @vsp[sin] = [ 0.9 {TONE_PEAK} 4e9 ]", f"alter @vsn[sin] = [ 0.9 {-TONE_PEAK} 4e9 ]",
+            "tran 10p 30n 0 10p", "let vodt = v(out_p) - v(out_n)",
+            f"meas tran {tag}_on avg vodt from=20n to=30n",
+            "alter @vsp[sin] = [ 0.9 0 4e9 ]", "alter @vsn[sin] = [ 0.9 0 4e9 ]"]
+
+
+def search_lines(vdd):
+    """The controller's search on the transistors at DC, outputs free: coarse with the fine code
+    parked, then fine; a bit is cleared when Vod reads above zero."""
+    lines = [f"set cc = {COARSE_MID}", f"set fc = {FINE_PARK}", "set hh = 0"]
+    for stage, bits in (("cc", COARSE_BITS), ("fc", FINE_BITS)):
+        if stage == "fc":
+            lines.append(f"set fc = {2 ** (FINE_BITS - 1)}")
+        for bit in range(bits - 1, -1, -1):
+            lines += codes(vdd, "$cc", "$fc", "$hh")
+            lines += ["op", "let vod = v(out_p) - v(out_n)", f'echo "try_{stage}{bit} = $&vod"',
+                      "if vod > 0", f"let nc = ${stage} - {2 ** bit}", f"set {stage} = $&nc", "end"]
+            if bit:
+                lines += [f"let nc = ${stage} + {2 ** (bit - 1)}", f"set {stage} = $&nc"]
+    return lines + ["set hh = 1", 'echo "end_coarse = $cc"', 'echo "end_fine = $fc"']
+
+
+def deck(title, header, netlist, vdd, control, sources=TONE_SOURCES):
+    return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", circuit(vdd, sources),
+                      ".control", "set num_threads=1", SAVE] + control + [".endc", ".end", ""])
+
+
+def sample_deck(header, netlist, vdd, other_temp):
+    control = list(HOLD)
+
+    # offset, resistance and every bit's step, outputs held
+    control += held("i_c63", vdd, COARSE_MID - 1, FINE_ZERO, 0)
+    control += held("i_c64", vdd, COARSE_MID, FINE_ZERO, 0)
+    control += rdiff("rd_mid")
+    for code in [0] + [1 << bit for bit in range(COARSE_BITS - 1)] + [2 ** COARSE_BITS - 1]:
+        control += held(f"i_c{code}", vdd, code, FINE_ZERO, 0)
+    for code in [0] + [1 << bit for bit in range(FINE_BITS)]:
+        control += held(f"i_f{code}", vdd, COARSE_MID, code, 0)
+    control += held("i_half", vdd, COARSE_MID, 0, 1)
+
+    # the search and the states around it, outputs free
+    control += FREE
+    control += state("mid", vdd, COARSE_MID, FINE_PARK, 0)
+    control += state("clow", vdd, 0, FINE_PARK, 0)
+    control += state("chigh", vdd, 2 ** COARSE_BITS - 1, FINE_PARK, 0)
+    control += search_lines(vdd)
+    control += state("final", vdd)
+    control += tone_gain("tone")
+
+    # residual at the end codes, outputs held
+    control += HOLD
+    control += held("i_final", vdd)
+    control += integrator_gain("gint", vdd)
+
+    # the same codes at the other temperature
+    if other_temp is not None:
+        control += [f"option temp = {other_temp}"]
+        control += held("i_other", vdd)
+        control += integrator_gain("gother", vdd)
+    return deck("Jured trim sample", header, netlist, vdd, control)
+
+
+def nominal_deck(header, netlist):
+    """The same circuit, nominal at tt, 1.8 V, 27 C, integrating one 30 mVp pulse and then an
+    empty window: S is the difference."""
+    vdd = 1.8
+    flat = "[ 0 0.9 1 0.9 ]"
+    control = FREE + codes(vdd, COARSE_MID, FINE_ZERO, 0) + window(vdd, [
+        "tran 50p 36n 0 50p", "let vout = v(o_p) - v(o_n)", "meas tran pulse_out find vout at=34n",
+        f"alter @vsp[pwl] = {flat}", f"alter @vsn[pwl] = {flat}",
+        "tran 50p 36n 0 100p", "let vout = v(o_p) - v(o_n)", "meas tran empty_out find vout at=34n"])
+    return deck("Jured trim, nominal S", header, netlist, vdd, control, pulse_sources())
+
+
+def search(reads_high, bits):
+    """The controller's successive approximation, MSB first from mid-scale: a bit is cleared
+    when the output at the trial code reads high."""
+    code = 1 << (bits - 1)
+    for bit in range(bits - 1, -1, -1):
+        if reads_high(code):
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return code
+
+
+def typical_header(header_text):
+    """The sign-off header turned into tt, nominal resistors and capacitors, 1.8 V, 27 C, no
+    mismatch. Each substitution must find its line, so a changed header fails here."""
+    rules = [
+        (r"(parameters_fet_)\w+(\.spice)", r"\g<1>tt\2"),
+        (r"(parameters_res_)\w+(\.spice)", r"\g<1>nom\2"),
+        (r"(parameters_cap_)\w+(\.spice)", r"\g<1>nom\2"),
+        (r"(corners/)\w+(\.spice)", r"\g<1>tt\2"),
+        (r"(corners/)\w+(/specialized_cells\.spice)", r"\g<1>tt\2"),
+        (r"(rescap/)res_[a-z]+__cap_[a-z]+(\.spice)", r"\1res_typical__cap_typical\2"),
+        (r"(rescap/)res_[a-z]+__cap_[a-z]+(__lin\.spice)", r"\1res_typical__cap_typical\2"),
+        (r"\.param MC_MM_SWITCH=\d", ".param MC_MM_SWITCH=0"),
+        (r"\.temp \S+", ".temp 27"),
+        (r"\.param vdd=\S+", ".param vdd=1.8"),
+    ]
+    text = header_text
+    for pattern, replacement in rules:
+        text, count = re.subn(pattern, replacement, text)
+        if count != 1:
+            raise ValueError(f"header line for {pattern!r} found {count} times")
+    return text
+
+
+def run(folder, name, text):
+    deck = Path(folder) / f"{name}.sp"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True,
+                          timeout=1500, env=dict(os.environ, OMP_NUM_THREADS="1"))
+    log = done.stdout + done.stderr
+    (Path(folder) / f"{name}.log").write_text(log)
+    bad = [line for line in log.splitlines()
+           if re.search(r"\berror\b|aborted|timestep too small|failed", line, re.IGNORECASE)]
+    if done.returncode != 0 or bad:
+        raise RuntimeError(f"the {name} run failed (exit {done.returncode}): {'; '.join(bad[:3]) or 'no message'}")
+    return log
+
+
+def readings(log):
+    """Every "name = number" line of a log. A name printed twice reads as None, so that using it
+    fails, and so does a number that is not finite."""
+    values = {}
+    for line in log.splitlines():
+        match = re.match(r"^\s*([A-Za-z_][\w]*)\s*=\s*(\S+)", line)
+        if not match:
+            continue
+        name, text = match.groups()
+        try:
+            value = float(text)
+        except ValueError:
+            continue
+        values[name] = None if name in values else value
+    return values
+
+
+def need(values, names):
+    """The named readings; a missing, repeated or infinite one fails."""
+    missing = [name for name in names if name not in values]
+    if missing:
+        raise ValueError(f"not printed: {', '.join(missing)}")
+    repeated = [name for name in names if values[name] is None]
+    if repeated:
+        raise ValueError(f"printed more than once: {', '.join(repeated)}")
+    bad = [name for name in names if not math.isfinite(values[name])]
+    if bad:
+        raise ValueError(f"not finite: {', '.join(bad)}")
+    return [values[name] for name in names]
+
+
+def check_weights(weights, tolerance=0.25):
+    """Binary bit weights read from one base code: each must be positive and within 25% of twice
+    the one below. A clipped or stuck reading breaks the doubling."""
+    if any(weight <= 0 for weight in weights):
+        raise ValueError(f"a bit weight is not positive: {weights}")
+    for lower, upper in zip(weights, weights[1:]):
+        if abs(upper / lower - 2) > 2 * tolerance:
+            raise ValueError(f"bit weights {lower:.4g} and {upper:.4g} are not in the ratio 2")
+
+
+def agree(by_voltage, by_current, relative=0.02, absolute=0.02):
+    """A reading by voltage and by current, in S, agree within 2% or 0.02 S."""
+    return abs(by_voltage - by_current) <= max(relative * abs(by_current), absolute)
+
+
+def replay(trials, bits, stage):
+    """The end code that the printed trial outputs give under the controller's rule. Each trial
+    code has the bit under test as its lowest set bit."""
+    def reads_high(code):
+        return trials[f"try_{stage}{(code & -code).bit_length() - 1}"] > 0
+    return search(reads_high, bits)
+
+
+def figures(sample, nominal, temp, other_temp):
+    """Every printed figure of one sample, in S of the typical integrated 30 mVp signal."""
+    pulse_out, empty_out = need(nominal, ["pulse_out", "empty_out"])
+    s_volts = pulse_out - empty_out
+    if s_volts <= 0:
+        raise ValueError(f"typical S is not positive: {s_volts:.4g} V")
+
+    rd_mid, plus, minus = need(sample, ["rd_mid", "gint_plus", "gint_minus"])
+    gain = (plus - minus) / (2 * TEST_VOD)
+    mid_scale = rd_mid * gain / s_volts
+    out = {"s_tt_mv": 1000 * s_volts, "gint": gain, "rdiff_kohm": rd_mid / 1000}
+
+    i_c63, i_c64 = need(sample, ["i_c63", "i_c64"])
+    zero_trim = (i_c63 + i_c64) / 2
+    out["offset_s"] = zero_trim * mid_scale
+    coarse_zero, coarse_full = need(sample, ["i_c0", f"i_c{2 ** COARSE_BITS - 1}"])
+    coarse = [value - coarse_zero for value in need(sample, [f"i_c{1 << bit}" for bit in range(COARSE_BITS)])]
+    check_weights(coarse)
+    fine_zero, = need(sample, ["i_f0"])
+    fine = [value - fine_zero for value in need(sample, [f"i_f{1 << bit}" for bit in range(FINE_BITS)])]
+    check_weights(fine)
+    fine_step = sum(fine) / (2 ** FINE_BITS - 1)
+    for bit, weight in enumerate(coarse):
+        out[f"coarse_w{bit}_s"] = weight * mid_scale
+    for bit, weight in enumerate(fine):
+        out[f"fine_w{bit}_s"] = weight * mid_scale
+    out["fine_step_s"] = fine_step * mid_scale
+    out["step_ratio"] = coarse[0] / fine_step
+    out["half_step"] = (need(sample, ["i_half"])[0] - fine_zero) / fine_step
+    out["coarse_low_s"] = (coarse_zero - zero_trim) * mid_scale
+    out["coarse_high_s"] = (coarse_full - zero_trim) * mid_scale
+
+    end_coarse, end_fine = need(sample, ["end_coarse", "end_fine"])
+    if replay(sample, COARSE_BITS, "cc") != end_coarse or replay(sample, FINE_BITS, "fc") != end_fine:
+        raise ValueError("the end codes do not follow from the trial outputs")
+    out["end_coarse"] = end_coarse
+    out["end_fine"] = end_fine
+    i_final, i_half = need(sample, ["i_final", "i_half"])
+    out["resid_pre_s"] = (i_final - (i_half - fine_zero)) * mid_scale
+    out["resid_s"] = i_final * mid_scale
+    out["resid_steps"] = i_final / fine_step
+    by_voltage = need(sample, ["final_vod"])[0] * gain / s_volts
+    if not agree(by_voltage, out["resid_s"]):
+        raise ValueError(f"final residual reads {by_voltage:.4g} S by voltage and {out['resid_s']:.4g} S by current")
+    if abs(out["resid_s"]) > LINEAR_S:
+        raise ValueError(f"final residual {out['resid_s']:.4g} S is beyond the integrator's linear range")
+
+    for name in ("mid", "clow", "chigh", "final"):
+        vcm, vc = need(sample, [f"{name}_vcm", f"{name}_vc"])
+        out[f"vcm_{name}_mv"] = 1000 * vcm
+        out[f"vc_{name}_v"] = vc
+    on, off = need(sample, ["tone_on", "tone_off"])
+    out["gain_db"] = 20 * math.log10(max(on - off, 1e-9) / (2 * TONE_PEAK))
+
+    if other_temp is not None:
+        i_other, other_plus, other_minus = need(sample, ["i_other", "gother_plus", "gother_minus"])
+        resid_other = i_other * rd_mid * (other_plus - other_minus) / (2 * TEST_VOD) / s_volts
+        slope = (resid_other - out["resid_s"]) / (other_temp - temp)
+        out["resid_other_s"] = resid_other
+        out["drift_s_per_k"] = slope
+        out["allowed_dt_k"] = 0.5 * out["fine_step_s"] / max(abs(slope), 1e-9)
+    return out
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    temp = float(os.environ["SIGNOFF_TEMP"])
+    other_temp = OTHER_TEMP.get(temp)
+
+    typical = folder / "typical.spice"
+    typical.write_text(typical_header(header.read_text()))
+    nominal = readings(run(folder, "nominal", nominal_deck(typical, netlist)))
+    sample = readings(run(folder, "sample", sample_deck(header, netlist, vdd, other_temp)))
+    for name, value in figures(sample, nominal, temp, other_temp).items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (RuntimeError, ValueError, KeyError, OSError) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,84 @@
+* jured_cdac: coarse signed trim, opposite currents into the squarer's copy-load gate networks
+.subckt jured_cdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd vss
+
+* reference current vref/Rx
+* Rx is res_high_po like the 10 kohm gate networks that turn these currents into gate voltage, so
+* the trim voltage (I*RB = vref*RB/Rx) does not follow the resistor's temperature coefficient.
+XMo1 od x ot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ servo input, x on the diode side because the PMOS inverts
+XMo2 gp vref ot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo3 od od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo4 gp od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.1 uA from the 4.4 uA vbn diode
+XMx x gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 units, 0.77 uA
+XRx1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=340 $ four of 290 kohm, 1.17 Mohm for 0.77 uA at 0.9 V
+XRx2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=340
+XRx3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=340
+XRx4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=340
+XCm gp x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF Miller, splits the gate and x poles
+
+* sink reference for the NMOS units
+XMpn gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnd gn gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* weighted units
+* Each bit has a PMOS source and an NMOS sink of equal weight. A set bit sends the source into gpl
+* and takes the sink from gln, which raises Vod; a clear bit swaps them. Either way one node gains
+* what the other loses, so the trim stays differential and code 63.5 is zero. Units are long and
+* at 12 nA, in weak inversion, so a 64-unit bit matches to about 1%.
+
+XMP6 sp6 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN6 sn6 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP6S gpl cb6 sp6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP6C gln c6 sp6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6S gln c6 sn6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN6C gpl cb6 sn6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP5 sp5 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN5 sn5 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=32 mult=32 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP5S gpl cb5 sp5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP5C gln c5 sp5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5S gln c5 sn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN5C gpl cb5 sn5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP4 sp4 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN4 sn4 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP4S gpl cb4 sp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP4C gln c4 sp4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4S gln c4 sn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN4C gpl cb4 sn4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP3 sp3 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN3 sn3 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP3S gpl cb3 sp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP3C gln c3 sp3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3S gln c3 sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN3C gpl cb3 sn3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP2 sp2 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN2 sn2 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=4 mult=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP2S gpl cb2 sp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP2C gln c2 sp2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2S gln c2 sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN2C gpl cb2 sn2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP1 sp1 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN1 sn1 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=2 mult=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP1S gpl cb1 sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP1C gln c1 sp1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1S gln c1 sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN1C gpl cb1 sn1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+XMP0 sp0 gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMN0 sn0 gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XSP0S gpl cb0 sp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSP0C gln c0 sp0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN0S gln c0 sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XSN0C gpl cb0 sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* estimated wire loads
+Cw1 gp vss 10f $ gate line along 127 source units
+Cw2 gn vss 10f
+Cw3 x vss 3f
+Cw4 gln vss 5f $ runs to the squarer
+Cw5 gpl vss 5f
+.ends jured_cdac

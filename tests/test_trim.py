@@ -1,0 +1,169 @@
+import math
+
+import pytest
+
+import trim
+
+SS_HEADER = """* ss
+.param MC_MM_SWITCH=1
+.include /pdk/continuous/parameters_fet_ss.spice
+.include /pdk/continuous/parameters_res_high.spice
+.include /pdk/continuous/parameters_cap_high.spice
+.include /pdk/continuous/models_fet.spice
+.include /pdk/corners/ss.spice
+.include /pdk/corners/ss/specialized_cells.spice
+.include /pdk/rescap/res_high__cap_high.spice
+.include /pdk/rescap/res_high__cap_high__lin.spice
+.option seed=7 reltol=1e-4
+.temp -40
+.param vdd=1.62
+"""
+
+
+def threshold(limit):
+    return lambda code: code > limit
+
+
+@pytest.mark.parametrize("limit, expected", [(37, 37), (100, 100), (0, 0), (-1, 0), (127, 127), (500, 127)])
+def test_search_ends_on_the_last_code_that_reads_low(limit, expected):
+    assert trim.search(threshold(limit), 7) == expected
+
+
+def test_search_with_the_sense_swapped_ends_elsewhere():
+    # a reversed comparator walks to the other end, which the known answer above would catch
+    assert trim.search(lambda code: code <= 37, 7) == 127
+
+
+def test_replay_follows_the_printed_trials():
+    limit = 21
+    trials = {}
+    code = 32
+    for bit in range(5, -1, -1):
+        trials[f"try_fc{bit}"] = 1.0 if code > limit else -1.0
+        if code > limit:
+            code &= ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    assert trim.replay(trials, 6, "fc") == limit
+    trials["try_fc5"] = -trials["try_fc5"]
+    assert trim.replay(trials, 6, "fc") != limit
+
+
+def test_typical_header_turns_every_corner_line():
+    text = trim.typical_header(SS_HEADER)
+    assert "parameters_fet_tt.spice" in text and "parameters_fet_ss" not in text
+    assert "parameters_res_nom.spice" in text and "parameters_cap_nom.spice" in text
+    assert "corners/tt.spice" in text and "corners/tt/specialized_cells.spice" in text
+    assert "res_typical__cap_typical.spice" in text and "res_typical__cap_typical__lin.spice" in text
+    assert ".param MC_MM_SWITCH=0" in text and ".temp 27" in text and ".param vdd=1.8" in text
+
+
+def test_typical_header_fails_on_a_missing_line():
+    with pytest.raises(ValueError):
+        trim.typical_header(SS_HEADER.replace(".temp -40\n", ""))
+
+
+def test_readings_and_need():
+    log = "i_c64 = 1.5e-06\nnoise line\nrd_mid = 4.0e+04\ngint_plus           =  1.1e-02\ntwice = 1\ntwice = 2\n"
+    values = trim.readings(log)
+    assert trim.need(values, ["i_c64", "rd_mid", "gint_plus"]) == [1.5e-6, 4.0e4, 1.1e-2]
+    with pytest.raises(ValueError):
+        trim.need(values, ["missing"])
+    with pytest.raises(ValueError):
+        trim.need(values, ["twice"])
+    with pytest.raises(ValueError):
+        trim.need(trim.readings("bad = inf\n"), ["bad"])
+
+
+def test_binary_weights_pass_and_a_clipped_sweep_fails():
+    trim.check_weights([1.0, 2.0, 4.1, 7.9, 16.2, 31.0, 64.5])
+    with pytest.raises(ValueError):
+        trim.check_weights([1.0, 2.0, 4.0, 8.0, 16.0, 17.0, 17.5])
+    with pytest.raises(ValueError):
+        trim.check_weights([1.0, -2.0, 4.0])
+    with pytest.raises(ValueError):
+        trim.check_weights([1.0, 4.0, 8.0])
+
+
+def test_agree_within_two_percent_either_way():
+    assert trim.agree(1.01, 1.0)
+    assert trim.agree(1.0, 1.01)
+    assert not trim.agree(1.05, 1.0)
+    assert not trim.agree(1.0, 1.05)
+    assert trim.agree(0.01, -0.005)
+
+
+def synthetic(offset_na=1000.0, unit_na=10.0, fine_na=0.5, end_coarse=60, end_fine=20, resid_na=2.0):
+    """A sample whose readings follow from a linear trim: offset plus coarse and fine currents."""
+    nano = 1e-9
+    sample = {"rd_mid": 40e3, "gint_plus": 11e-3, "gint_minus": -11e-3}
+
+    def coarse(code):
+        return (offset_na + (code - 63.5) * unit_na) * nano
+
+    sample["i_c63"], sample["i_c64"] = coarse(63), coarse(64)
+    for code in [0, 1, 2, 4, 8, 16, 32, 127]:
+        sample[f"i_c{code}"] = coarse(code)
+    for code in [0, 1, 2, 4, 8, 16, 32]:
+        sample[f"i_f{code}"] = coarse(64) + (code - 31) * fine_na * nano
+    sample["i_half"] = sample["i_f0"] + fine_na / 2 * nano
+    sample["i_final"] = resid_na * nano
+    sample["final_vod"] = resid_na * nano * 40e3
+    sample["end_coarse"], sample["end_fine"] = end_coarse, end_fine
+    for stage, bits, end in (("cc", 7, end_coarse), ("fc", 6, end_fine)):
+        code = 1 << (bits - 1)
+        for bit in range(bits - 1, -1, -1):
+            high = code > end
+            sample[f"try_{stage}{bit}"] = 1.0 if high else -1.0
+            if high:
+                code &= ~(1 << bit)
+            if bit:
+                code |= 1 << (bit - 1)
+    for name in ("mid", "clow", "chigh", "final"):
+        sample[f"{name}_vcm"], sample[f"{name}_vc"] = 0.004, 0.85
+    sample["tone_on"], sample["tone_off"] = 0.13, 0.0
+    sample["i_other"], sample["gother_plus"], sample["gother_minus"] = 3 * resid_na * nano, 10e-3, -10e-3
+    nominal = {"pulse_out": 0.0288, "empty_out": -0.0012}
+    return sample, nominal
+
+
+def test_figures_scale_current_to_s():
+    sample, nominal = synthetic()
+    out = trim.figures(sample, nominal, -40.0, 85.0)
+    per_amp = 40e3 * 11.0 / 0.030
+    assert out["s_tt_mv"] == pytest.approx(30.0)
+    assert out["gint"] == pytest.approx(11.0)
+    assert out["offset_s"] == pytest.approx(1000e-9 * per_amp)
+    assert out["coarse_w0_s"] == pytest.approx(10e-9 * per_amp)
+    assert out["coarse_w6_s"] == pytest.approx(640e-9 * per_amp)
+    assert out["fine_step_s"] == pytest.approx(0.5e-9 * per_amp)
+    assert out["step_ratio"] == pytest.approx(20.0)
+    assert out["half_step"] == pytest.approx(0.5)
+    assert out["resid_steps"] == pytest.approx(4.0)
+    assert out["resid_s"] == pytest.approx(2e-9 * per_amp)
+    assert out["coarse_low_s"] == pytest.approx(-63.5 * 10e-9 * per_amp)
+    assert out["gain_db"] == pytest.approx(20 * math.log10(0.13 / 0.05))
+    # the other temperature reads 3x the current at 10/11 of the gain, 125 K away
+    other = 3 * 2e-9 * 40e3 * 10.0 / 0.030
+    assert out["drift_s_per_k"] == pytest.approx((other - out["resid_s"]) / 125.0)
+
+
+def test_figures_fail_when_end_codes_do_not_follow_the_trials():
+    sample, nominal = synthetic()
+    sample["end_coarse"] = 61
+    with pytest.raises(ValueError):
+        trim.figures(sample, nominal, -40.0, None)
+
+
+def test_figures_fail_when_voltage_and_current_disagree():
+    sample, nominal = synthetic()
+    sample["final_vod"] *= 2
+    with pytest.raises(ValueError):
+        trim.figures(sample, nominal, -40.0, None)
+
+
+def test_figures_fail_on_a_missing_reading():
+    sample, nominal = synthetic()
+    del sample["i_c8"]
+    with pytest.raises(ValueError):
+        trim.figures(sample, nominal, -40.0, None)

@@ -74,12 +74,13 @@ PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the 
 `signoff`, which judges every row against the locked limits. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, the detect bench at the typical corner (builds the controller first):
+The main job, the detect bench at the typical corner (builds the controller and the pulse stimulus
+first):
 
     make detect
 
-The tests: Python packages, build, pytest, `signoff run` on every configuration in `signoff/`,
-and the pending list:
+The tests: Python packages, the main job on the fresh clone, build, pytest, the error budget,
+`signoff run` on every configuration in `signoff/`, and the pending list:
 
     bash .ci/run
 
