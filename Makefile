@@ -72,5 +72,17 @@ extracted: layout
 	signoff extract signoff/jured_sq.toml jured_sq
 	$(PYTHON) layout/merge_units.py $(BUILD)/extracted/jured_sq.spice --out $(BUILD)/extracted/jured_sq_merged.spice
 
+# Crossings outside CI: every block bench, then detect, at each crossing corner of
+# sweeps/crossings.toml, one log a bench. Figures go to doc/design_notes.md by hand.
+CROSSINGS := ss_low_rc ff_high_rc ff_low_supply
+CROSSING_BENCHES := sqgain cmfb intcm integ cmp dac cdac sqoff startup detect
+.PHONY: crossings
+crossings: all
+	@mkdir -p $(BUILD)/crossings
+	@for bench in $(CROSSING_BENCHES); do for corner in $(CROSSINGS); do \
+	    signoff sim sweeps/crossings.toml $$bench --corner $$corner > $(BUILD)/crossings/$$bench.$$corner.log 2>&1 || exit 1; \
+	    head -1 $(BUILD)/crossings/$$bench.$$corner.log; \
+	done; done
+
 clean:
 	rm -rf $(BUILD)

@@ -1,11 +1,12 @@
 * Jured start-up: supply ramps from 0 to vdd in 1 us, output common mode read at 2 us
-* rst_n would rise at the end of the ramp, so the controller's 80-frame wait (4.48 us) ends at
-* 5.48 us. The deck reads Vod and the common mode there, against the settled operating point, with
-* the codes that the controller holds until then.
+* rst_n would rise at the end of the ramp, so the controller's 1400-frame wait (78.4 us) ends at
+* 79.4 us. The deck reads Vod and the common mode there, against the operating point at full
+* supply with the codes that the controller holds until then.
 .include ../cells/jured_top.spice
 
 * supply ramp from a real source
 vsup vsup 0 pwl(0 0 1u {vdd})
+vfull full 0 {vdd}
 rsup vsup vdd 0.5
 iref vdd ibias pwl(0 0 1u 10u)
 vrefs vref_s 0 0.9
@@ -27,31 +28,33 @@ xdut in_p in_n ibias vref thr_p thr_n 0 0 vdd 0 vdd
 
 .control
 set num_threads=1
-save vdd vref sq_p sq_n
-tran 1n 5.5u 0 5n uic
+save vdd vref sq_p sq_n full
+tran 5n 79.5u 0 50n uic
 let vcm_t = (v(sq_p) + v(sq_n))/2
 let vod_t = v(sq_p) - v(sq_n)
 meas tran vcm find vcm_t at=2u
 meas tran vod find vod_t at=2u
 meas tran vref_v find v(vref) at=2u
-meas tran vcm_w find vcm_t at=5.48u
-meas tran vod_w find vod_t at=5.48u
+meas tran vcm_w find vcm_t at=79.4u
+meas tran vod_w find vod_t at=79.4u
 let vcm_err_mv = (vcm - vref_v)*1000
 let vod_mv = vod*1000
-set vcm_w = $&vcm_w
-set vod_w = $&vod_w
-set vref_v = $&vref_v
-
-* settled operating point with the same codes
-op
-let vod_dc = v(sq_p) - v(sq_n)
-let vcm_wait_err_mv = ($vcm_w - $vref_v)*1000
-let vod_wait_err_s = ($vod_w - vod_dc)*1000/2.534
-let vod_dc_s = vod_dc*1000/2.534
 echo "vcm_err_mv = $&vcm_err_mv"
 echo "vod_mv = $&vod_mv"
+let vcm_wait_err_mv = (vcm_w - vref_v)*1000
 echo "vcm_wait_err_mv = $&vcm_wait_err_mv"
+set vod_w = $&vod_w
+meas tran vdd_full find v(full) at=1u
+set vdd_full = $&vdd_full
+
+* settled state: the same circuit at full supply
+alter @vsup[pwl] = [ 0 $vdd_full 1 $vdd_full ]
+alter @iref[pwl] = [ 0 10e-6 1 10e-6 ]
+op
+let vod_settled = v(sq_p) - v(sq_n)
+let vod_wait_err_s = ($vod_w - vod_settled)*1000/2.534
+let vod_settled_s = vod_settled*1000/2.534
 echo "vod_wait_err_s = $&vod_wait_err_s"
-echo "vod_dc_s = $&vod_dc_s"
+echo "vod_settled_s = $&vod_settled_s"
 .endc
 .end

@@ -4,6 +4,7 @@ import argparse
 import csv
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
@@ -30,6 +31,30 @@ AVT = offset.AVT
 DESIGN = {
     "dac_unit_a": 16.9e-9,
     "power_ma": {"bias": 0.052, "squarer": 0.470, "integrator": 0.185, "dac": 0.0013},
+}
+
+CONTROLLER = ROOT / "rtl/jured_ctrl.sv"
+CLOCK_PERIOD = 8e-9
+
+# .noise band; the spectrum is integrated from its first point, with nothing below it
+NOISE_START = 1e3
+NOISE_STOP = 100e9
+
+ERROR_RATE = 1e-3
+
+# Channel noise of the squaring pairs and copy loads only. We take the long-channel gamma of 2/3,
+# which the pairs' moderate inversion also gives through n/2. Short-channel excess would raise it
+# toward 1, and the cascodes, slices and R1, R2 add a little, so the figure is a floor.
+CHANNEL_NOISE = {"out_n": ("XMn1", "XMn2", "XMlp"), "out_p": ("XMp1", "XMp2", "XMln")}
+GAMMA = 2 / 3
+
+# Gate networks joined by a link capacitor: for each gate, its device, its bias resistors and
+# its capacitors to a quiet node, each list in parallel
+GATE_LINKS = {
+    "in_p gates": ((("XMn1", ("XRbnp",), ("XCbnp",)), ("XMp1", ("XRbpp",), ("XCbpp",))), ("XClp",)),
+    "in_n gates": ((("XMn2", ("XRbnn",), ("XCbnn",)), ("XMp2", ("XRbpn",), ("XCbpn",))), ("XCln",)),
+    "copy load gates": ((("XMln", ("XRbln1", "XRbln2"), ("XCbln1", "XCbln2")),
+                         ("XMlp", ("XRbpl1", "XRbpl2"), ("XCbpl1", "XCbpl2"))), ("XCll1", "XCll2")),
 }
 
 CONFIG = ROOT / "signoff/jured.toml"
@@ -140,7 +165,7 @@ xint out_p out_n 0 vdd vdd 0 vref vbi o_p o_n pcm pcm vdd 0 jured_int
 .control
 set num_threads=1
 set sqrnoise
-noise v(out_p,out_n) vin dec 40 1k 100g
+noise v(out_p,out_n) vin dec 40 {start:g} {stop:g}
 setplot noise1
 wrdata {out} onoise_spectrum
 .endc
@@ -148,32 +173,148 @@ wrdata {out} onoise_spectrum
 """
 
 
+def noise_deck_head():
+    """The noise deck's circuit, without its control block."""
+    return NOISE_DECK.split(".control")[0].format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), root=ROOT)
+
+
 def squarer_noise(workdir):
-    """Window-weighted sigma of the integrated squarer output (V s), from a .noise run at tt."""
+    """Frequency (Hz) and one-sided density (V^2/Hz) of the squarer's differential output noise,
+    from a .noise run at tt between NOISE_START and NOISE_STOP."""
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
     spectrum = Path(workdir) / "onoise.txt"
     deck = Path(workdir) / "noise.sp"
-    deck.write_text(NOISE_DECK.format(pdk=pdk, root=ROOT, out=spectrum))
+    deck.write_text(NOISE_DECK.format(pdk=pdk, root=ROOT, out=spectrum, start=NOISE_START, stop=NOISE_STOP))
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
     log = done.stdout + done.stderr
     if done.returncode != 0 or "rror" in log or not spectrum.exists():
         raise RuntimeError(f"the .noise run failed:\n{log[-2000:]}")
-    freq, psd = noise.read_noise_table(spectrum)
+    return read_spectrum(spectrum)
+
+
+def read_spectrum(path):
+    """Frequency (Hz) and density (V^2/Hz) of a .noise table written with sqrnoise set; a table
+    that does not span NOISE_START to NOISE_STOP fails."""
+    freq, psd = noise.read_noise_table(path)
     # sqrnoise makes wrdata write V^2/Hz; read_noise_table squares, so undo it
     psd = np.sqrt(psd)
-    freq = np.concatenate([[0.0], freq])
-    psd = np.concatenate([[psd[0]], psd])
-    return math.sqrt(noise.window_variance(freq, psd, WINDOW))
+    if not (math.isclose(freq[0], NOISE_START, rel_tol=1e-3) and math.isclose(freq[-1], NOISE_STOP, rel_tol=1e-3)):
+        raise ValueError(f"{path}: the .noise run spans {freq[0]:g} to {freq[-1]:g} Hz, "
+                         f"not {NOISE_START:g} to {NOISE_STOP:g} Hz")
+    return freq, psd
 
 
 def squarer_gain(workdir, corner):
-    """K (V^-1) and the differential output resistance (ohm) from a run of the sqgain deck."""
+    """K (V^-1), the differential output resistance (ohm) and the output time constant (s) from
+    a run of the sqgain deck."""
     deck = simulate.bench_deck(ROOT / "benches/sqgain.sp", corner, CONFIG, ROOT)
     log = simulate.run_ngspice(workdir, "sqgain", deck)
-    figures = simulate.printed(log, {"k_per_v", "rdiff_kohm"})
-    if figures["k_per_v"] <= 0 or figures["rdiff_kohm"] <= 0:
-        raise ValueError(f"sqgain printed K = {figures['k_per_v']} and rdiff = {figures['rdiff_kohm']} kohm")
-    return figures["k_per_v"], figures["rdiff_kohm"] * 1e3
+    figures = simulate.printed(log, {"k_per_v", "rdiff_kohm", "tau_ns"})
+    if min(figures.values()) <= 0:
+        raise ValueError(f"sqgain printed K = {figures['k_per_v']}, rdiff = {figures['rdiff_kohm']} kohm "
+                         f"and tau = {figures['tau_ns']} ns")
+    return figures["k_per_v"], figures["rdiff_kohm"] * 1e3, figures["tau_ns"] * 1e-9
+
+
+def gate_networks(workdir):
+    """Resistance (ohm) and capacitance (F) of the squarer's gate-network elements at tt, each
+    resistor as its kit body and head in series."""
+    path = netlist.instance_path(offset.SQUARER.read_text(), "jured_sq", "jured_sq_core")
+    inner = f"{path}." if path else ""
+    probes = {}
+    for gates, links in GATE_LINKS.values():
+        for _, resistors, capacitors in gates:
+            for name in resistors:
+                for part in ("rbody", "rhead"):
+                    probes[(name, part)] = f"@r.xsq.{inner}{name.lower()}.x0.{part}[r]"
+            for name in capacitors:
+                probes[(name, "c")] = f"@c.xsq.{inner}{name.lower()}.c1[c]"
+        for name in links:
+            probes[(name, "c")] = f"@c.xsq.{inner}{name.lower()}.c1[c]"
+    deck = noise_deck_head() + ".control\nset num_threads=1\nop\n"
+    deck += "\n".join(f"print {probe}" for probe in probes.values()) + "\n.endc\n.end\n"
+    values = simulate.printed(simulate.run_ngspice(workdir, "gates", deck), set(probes.values()))
+    elements = {}
+    for (name, _), probe in probes.items():
+        if values[probe] <= 0:
+            raise ValueError(f"{probe} = {values[probe]}")
+        elements[name] = elements.get(name, 0.0) + values[probe]
+    return elements
+
+
+def parallel(resistances):
+    return 1 / sum(1 / value for value in resistances)
+
+
+def gate_link_variance(elements, points, temperature):
+    """Window variance (A^2 s^2) of the differential output current from the bias resistors of
+    every linked gate pair, with the gate networks' own R and C and the devices' gm at tt.
+
+    Device gate capacitance is left out, which can only raise the figure.
+    """
+    total = 0.0
+    for group, (gates, links) in GATE_LINKS.items():
+        resistance = [parallel([elements[name] for name in resistors]) for _, resistors, _ in gates]
+        capacitance = [sum(elements[name] for name in capacitors) for _, _, capacitors in gates]
+        if not (math.isclose(*resistance, rel_tol=0.01) and math.isclose(*capacitance, rel_tol=0.01)):
+            raise ValueError(f"{group}: the two gate networks differ ({resistance} ohm, {capacitance} F)")
+        link = sum(elements[name] for name in links)
+        gm_first, gm_second = (points[device]["gm"] for device, _, _ in gates)
+        total += noise.linked_gates_window_variance(resistance[0], capacitance[0], link, gm_first, gm_second,
+                                                    temperature, WINDOW)
+    return total
+
+
+def thermal_floor(points, rdiff, tau, temperature):
+    """Window variance (V^2 s^2) of Vod from channel noise alone. A current into one output meets
+    rdiff / 2, as rdiff is defined for equal and opposite currents."""
+    gms = [points[name]["gm"] for names in CHANNEL_NOISE.values() for name in names]
+    density = (rdiff / 2) ** 2 * noise.channel_noise_density(gms, temperature, GAMMA)
+    return noise.white_window_variance(density, WINDOW, tau)
+
+
+def rtl_parameters(text, names):
+    """Integer parameters and localparams of a SystemVerilog module; a missing or non-integer
+    one fails."""
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", text, flags=re.S)
+    values = {}
+    for name in names:
+        found = re.findall(rf"\b(?:parameter|localparam)\s+(?:int\s+)?{name}\s*=\s*([^,;)\n]+)", text)
+        if len(found) != 1:
+            raise ValueError(f"parameter {name} is declared {len(found)} times, expected once")
+        if not re.fullmatch(r"\d+", found[0].strip()):
+            raise ValueError(f"parameter {name} = {found[0]} is not a plain integer")
+        values[name] = int(found[0])
+    return values
+
+
+def port_width(text, name):
+    """Width of a packed [N:0] port."""
+    found = re.findall(rf"\b(?:input|output)\s+logic\s+\[(\d+):0\]\s+{name}\b", text)
+    if len(found) != 1:
+        raise ValueError(f"port {name} is declared {len(found)} times with a [N:0] range, expected once")
+    return int(found[0]) + 1
+
+
+def search_frames(parameters, coarse_bits, fine_bits):
+    """Frames from the first coarse vote to the last fine vote.
+
+    The first coarse bit is voted at once; each later bit k waits COARSE_WAIT + COARSE_WAIT_STEP k
+    frames, and the first fine bit FINE_WAIT frames. Every decision takes VOTES frames.
+    """
+    if coarse_bits < 1 or fine_bits < 1 or parameters["VOTES"] < 1:
+        raise ValueError("need at least one bit in each stage and one vote")
+    coarse_wait = sum(parameters["COARSE_WAIT"] + parameters["COARSE_WAIT_STEP"] * bit
+                      for bit in range(coarse_bits - 1))
+    return coarse_wait + parameters["FINE_WAIT"] + (coarse_bits + fine_bits) * parameters["VOTES"]
+
+
+def search_length(path=CONTROLLER):
+    """Search length (s), votes a decision, and frame count, from the controller's source."""
+    text = Path(path).read_text()
+    parameters = rtl_parameters(text, ("VOTES", "COARSE_WAIT", "COARSE_WAIT_STEP", "FINE_WAIT", "FRAME_CYCLES"))
+    frames = search_frames(parameters, port_width(text, "coarse"), port_width(text, "trim"))
+    return frames * parameters["FRAME_CYCLES"] * CLOCK_PERIOD, parameters["VOTES"], frames
 
 
 def device_points(workdir, devices):
@@ -185,8 +326,7 @@ def device_points(workdir, devices):
         inner = f"{path}." if path else ""
         probes[name] = f"@m.xsq.{inner}{name.lower()}.msky130_fd_pr__{device['kind']}_01v8"
     control = ["op"] + [f"print {probe}[id] {probe}[gm] {probe}[gds]" for probe in probes.values()]
-    deck = NOISE_DECK.split(".control")[0].format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), root=ROOT)
-    deck += ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
+    deck = noise_deck_head() + ".control\nset num_threads=1\n" + "\n".join(control) + "\n.endc\n.end\n"
     log = simulate.run_ngspice(workdir, "op", deck)
     wanted = {f"{probe}[{what}]" for probe in probes.values() for what in ("id", "gm", "gds")}
     values = simulate.printed(log, wanted)
@@ -229,6 +369,44 @@ def print_offset(devices, points, k_per_v, rdiff, monte_carlo, fine_span):
           f"about 13%, so a range cut to the smaller figure would leave parts at a rail.")
 
 
+def print_noise(spectrum, elements, points, k_per_v, rdiff, tau, typical, threshold, step_max, search):
+    freq, psd = spectrum
+    signal_vs = k_per_v * AMPLITUDE**2 * PULSE_AREA_S
+    sigma_s = math.sqrt(noise.window_variance(freq, psd, WINDOW)) / signal_vs
+    start = f"{NOISE_START / 1e3:g} kHz"
+    print()
+    print(f"window-weighted squarer noise (.noise estimate, tt, {start} to {NOISE_STOP / 1e9:g} GHz, nothing "
+          f"below {start}): sigma_n = {sigma_s:.3f} S (target {(threshold - step_max / 2) / 6:.3f} S)")
+
+    temperature = 273.15 + typical[3]
+    channel = math.sqrt(thermal_floor(points, rdiff, tau, temperature)) / signal_vs
+    gates = (rdiff / 2) * math.sqrt(gate_link_variance(elements, points, temperature)) / signal_vs
+    print(f"channel thermal floor, hand analysis (pairs and copy loads, gamma {GAMMA:.2f}, gm at tt, rdiff "
+          f"{rdiff / 1e3:.1f} kohm, output tau {tau * 1e9:.2f} ns): {channel:.3f} S against .noise {sigma_s:.3f} S")
+    print(f"bias-resistor noise that the gate links do not share (bound, gate capacitance left out): {gates:.3f} S, "
+          f"with the channel floor {math.hypot(channel, gates):.3f} S")
+
+    search_time, votes, frames = search
+    corner = 1 / search_time
+    frozen, fast = noise.split_window_variance(freq, psd, WINDOW, corner)
+    print(f"trim search: {frames} frames, {search_time * 1e6:.1f} us, so noise below 1/T_search = "
+          f"{corner / 1e3:.1f} kHz is common to every vote")
+    print(f"frozen into the trim code ({start} to {corner / 1e3:.1f} kHz): sigma = "
+          f"{math.sqrt(frozen) / signal_vs:.3f} S")
+    # The part above 1/T_search is taken as independent from window to window and averaged over
+    # the votes. This reads low: noise between 1/T_search and one decision's rate is common to
+    # that decision's votes, and a majority of signs is about sqrt(pi/2) worse than a mean.
+    print(f"decision noise of the part above {corner / 1e3:.1f} kHz, sigma / sqrt({votes}) (votes as a mean of "
+          f"independent windows): {math.sqrt(fast) / signal_vs / math.sqrt(votes):.3f} S")
+
+    false_flag, miss = noise.error_rates(1.0, threshold, 0.0, sigma_s)
+    print(f"single window at {AMPLITUDE * 1e3:g} mVp, threshold {threshold:.2f} S: false-flag rate "
+          f"{false_flag:.2e} a window, miss rate {miss:.2e} a pulse (estimate)")
+    amplitude = noise.amplitude_for_rate(sigma_s, ERROR_RATE, AMPLITUDE)
+    print(f"amplitude for {ERROR_RATE:.0e} false flags and {ERROR_RATE:.0e} misses (threshold moved to suit): "
+          f"{amplitude * 1e3:.0f} mVp")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--tables", type=Path, default=ROOT / "tables")
@@ -246,13 +424,15 @@ def main(argv=None):
     if not rows:
         raise ValueError(f"{CONFIG.relative_to(ROOT)} has no sigma row on {MONTE_CARLO_FIGURE}")
     monte_carlo = offset.monte_carlo_sigma(args.values, rows)
+    search_time, votes, search_count = search_length()
 
     with tempfile.TemporaryDirectory() as scratch:
         work = args.work or Path(scratch)
         work.mkdir(parents=True, exist_ok=True)
-        k_tt, rdiff = squarer_gain(work, typical)
+        k_tt, rdiff, tau = squarer_gain(work, typical)
         points = device_points(work, devices)
-        sigma_vs = None if args.no_noise else squarer_noise(work)
+        spectrum = None if args.no_noise else squarer_noise(work)
+        elements = None if args.no_noise else gate_networks(work)
 
     design = {}
     for key, (name, count) in PAIRS_AND_LOADS.items():
@@ -316,14 +496,9 @@ def main(argv=None):
     print()
     print_offset(devices, points, k_tt, rdiff, monte_carlo, 31 * results["tt"]["step"])
 
-    if sigma_vs is not None:
-        signal_vs = k_tt * AMPLITUDE**2 * PULSE_AREA_S
-        sigma_s = sigma_vs / signal_vs
-        false_flag, miss = noise.error_rates(1.0, threshold, 0.0, sigma_s)
-        print()
-        print(f"window-weighted squarer noise (.noise estimate, tt): sigma_n = {sigma_s:.3f} S "
-              f"(target {(threshold - step_max / 2) / 6:.3f} S)")
-        print(f"false-flag rate {false_flag:.2e} a window, miss rate {miss:.2e} a pulse (estimate)")
+    if spectrum is not None:
+        print_noise(spectrum, elements, points, k_tt, rdiff, tau, typical, threshold, step_max,
+                    (search_time, votes, search_count))
     return 0
 
 

@@ -1,5 +1,6 @@
 """Window-weighted noise and detection statistics of the integrate-and-dump."""
 import math
+from statistics import NormalDist
 
 import numpy as np
 
@@ -31,6 +32,69 @@ def lorentzian_window_variance(sigma, tau, window):
     return 2 * sigma**2 * tau**2 * (ratio - 1 + math.exp(-ratio))
 
 
+def band_window_variance(freq, psd, window, low, high):
+    """Window variance of the part of a tabulated spectrum between low and high (Hz).
+
+    The density at a band edge that falls between points is interpolated in log-log, since the
+    spectra are on a logarithmic grid.
+    """
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if not low < high:
+        raise ValueError(f"band {low:g} to {high:g} Hz is empty")
+    if low < freq[0] or high > freq[-1]:
+        raise ValueError(f"band {low:g} to {high:g} Hz reaches outside the spectrum, "
+                         f"{freq[0]:g} to {freq[-1]:g} Hz")
+    inside = (freq > low) & (freq < high)
+    edges = [low, high]
+    if low > 0 and np.all(freq > 0) and np.all(psd > 0):
+        edge_psd = np.exp(np.interp(np.log(edges), np.log(freq), np.log(psd)))
+    else:
+        edge_psd = np.interp(edges, freq, psd)
+    band_freq = np.concatenate([[low], freq[inside], [high]])
+    band_psd = np.concatenate([[edge_psd[0]], psd[inside], [edge_psd[1]]])
+    return window_variance(band_freq, band_psd, window)
+
+
+def split_window_variance(freq, psd, window, split):
+    """Window variance below and above split, over the whole tabulated band."""
+    return (band_window_variance(freq, psd, window, freq[0], split),
+            band_window_variance(freq, psd, window, split, freq[-1]))
+
+
+def white_window_variance(density, window, tau=0.0):
+    """Window variance of white noise of one-sided density (V^2/Hz) behind a first-order pole."""
+    if density < 0 or tau < 0:
+        raise ValueError("density and time constant must not be negative")
+    if tau == 0:
+        return density * window / 2
+    return lorentzian_window_variance(math.sqrt(density / (4 * tau)), tau, window)
+
+
+def channel_noise_density(transconductances, temperature, gamma):
+    """Drain current noise 4 k T gamma gm summed over independent devices (A^2/Hz)."""
+    if not transconductances or any(gm <= 0 for gm in transconductances):
+        raise ValueError("need one or more positive transconductances")
+    return 4 * BOLTZMANN * temperature * gamma * sum(transconductances)
+
+
+def linked_gates_window_variance(resistance, capacitance, link, gm_first, gm_second, temperature, window):
+    """Window variance (A^2 s^2) of the differential current that two gates' bias resistors leave.
+
+    Each gate has its own bias resistor and capacitance to ground, and a link capacitor joins the
+    two. The output current gm1 v1 - gm2 v2 splits into the mean gm times the gates' difference,
+    which sees the link twice (kT over C + 2 Clink), and the gm difference times their mean
+    (kT over 2C), which the link does not touch.
+    """
+    if min(resistance, capacitance, temperature) <= 0 or link < 0:
+        raise ValueError("gate network values must be positive")
+    kt = BOLTZMANN * temperature
+    difference_c = capacitance + 2 * link
+    difference = lorentzian_window_variance(math.sqrt(2 * kt / difference_c), resistance * difference_c, window)
+    common = lorentzian_window_variance(math.sqrt(kt / (2 * capacitance)), resistance * capacitance, window)
+    return ((gm_first + gm_second) / 2) ** 2 * difference + (gm_first - gm_second) ** 2 * common
+
+
 def gaussian_tail(x):
     """Probability that a unit normal exceeds x."""
     return 0.5 * math.erfc(x / math.sqrt(2))
@@ -43,6 +107,19 @@ def error_rates(signal, threshold, residual, sigma):
     false_flag = gaussian_tail((threshold - residual) / sigma)
     miss = gaussian_tail((signal + residual - threshold) / sigma)
     return false_flag, miss
+
+
+def amplitude_for_rate(sigma, rate, amplitude):
+    """Amplitude at which both error rates equal rate, with noise sigma in units of the signal
+    at amplitude.
+
+    The threshold sits at z sigma for the false flags and the signal must reach 2 z sigma for the
+    misses. The integrated signal goes as the amplitude squared.
+    """
+    if sigma <= 0 or not 0 < rate < 0.5:
+        raise ValueError("need a positive sigma and a rate between 0 and 0.5")
+    z = NormalDist().inv_cdf(1 - rate)
+    return amplitude * math.sqrt(2 * z * sigma)
 
 
 def read_noise_table(path):

@@ -1,24 +1,39 @@
 * jured_cdac: coarse signed trim, opposite currents into the squarer's copy-load gate networks
 .subckt jured_cdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd vss
 
-* reference current vref/Rx
+* reference current vref/2 over Rx
 * Rx is res_high_po like the 10 kohm gate networks that turn these currents into gate voltage, so
-* the trim voltage (I*RB = vref*RB/Rx) does not follow the resistor's temperature coefficient.
-XMo1 od x ot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ servo input, x on the diode side because the PMOS inverts
-XMo2 gp vref ot vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMo3 od od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMo4 gp od vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMot ot vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.1 uA from the 4.4 uA vbn diode
-XMx x gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 units, 0.77 uA
-XRx1 x r1 vss sky130_fd_pr__res_high_po_0p35 l=340 $ four of 290 kohm, 1.17 Mohm for 0.77 uA at 0.9 V
-XRx2 r1 r2 vss sky130_fd_pr__res_high_po_0p35 l=340
-XRx3 r2 r3 vss sky130_fd_pr__res_high_po_0p35 l=340
-XRx4 r3 vss vss sky130_fd_pr__res_high_po_0p35 l=340
-XCm gp x sky130_fd_pr__cap_mim_m3_1 w=10 l=10 $ 0.2 pF Miller, splits the gate and x poles
+* the trim voltage (I*RB = vref/2*RB/Rx) does not follow the resistor's temperature coefficient.
+* The servo holds x with a source follower, so the 25 pF of unit gates on gp stay outside its loop.
+XRd1 vref xr vss sky130_fd_pr__res_high_po_0p35 l=390 $ 0.33 Mohm each, 1.4 uA from vref
+XRd2 xr vss vss sky130_fd_pr__res_high_po_0p35 l=390
+XMbp pb vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 4.4 uA, a copy of the vbn diode
+XMpb pb pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMot ot pb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ servo tail, 4.4 uA
+XMo1 od xr ot vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ PMOS inputs, since xr and x sit at 0.45 V
+XMo2 g x ot vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMo3 od od vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMo4 g od vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XCg g vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 $ 0.8 pF, the loop's dominant pole near 10 MHz
+XMf gp g x vss sky130_fd_pr__nfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 $ deep weak inversion, so g stays under the OTA's reach at ss
+XRx1 x rx vss sky130_fd_pr__res_high_po_0p35 l=340 $ two of 290 kohm, 0.58 Mohm for 0.77 uA at 0.45 V
+XRx2 rx vss vss sky130_fd_pr__res_high_po_0p35 l=340
+XMx gp gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 units, 0.77 uA
+
+* start-up
+* The unit gates on gp follow vdd up during a supply ramp, and the follower alone would pull them
+* down at 0.77 uA, which takes tens of microseconds. While the eight-unit sense XMsu1 carries less
+* than XMsu2's 23 nA, sr stays low, the inverter raises su and XMsu5 pulls gp down at about 2 uA.
+* It lets go at about a quarter of the unit current, and the diode XMx takes any overshoot back.
+XMsu1 sr gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=8 mult=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 96 nA when running, four times the pull-down
+XMsu2 sr vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 23 nA on the vbn diode
+XMsu3 su sr vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsu4 su sr vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsu5 gp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=19 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ about 2 uA: gp comes down in about 10 us, slowly enough that no unit overshoots
 
 * sink reference for the NMOS units
-XMpn gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnd gn gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMpn gn gp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 64 units, so gn charges its gates in about a microsecond
+XMnd gn gn vss vss sky130_fd_pr__nfet_01v8 w=1 l=16 m=64 mult=64 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * weighted units
 * Each bit has a PMOS source and an NMOS sink of equal weight. A set bit sends the source into gpl
@@ -79,6 +94,8 @@ XSN0C gpl cb0 sn0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 Cw1 gp vss 10f $ gate line along 127 source units
 Cw2 gn vss 10f
 Cw3 x vss 3f
+Cw6 g vss 2f
+Cw7 sr vss 1f
 Cw4 gln vss 5f $ runs to the squarer
 Cw5 gpl vss 5f
 .ends jured_cdac

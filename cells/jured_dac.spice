@@ -132,7 +132,7 @@ XMCF out_n vcas xf vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 p
 * One unit on out_n is half a step, because a step moves a unit from one output to the other.
 * After the search it moves the residual from [-1, 0) steps to [-1/2, 1/2); during the search it
 * runs into vdd, so the unit's current and cascode stay settled.
-XMUH xh vbu vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMUH xh vbu vss vss sky130_fd_pr__nfet_01v8 w=2 l=16 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ one unit, the same device as the steered ones
 XMCH dh vcas xh vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSHN out_n h dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMSHD vdd hb dh vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

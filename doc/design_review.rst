@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before any design work, by hand calculation from the plan's numbers and the
 kit's model parameters, and each finding below was then worked into the design. A second reading
-of the plan added C1 to C4. "Pending" means the row's test is not built yet and the item stands in
-``signoff/pending`` with its reason.
+of the plan added C1 to C4. After the first cut a transistor Monte Carlo and a reading of its
+netlists added F1 to F3, and a review of the revised plan added V1 to V5. "Pending" means the
+row's test is not built yet and the item stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -35,8 +36,8 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
        one-sided.
      - blocker
      - Symmetric correction and a DAC centred on zero.
-     - ``dac`` bench (zero crossing at code 31); symmetric search in the ``detect`` bench.
-       Forced offsets of +-20 steps: pending (trim bench)
+     - ``dac`` bench (zero crossing at code 31); ``trim`` bench: 60 mismatch samples at
+       1.62 V, ss, -40 and 85 C end off both rails of both stages
    * - R4
      - A plain diode bias at the wrong VDS leaves a pair-to-load imbalance larger than the trim
        range.
@@ -49,8 +50,8 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
    * - R5
      - No single step size serves both detection and the offset_trim row.
      - blocker
-     - Step sized for detection; offset_trim stays open through recorded attempts.
-     - ``detect`` at every corner; trim bench pending; attempts in ``doc/design_notes.md``
+     - Fine step sized for detection; a coarse stage ahead of it covers the offset.
+     - ``detect`` at every corner; ``trim`` bench; offset_trim pending (model)
    * - R6
      - The offset estimate's pair does not fit the power row.
      - major
@@ -59,8 +60,10 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
    * - R7
      - Offsets read through a saturating integrator come out too small.
      - major
-     - Offsets from the squarer's DC output and DAC steps from DC code sweeps.
-     - pending (trim bench)
+     - Offsets and every step read as current with the outputs held, scaled by the sample's own
+       differential resistance and integrator gain.
+     - ``trim`` bench; ``tests/test_trim.py`` (a clipped sweep fails, voltage and current
+       readings must agree)
    * - R8
      - A fixed threshold at 0.5 S fails at the fast corner.
      - major
@@ -80,17 +83,18 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
    * - R11
      - A half unit centres the residual by a quarter step only.
      - minor
-     - One full fixed unit on out_n. It centres the DAC's range on code 31. It cannot centre the
-       residual of the search, because it is also present during the search, so the residual
-       after the search lies in [-1, 0) steps of the comparator's zero and the budget carries it.
-     - ``dac`` bench; logic bench pending
+     - One full fixed unit on out_n centres the DAC's range on code 31. A second unit, into vdd
+       during the search and into out_n after it, moves the residual from [-1, 0) to about
+       +-1/2 step.
+     - ``dac`` bench (half_step 0.501 at tt); ``trim`` bench (row trim_residual, -0.508 to
+       +0.481 steps, listed); logic bench pending
    * - C1
      - With sigma of the offset before trim at 16 to 30 S and a +-9 S DAC range, most parts end
        the search at a rail.
      - blocker
-     - Confirmed by the error budget, which gives sigma = 71 S at tt for the present pairs and
-       loads (model). Not built yet: a coarse trim stage ahead of the 6-bit DAC.
-     - ``budget/budget.py``; pending (trim bench, offset_trim)
+     - Confirmed: sigma = 93 to 101 S by transistor Monte Carlo (extracted), 99 S by the budget.
+       A seven-bit coarse stage ahead of the DAC reaches about -550 to +460 S.
+     - ``sqoff`` bench, rows sq_offset_sigma and sq_offset_reach; ``trim`` bench
    * - C2
      - The gate links cannot share noise slower than their own RC, and channel noise of the four
        squaring devices is missing from the budget.
@@ -101,11 +105,68 @@ of the plan added C1 to C4. "Pending" means the row's test is not built yet and 
    * - C3
      - A part trimmed at one temperature drifts after warming, and nothing asks for a new search.
      - major
-     - Not built yet: a run that trims at one temperature and detects at another.
-     - pending
+     - The trim bench freezes each sample's codes at -40 C and reads them at 85 C: sigma
+       0.040 S/K, half a fine step after 1.3 K for the worst sample. A recal input restarts the
+       wait and the search.
+     - ``trim`` bench (drift_s_per_k, allowed_dt_k); the long model record: pending
    * - C4
      - The search can start before the gate biases have settled after power-up.
      - major
-     - The controller waits 80 frames (4.5 us) after rst_n before it searches, sized from the
-       0.45 us settling of the first squarer's biases.
-     - ``startup`` bench (common mode at every corner); a startup run with the search: pending
+     - The controller waits 80 frames (4.5 us) after rst_n or recal before it searches. The
+       startup bench reads Vod and the common mode at the end of that wait, with the coarse
+       stage at its reset code.
+     - ``startup`` bench at every corner (vod_wait_err_s, vcm_wait_err_mv); the record with the
+       search after a supply ramp: pending (model)
+   * - F1
+     - Monte Carlo of the first cut: sigma of the offset 103 S at tt against +-8.7 S of trim, one
+       ss sample's common mode at 0.30 V.
+     - blocker
+     - Seven-bit coarse stage on the copy loads' gates; replicas of twelve units and a larger
+       error amplifier pair, so every sample keeps its common mode.
+     - ``sqoff`` (30 seeds at every corner and at 1.62 V, ss, -40 and 85 C); ``trim`` rows
+       trim_coarse_end, trim_fine_end, trim_common_mode, trim_gain; ``detect`` row
+       detect_mismatch (three seeds)
+   * - F2
+     - The search leaves [-1, 0) steps, so at ff the pulse margin was 6.2 mV.
+     - major
+     - Half-step unit switched on after the search.
+     - ``detect`` prints both margins at every corner; ``trim`` row trim_residual
+   * - F3
+     - The integrator's common-mode loop had no stability bench.
+     - major
+     - jured_int brings out the sense output (pcm) and the load gates (pcmg), joined one level up,
+       so its loop can be broken.
+     - ``intcm`` bench at every corner (row int_cmfb_pm)
+   * - V1
+     - The coarse residual [-dc, 0) against a fine range centred on zero rails the fine DAC.
+     - blocker
+     - The fine code is parked at 8 during the coarse search; the coarse step is 35 to 45 fine
+       steps over the samples, so the fine search ends between 8 and 53.
+     - ``trim`` (end codes 8 to 48 over 60 samples); ``detect`` row detect_deep_residual (ss,
+       forced offset of -0.9 coarse step); logic bench pending
+   * - V2
+     - A steered coarse stage would load the CMFB slices with common current.
+     - blocker
+     - The coarse stage shifts the copy loads' gate voltages in opposite senses, so its current
+       stays in the gate networks and the correction is differential.
+     - ``trim`` prints the common mode and vc at mid code, at both coarse end codes and at the
+       final code; ``startup`` at ss with the coarse stage at its reset code
+   * - V3
+     - Votes average only the white part of the noise.
+     - major
+     - Each decision is the majority of 63 frames (VOTES), sized for the white part; the 1/f part
+       is carried by the model.
+     - pending (model search over a correlated noise record, logic bench with random flips)
+   * - V4
+     - A fixed-current trim drifts with gm.
+     - major
+     - The coarse trim is a gate voltage, vref times a resistor ratio (cdac bench: -28 ppm/K); a
+       recal input starts a new search.
+     - ``cdac`` row cdac_drift; ``trim`` prints the drift of each sample (sigma 0.040 S/K)
+   * - V5
+     - Reading offsets as DC voltage clips.
+     - major
+     - Outputs held at one node through 0 V meters; offset and steps read as current.
+     - ``sqoff`` and ``trim`` benches; ``tests/test_trim.py`` (a clipped sweep fails; the final
+       residual read by voltage and by current must agree within 2%)
+

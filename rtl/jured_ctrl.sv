@@ -1,8 +1,9 @@
 // Jured frame and trim controller
 //
 // Every frame is seven 125 MHz cycles: two of reset, four of integration and one in which the
-// comparator is strobed. After rst_n or recal we wait SETTLE_FRAMES frames for the squarer's
-// biases, then search the trim over empty frames with the comparator in cal (threshold zero):
+// comparator is strobed. After rst_n or recal we wait SETTLE_FRAMES frames (78 us) for the
+// biases, the slowest of which is the fine DAC's 85 nA reference, about 70 us after a supply
+// ramp. Then we search the trim over empty frames with the comparator in cal (threshold zero):
 // the coarse code MSB first with the fine code parked at FINE_PARK, then the fine code MSB
 // first. Each decision is the majority of VOTES frames. A raised code raises the differential
 // output, so a bit is kept when the comparator reads low. The search leaves the output in
@@ -16,7 +17,7 @@
 `timescale 1ns / 1ps
 
 module jured_ctrl #(
-    parameter int SETTLE_FRAMES = 80,
+    parameter int SETTLE_FRAMES = 1400,
     parameter int VOTES = 63,
     parameter int FINE_PARK = 8,
     parameter int COARSE_WAIT = 4,

@@ -69,3 +69,109 @@ def test_garbled_or_missing_table_fails(tmp_path):
         budget.read_table(write_table(tmp_path / "b.csv", ["tt,0.15"], columns="corner,l_um"))
     with pytest.raises(FileNotFoundError):
         budget.read_table(tmp_path / "absent.csv")
+
+
+CONTROLLER_TEXT = """module ctrl #(
+    parameter int VOTES = 63,
+    parameter int COARSE_WAIT = 4, // parameter int VOTES = 1
+    /* parameter int COARSE_WAIT_STEP = 3, */
+    parameter int COARSE_WAIT_STEP = 2,
+    parameter int FINE_WAIT = 8
+) (
+    output logic [6:0] coarse,
+    output logic [5:0] trim
+);
+    localparam int FRAME_CYCLES = 7;
+endmodule
+"""
+SEARCH = ("VOTES", "COARSE_WAIT", "COARSE_WAIT_STEP", "FINE_WAIT", "FRAME_CYCLES")
+
+
+def test_search_frames_hand_cases():
+    parameters = budget.rtl_parameters(CONTROLLER_TEXT, SEARCH)
+    assert parameters == {"VOTES": 63, "COARSE_WAIT": 4, "COARSE_WAIT_STEP": 2, "FINE_WAIT": 8, "FRAME_CYCLES": 7}
+    coarse, fine = budget.port_width(CONTROLLER_TEXT, "coarse"), budget.port_width(CONTROLLER_TEXT, "trim")
+    assert (coarse, fine) == (7, 6)
+    # coarse waits 4+6+8+10+12+14 = 54, fine wait 8, 13 decisions of 63 votes
+    assert budget.search_frames(parameters, coarse, fine) == 54 + 8 + 13 * 63
+    # two coarse bits: only the second waits, and only COARSE_WAIT
+    small = {"VOTES": 3, "COARSE_WAIT": 5, "COARSE_WAIT_STEP": 7, "FINE_WAIT": 2}
+    assert budget.search_frames(small, 2, 1) == 5 + 2 + 3 * 3
+
+
+@pytest.mark.parametrize("edit", [
+    ("parameter int VOTES = 63,", ""),
+    ("parameter int FINE_WAIT = 8", "parameter int FINE_WAIT = 2 * 4"),
+    ("localparam int FRAME_CYCLES = 7;", "localparam int FRAME_CYCLES = 7;\n    localparam int FRAME_CYCLES = 8;"),
+])
+def test_missing_or_garbled_parameter_fails(edit):
+    with pytest.raises(ValueError):
+        budget.rtl_parameters(CONTROLLER_TEXT.replace(*edit), SEARCH)
+
+
+def test_missing_port_fails():
+    with pytest.raises(ValueError):
+        budget.port_width(CONTROLLER_TEXT.replace("[5:0] trim", "trim"), "trim")
+
+
+def test_controller_source_parses():
+    time, votes, frames = budget.search_length()
+    assert votes >= 1 and frames > 13 * votes
+    # seven cycles of 8 ns make the 56 ns frame
+    assert time == pytest.approx(frames * 56e-9, rel=1e-6, abs=0)
+
+
+def test_thermal_floor_hand_case():
+    points = {name: {"gm": 1e-3} for names in budget.CHANNEL_NOISE.values() for name in names}
+    # six devices of 1 mS into outputs that each meet rdiff / 2 = 10 kohm, white over the window
+    density = (10e3) ** 2 * 4 * budget.noise.BOLTZMANN * 300 * (2 / 3) * 6e-3
+    assert density == pytest.approx(6.627e-15, rel=1e-3, abs=0)
+    assert budget.thermal_floor(points, 20e3, 0.0, 300) == pytest.approx(density * budget.WINDOW / 2, rel=1e-9, abs=0)
+    assert budget.thermal_floor(points, 20e3, 3e-9, 300) < density * budget.WINDOW / 2
+
+
+def gate_elements():
+    elements = {}
+    for gates, links in budget.GATE_LINKS.values():
+        for _, resistors, capacitors in gates:
+            elements.update({name: 20e3 * len(resistors) for name in resistors})
+            elements.update({name: 2e-12 / len(capacitors) for name in capacitors})
+        elements.update({name: 2e-12 / len(links) for name in links})
+    return elements
+
+
+def test_gate_link_variance_sums_three_equal_groups():
+    points = {device: {"gm": 1e-3} for gates, _ in budget.GATE_LINKS.values() for device, _, _ in gates}
+    one = budget.noise.linked_gates_window_variance(20e3, 2e-12, 2e-12, 1e-3, 1e-3, 300, budget.WINDOW)
+    assert budget.gate_link_variance(gate_elements(), points, 300) == pytest.approx(3 * one, rel=1e-9, abs=0)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_unequal_gate_networks_fail(order):
+    points = {device: {"gm": 1e-3} for gates, _ in budget.GATE_LINKS.values() for device, _, _ in gates}
+    elements = gate_elements()
+    gates, _ = budget.GATE_LINKS["in_p gates"]
+    elements[gates[order][2][0]] *= 1.5
+    with pytest.raises(ValueError):
+        budget.gate_link_variance(elements, points, 300)
+    del elements[gates[order][2][0]]
+    with pytest.raises(KeyError):
+        budget.gate_link_variance(elements, points, 300)
+
+
+def test_spectrum_table_is_read_as_power_density(tmp_path):
+    table = tmp_path / "onoise.txt"
+    table.write_text(f"{budget.NOISE_START:e} 4e-16\n1e6 1e-18\n{budget.NOISE_STOP:e} 1e-20\n")
+    freq, psd = budget.read_spectrum(table)
+    assert list(psd) == pytest.approx([4e-16, 1e-18, 1e-20], rel=1e-6, abs=0)
+    # a run that started above the stated bound must not pass as one that started at it
+    table.write_text(f"{10 * budget.NOISE_START:e} 4e-16\n{budget.NOISE_STOP:e} 1e-20\n")
+    with pytest.raises(ValueError):
+        budget.read_spectrum(table)
+
+
+def test_noise_deck_runs_from_the_stated_bound():
+    deck = budget.NOISE_DECK.format(pdk="pdk", root="root", out="out", start=budget.NOISE_START,
+                                    stop=budget.NOISE_STOP)
+    line = next(line for line in deck.splitlines() if line.startswith("noise "))
+    assert [float(word) for word in line.split()[-2:]] == [budget.NOISE_START, budget.NOISE_STOP]

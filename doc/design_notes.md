@@ -1,12 +1,14 @@
 # Design notes
 
-Each entry is a failure met while building the first cut, with its cause and the fix that went
-in. Every figure is from a schematic simulation at tt unless a corner is named, and comes from
-the block's own bench run by `signoff sim signoff/jured.toml BENCH --corner C`: sqgain, cmfb
-and startup for the squarer and bias, dac for the DAC, integ and cmp for the integrator and
-comparator, detect for the system entries. Figures of states that were since replaced come from
-those benches as they stood then. Noise and offset-before-trim figures are from the error
-budget (`make budget`, model).
+Each entry is a failure met while building the design, with its cause and the fix that went in.
+Every figure is from a simulation at tt unless a corner is named, and comes from the block's own
+bench run by `signoff sim signoff/jured.toml BENCH --corner C`: sqgain, cmfb, sqoff and startup
+for the squarer and bias, cdac and dac for the trim stages, trim for a mismatch sample's search,
+integ, intcm and cmp for the integrator and comparator, detect for the system entries. Figures
+of states that were since replaced come from those benches as they stood then. Until the squarer
+was drawn every figure is from the schematic; after it, every bench that contains the squarer
+simulates its extracted netlist (marked "extracted"). Noise figures are from the error budget
+(`make budget`, model, .noise estimate).
 
 ## Squarer and bias
 
@@ -94,6 +96,135 @@ budget (`make budget`, model).
   loop gain never reaches 0 dB, so `meas ... when` failed and the run gave no figure at all. The
   bench now searches the crossing itself and reads 0 degrees where there is none.
 
+## Mismatch and the two-stage trim
+
+- **The offset before trim dwarfed the 6-bit DAC.** The sqoff bench holds both squarer outputs at
+  one node through 0 V meters, so the offset reads as current and cannot clip. On the first cut
+  (schematic, 30 fixed seeds at tt) it gave sigma = 101 S at the squarer output, from -259 to
+  +228 S, against a DAC range of about +-8.7 S. A coarse stage (cells/jured_cdac.spice) now comes
+  ahead of the DAC: seven bits of equal PMOS sources and NMOS sinks, 12 nA a unit, steered so
+  that one copy-load gate network gains the current that the other loses. Through the 10 kohm of
+  each gate network this is a gate-voltage shift of opposite sense on the NMOS copy (out_p) and
+  the PMOS copy (out_n), so the correction is differential and follows gm over temperature as
+  the pairs' threshold offset does.
+- **A current times a resistor drifts with the resistor.** res_high_po has a first-order
+  coefficient of +514 ppm/K in the kit, so a fixed current into the gate networks would have
+  moved the trim by 6% over the temperature range. The unit current is now vref over Rx, a
+  1.17 Mohm res_high_po held at vref by a small servo, so the gate shift is vref times a resistor
+  ratio. The cdac bench reads 14.2 mV at half scale and -28 ppm/K from -40 to 85 C at tt.
+- **The first coarse range fell short of 4 sigma.** With 0.58 uA of reference current the reach
+  was -386 to +344 S at tt (schematic) against 4 sigma = 404 S. The reference went to 0.77 uA
+  (Rx from 1.56 to 1.17 Mohm), which gave -523 to +450 S.
+- **Replica mismatch lost the common mode.** With three-unit replicas one tt sample of 30 ended
+  43 mV below vref with its slices off (sqoff, schematic), because a replica's error becomes
+  common-mode current for the slices to absorb: about 20 uA sigma against their 72 uA. Twelve
+  units halved it (-6.8 to +28.3 mV), and an error amplifier pair of 8/1 um with a 5/0.6 um mirror
+  (was 4/0.5 and 2.5/0.3) took the spread to -2.7 to +14.3 mV at tt and +0.3 to +17.8 mV at ss.
+  The bias now draws about 0.24 mW, up from 0.09 mW.
+- **The search with one vote a decision ended at coarse code 96.** The coarse trim reaches the
+  squarer through the gate networks, which settle in 135 ns to 63% and 863 ns to 99.9% (a step of
+  bit 5 in a transient of the sqoff circuit, a scratch deck that is not committed), more than two
+  frames. Every decision after a change read the old code. The controller now waits 4 + 2k frames
+  before voting on coarse bit k and 8 frames before the first fine vote, which keeps the settling
+  error of a decision under 2 S (the margin that the parked fine code leaves) and under 0.05 S at
+  the fine decisions. The detect bench builds the controller with one vote a decision but the
+  product's waits, so its search takes frames 4 to 78.
+- **The search leaves [-1, 0) steps.** A half-step unit in the DAC (one unit into out_n, or into
+  vdd while the search runs) is switched on after the search. The dac bench reads 0.501 of a step
+  at tt.
+- **A time step too small at the pulse.** With the pulse 10 ns into window 81 a point of its
+  5 ps PWL fell exactly on a clock edge, and the detect transient stopped there. The pulse peaks
+  now sit 2.5 ps off the grid.
+
+- **The coarse stage's first reference rang and started late.** Its servo drove a PMOS whose gate
+  line also carries the 127 unit sources (about 20 pF) against 1.17 Mohm at its drain, two low
+  poles inside one loop. After a supply ramp the reference was not up at 10 us, and with the
+  servo's tail raised to 4.4 uA it oscillated (x swinging 0.19 to 1.54 V, a transient of the
+  cdac circuit with the supply ramped, a scratch deck that is not committed). No DC bench showed
+  it, because each starts from an operating point. The reference is now vref/2 over Rx held by a
+  PMOS-input servo and an NMOS follower, so the unit gates hang on a diode outside the loop; its
+  dominant pole is a 0.8 pF capacitor at the follower gate. A start-up branch pulls the unit
+  gates down at about 2 uA until eight sense units carry a quarter of their current, which
+  brings the reference up in about 5 us without an overshoot. A first version that pulled them
+  down at 10 uA and released on gn overshot, and the coarse currents it released pulled the
+  squarer's common mode 400 to 680 mV away at 2 us (startup row). The sink reference gn follows
+  within about 15 us at ss.
+- **The fine DAC's reference needs about 70 us after a supply ramp.** Its 85 nA chain charges
+  the 85 unit gates on vbu slowly. The startup bench now compares Vod at the end of the wait with
+  the operating point at full supply: with an 18 us wait it read 5.9 S short at tt, exactly the
+  fine code's share. A transient to 200 us (scratch copy of the startup deck) settled between 60
+  and 80 us, so the controller now waits 1400 frames (78 us) after rst_n or recal.
+
+### Trim attempts: the residual within half a fine step
+
+The trim bench (benches/trim.py, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, run
+`signoff sim signoff/jured.toml trim --corner ss --samples 30`) ends every sample off both rails
+of both stages (coarse 42 to 89, fine 8 to 48) with the common mode within -4.0 to +9.3 mV and the
+gain 6.2 to 11.0 dB. The DC residual after the half step is -0.508 to +0.481 fine steps: two
+samples at 85 C lie 1.6% and 0.8% of a step beyond -0.5.
+
+| attempt | what changed | residual, worst of 60 (fine steps) |
+|---|---|---|
+| 1 | half-step unit of one DAC unit (w=2 l=16), the same device as the steered ones | -0.508 |
+| 2 | half-step unit from three w=6 l=16 devices in series, nine times the area | not run: the dac bench read 0.661 of a step at tt, the stack does not scale like one long device |
+| 3 | the same stack at w=4.5 | not run: 0.453 to 0.490 of a step over the five corners (dac bench), worse tracking than the single unit's mismatch |
+
+Both misses are samples whose search ended exactly one step below zero (pre-half residual
+-1.0005 and -1.0 steps) and whose half-step unit came out 1.2% and 2.4% short. The search can only
+bound the residual by the local step, so a sample whose local step exceeds the mean step, or
+whose half unit is short, can end just outside half a mean step whatever the sizing. The row
+stays unmet with its best figure (-0.508) and is listed in signoff/pending.
+
+### Drift after trim
+
+The same run freezes each -40 C sample's codes and reads them at 85 C. The residual moves by
+-0.099 to +0.094 S/K (sigma 0.040 S/K, S of the integrated output), so a part trimmed cold reads
+-12.5 to +11.8 S when hot. Half a fine step is used up after 1.3 K for the worst sample and about
+15 K on average. The coarse stage follows gm, but the offset also has a current-factor part and
+the fine DAC is a fixed current, and neither follows. A new search (recal) is needed after a few
+kelvin, which the datasheet states.
+
+## Drawn squarer
+
+The squarer with its CMFB is drawn by layout/jured_sq.py (gdstk) and passes Magic DRC, KLayout
+DRC and netgen LVS; `signoff run signoff/jured_sq.toml` ends SIGNOFF PASS with the gain row met
+on Magic's extracted netlist at every corner.
+
+| failure | cause | fix |
+|---|---|---|
+| Magic LU.2 (65 places) and LU.3 (8 places): diffusion more than 15 um from a tap | rows of about 45 um had taps only at their ends | each row's rail bus is its outermost bus and sits on a tap stripe along the whole row |
+| li.5 in KLayout and Magic: li1 enclosure of licon | the last contacts of the tap stripe came too close to the li1 end | the contact array is centred with a 0.3 um margin |
+| LVS: XMe1 to XMe4 of different size | the CMFB was resized in the schematic while the layout was drawn | the ABBA rows were redrawn with 4/1 and 2.5/0.6 um fingers |
+| ideal wire-load capacitors in the schematic | an ideal element fails LVS | removed once the layout matched |
+
+- **The extracted squarer loses gain at ff.** The gate nodes carry 31 to 50 fF each, about 18 fF
+  of it MIM bottom plate, and sq_gain at ff falls from 6.25 dB (schematic) to 5.79 dB. The 0 dB row
+  holds everywhere; the 6 dB stretch row is missed at ff. Shorter gate spines took ff from 5.38 to
+  5.79 dB; turning CB around (gate on the top plate) gained only 0.1 dB in a scratch copy, because
+  the bottom plate then loads the 50 ohm input.
+- **The system benches slowed down.** Magic extracts each unit transistor on its own, 470 devices
+  where the schematic has 19, and the detect bench had not finished at tt after 10 minutes. layout/merge_units.py
+  merges parallel units into m=N devices and keeps every capacitor of the extraction, and
+  jured.toml simulates that netlist (make extracted): sq_gain at tt reads 8.02 dB on both.
+- **Every operating point needs gmin stepping.** Newton fails from any start, even from the
+  solution of the previous point of a DC sweep, so each operating point costs about 2 s at ss.
+  Bias and coarse stage alone do it too, and a fixed gate voltage in place of the coarse stage's
+  servo removes it there; in the squarer the cause was not isolated. The trim bench therefore
+  visits only the codes that it needs (about 40 operating points a sample) instead of sweeping
+  every code. It takes 53 s a sample at ss with the merged netlist, against 2.5 minutes with the
+  unit-by-unit one.
+- **The tone's DC shift settles slowly.** With the integrator in reset, K read 49.4 V^-1 from a
+  tone averaged over 20 to 30 ns and 52.9 V^-1 over 40 to 60 ns (schematic), because the gate
+  networks (40 ns) move with the tone. The trim bench takes S from its own nominal tt run by
+  integrating one 30 mVp pulse against an empty window, the definition of S: 28.7 mV (extracted),
+  close to the detect bench's 29.1 mV.
+- **The cmfb bench's two copies shared the gate biases.** The first cut broke the loop in a
+  second squarer copy that shared vgn and vgp with a closed one, and read 72 degrees at 53 MHz.
+  The squarer now brings the error amplifier's output (vc) and the slice gates (vcs) out as two
+  ports that jured_top joins, and the bench breaks the loop of the one instance: 91 degrees at
+  20 MHz (schematic, tt), with the same 71 dB of DC loop gain. Putting a closed copy back on the
+  same vgn and vgp restored 72 degrees, so the difference came from the second copy.
+
 ## Crossings
 
 Each block bench ran once outside CI at four crossings of the specification's ranges, with
@@ -118,15 +249,30 @@ the pulse margin there is still 9.6 mV. The passive corners against the transist
 |---|---|---|
 | 1 | first cut: separate load biases, replicas filtered by 50 kohm and 2 pF | 7.7 S |
 | 2 | loads copy the pairs on shared gate biases (bias noise becomes common mode) | 1.35 S |
+| 3 | more gate area on the NMOS pair and its copy at L = 0.15 um (60 units a half, copy 120, gm matched to the PMOS pair), CB 4 pF, CL 8 pF | 0.666 S |
 
-Figures from `make budget` (.noise of bias, squarer, DAC and integrator at tt, weighted by
+Figures from the budget's .noise deck (bias, squarer, DAC and integrator at tt, weighted by
 abs(T sinc(fT))^2 from 1 kHz to 100 GHz). A per-device breakdown of attempt 2 puts about 69% in
 the 1/f noise of the NMOS pair and its copy on out_p (both L = 0.15 um), about 20% in the thermal
-noise of the gate resistors, and under 0.1% in the bias. Candidates for a third attempt are more
-NMOS gate area (fT has room, gm matching to the PMOS pair is the constraint) and subtracting an
-empty window. The figure is not closed.
+noise of the gate resistors, and under 0.1% in the bias. Attempt 3 was simulated on a private
+copy of the squarer and bias, with the same deck (attempt 2 reads 1.265 S there because K has
+since risen to 56.3 V^-1). Longer channels did not help: at fixed gm, fT falls about as 1/(W L)
+and 1/f noise per unit of gate capacitance grows, so L = 0.25 um at 30 units gave 0.948 S and
+L = 0.3 um fell to 4.5 GHz. Attempt 3 leaves 56% of the noise in the same 1/f, 16% in the gate
+resistors and 21% in channel noise. Its pair's fT is 5.05 GHz at ss, just above the 5 GHz that
+the plan asks, start-up at ss is 424 mV short at 1.5 us (within 5 mV at 2 us), the gate
+capacitors grow from about 12,300 to 32,600 um^2, and the Pelgrom offset falls from 109 to 77 S.
+A version with 54 units (0.695 S) keeps 5.44 GHz at ss. Neither is in the product yet: the drawn
+core, the trim stages and every row would have to be redone with it. The figure is not closed
+and stays listed with the product's 1.35 S.
 
-### Offset before trim (offset_trim, model)
+### Offset before trim
 
-The budget's Pelgrom estimate is sigma = 71 S at tt against a DAC range of about +-8.7 S. No
-attempt has been made yet; the trim bench and a coarse stage are pending.
+The transistor Monte Carlo (sqoff, 30 seeds, extracted squarer) gives sigma of the offset at the
+squarer output of 92.7 S at tt, 101 S at ss, 95.2 S at ss and 85 C, 81.7 S at ff, 95.4 S at sf
+and 89.6 S at fs, with extremes from -214 to +173 S. The budget's Pelgrom estimate is 99 S at tt (`make
+budget`, model). The coarse stage reaches about -550 to +460 S, and sigma of each sample's
+offset over the reach on its side is 0.19 at every corner, so the reach covers more than
+5 sigma. Changes that did not move sigma: the replicas and the error amplifier (they act on the
+common mode), and drawing the squarer (92.7 S extracted against 101 S schematic is within the
+13% that 30 samples allow). The noise attempt above would lower it to about 77 S.
