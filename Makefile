@@ -27,14 +27,14 @@ $(BUILD)/rtl/jured_ctrl_gl.spice: rtl/jured_ctrl.sv flow/synth.ys flow/gl_spice.
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -s flow/synth.ys
 	$(PYTHON) flow/gl_spice.py $(BUILD)/rtl/jured_ctrl_gl.json $(HD)/spice/sky130_fd_sc_hd.spice --out $@
 
-# Pulse peaks 10 ns into the windows of frames 81 (30 mVp) and 83 (20 mVp): frame n starts at
+# Pulse peaks 10 ns into the windows of frames 93 (30 mVp) and 95 (20 mVp): frame n starts at
 # 8 ns + n*56 ns and its window opens 16 ns later. benches/detect.sp reads the same frames.
 # Each peak sits 2.5 ps off the 5 ps grid, so that no point of the PWL falls on a clock edge: a
 # shared breakpoint there stopped the transient with a time step too small.
 stimulus: $(BUILD)/stim/detect_pulses.spice
 
 $(BUILD)/stim/detect_pulses.spice: benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py --pulse 0.030@4570.0025e-9 --pulse 0.020@4682.0025e-9 --out $@
+	$(PYTHON) benches/stimulus.py --pulse 0.030@5242.0025e-9 --pulse 0.020@5354.0025e-9 --out $@
 
 tables:
 	$(PYTHON) budget/sweep_tables.py --out tables
@@ -42,10 +42,16 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole; the pending list is printed whatever the verdict
+# every configuration in signoff/, whole and side by side, each log printed in turn; the pending
+# list is printed whatever the verdict
 signoff: all
-	@status=0; for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    signoff run $$config || status=1; \
+	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
+	    name=$$(basename $$config .toml); \
+	    signoff run $$config > $(BUILD)/logs/signoff.$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
+	done; \
+	for entry in $$pids; do \
+	    wait $${entry%%:*} || status=1; cat $(BUILD)/logs/signoff.$${entry#*:}.log; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -56,7 +62,7 @@ budget:
 	$(PYTHON) budget/budget.py
 
 detect: rtl stimulus extracted
-	signoff sim signoff/jured.toml detect --corner tt
+	signoff sim signoff/jured.toml detect --corner tt --samples 0
 
 # drawn squarer (the script takes a second, so it always runs) and its plan view for the docs
 .PHONY: layout layout_png

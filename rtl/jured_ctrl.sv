@@ -11,9 +11,10 @@
 // frame, det carries the comparator's decision of each frame.
 //
 // The coarse trim reaches the squarer through its gate networks, which settle with a time
-// constant near 135 ns (2.4 frames). After each coarse change we therefore skip
-// COARSE_WAIT + COARSE_WAIT_STEP * k frames before voting on bit k (the change just made is
-// 2^k coarse steps), and FINE_WAIT frames before the first fine vote.
+// constant near 135 ns (2.4 frames) and leave a tail of 0.2% after 1 us. After each coarse
+// change we therefore skip COARSE_WAIT + COARSE_WAIT_STEP * k frames before voting on bit k
+// (the change just made is 2^k coarse steps), and FINE_WAIT frames before the first fine vote,
+// where the tail of the last coarse steps must be below a third of a fine step.
 `timescale 1ns / 1ps
 
 module jured_ctrl #(
@@ -22,7 +23,7 @@ module jured_ctrl #(
     parameter int FINE_PARK = 8,
     parameter int COARSE_WAIT = 4,
     parameter int COARSE_WAIT_STEP = 2,
-    parameter int FINE_WAIT = 8
+    parameter int FINE_WAIT = 20
 ) (
     input  logic       clk,
     input  logic       rst_n,

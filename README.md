@@ -3,9 +3,12 @@
 Jured is the energy-detection baseband of a non-coherent impulse-radio UWB receiver, a hard IP
 in SKY130 for 1.62 to 1.98 V and -40 to 85 C. It squares the 3 to 5 GHz differential pulse from
 the LNA in a complementary squarer, integrates the result over a 32 ns window and decides pulse
-or no pulse with a StrongARM comparator. A 6-bit trim DAC at the squarer outputs is set at
-start-up by a successive-approximation search over empty windows, run by a small SystemVerilog
-controller. Its main figure is detection of a single 30 mVp pulse at every corner.
+or no pulse with a StrongARM comparator. Mismatch leaves the squarer with an offset of about
+100 S (S is the integrated 30 mVp signal), so the output is trimmed in two stages: a 7-bit
+coarse stage shifts the gate voltages of the squarer's copy loads, and a 6-bit current-steering
+DAC at the outputs finishes the job. A small SystemVerilog controller searches both codes over
+empty windows after power-up or recal, then switches on a half-step unit that centres the
+residual. Its main figure is detection of a single 30 mVp pulse at every corner.
 
 ```
       ibias (10 uA)                 vref (0.9 V)                 thr_p / thr_n
@@ -13,24 +16,34 @@ controller. Its main figure is detection of a single 30 mVp pulse at every corne
       [jured_bias] --- replica biases ---+                             |
            |                             v                             v
  in_p/in_n -> [jured_sq] -----------> out_p/out_n -> [jured_int] -> o_p/o_n -> [jured_cmp] -> q
- 100 ohm       NMOS pair -> out_n,        ^            gm stage,      4-input StrongARM,
-               PMOS pair -> out_p,        |            MIM hold,      SR latch,
-               5T CMFB, two slices   [jured_dac]       int / rst      cal: threshold 0
-                                      6-bit, centred     ^  ^             |
-                                          ^              |  |             |
-                                          +-- trim -- [jured_ctrl] <------+  clk 125 MHz, rst_n
-                                                        det, cal_done, cal_rail
+ 100 ohm       NMOS pair -> out_n,   ^        ^        gm stage,      4-input StrongARM,
+               PMOS pair -> out_p,   |        |        MIM hold,      SR latch,
+               copy loads, 5T CMFB   |   [jured_dac]   int / rst      cal: threshold 0
+                                     |    6-bit, half    ^  ^             |
+                  gln/gpl      [jured_cdac]   step       |  |             |
+                  (copy gates)   7-bit coarse  ^         |  |             |
+                                     ^         |         |  |             |
+                                     +-- coarse, trim, half -- [jured_ctrl] <--+  clk 125 MHz,
+                                                        det, cal_done, cal_rail    rst_n, recal
 ```
 
 | block | file | what it holds |
 |---|---|---|
 | jured_bias | cells/jured_bias.spice | replica biases for the pairs and loads, vbi and vbd |
-| jured_sq | cells/jured_sq.spice | complementary squarer, gate links, cascode loads, 5T CMFB with two correction slices |
-| jured_dac | cells/jured_dac.spice | 63 steered units and one fixed unit on out_n, zero at code 31 |
-| jured_int | cells/jured_int.spice | degenerated gm stage, MIM hold capacitors, transmission-gate reset |
+| jured_sq | cells/jured_sq.spice, layout/jured_sq.py | complementary squarer, gate links, copy loads, 5T CMFB with two correction slices; drawn in common centroid |
+| jured_cdac | cells/jured_cdac.spice | 7-bit coarse trim: opposite currents into the copy loads' gate networks, from vref/2 over a res_high_po |
+| jured_dac | cells/jured_dac.spice | 63 steered units, one fixed unit on out_n (zero at code 31), one half-step unit |
+| jured_int | cells/jured_int.spice | degenerated gm stage, MIM hold capacitors, transmission-gate reset, common-mode loop |
 | jured_cmp | cells/jured_cmp.spice | StrongARM with signal and threshold pairs, NAND SR latch |
-| jured_ctrl | rtl/jured_ctrl.sv | frames, settling wait, SAR search, detection flag |
+| jured_ctrl | rtl/jured_ctrl.sv | frames, 1400-frame settling wait, coarse then fine search with votes and settling waits, half step, recal, detection flag |
 | jured_top | cells/jured_top.spice | the blocks and their kit-cell drivers, included by the system benches |
+
+![jured_sq layout](doc/jured_sq_layout.png)
+
+The drawn squarer (layout/jured_sq.py, `make layout`; plot by `make layout_png`) passes Magic
+DRC, KLayout DRC and netgen LVS in `signoff run signoff/jured_sq.toml`. Every bench in
+`signoff/jured.toml` that contains the squarer simulates its extracted netlist, with Magic's
+unit transistors merged into m=N devices and every extracted capacitor kept (`make extracted`).
 
 ## Results
 

@@ -125,10 +125,17 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   squarer through the gate networks, which settle in 135 ns to 63% and 863 ns to 99.9% (a step of
   bit 5 in a transient of the sqoff circuit, a scratch deck that is not committed), more than two
   frames. Every decision after a change read the old code. The controller now waits 4 + 2k frames
-  before voting on coarse bit k and 8 frames before the first fine vote, which keeps the settling
-  error of a decision under 2 S (the margin that the parked fine code leaves) and under 0.05 S at
-  the fine decisions. The detect bench builds the controller with one vote a decision but the
-  product's waits, so its search takes frames 4 to 78.
+  before voting on coarse bit k, which keeps the settling error of a decision under the 2 S
+  margin that the parked fine code leaves. The detect bench builds the controller with one vote a
+  decision but the product's waits.
+- **The deep-residual case missed detection at ss.** With the coarse search forced to end 0.9 of
+  a coarse step below zero (detect_deep_residual, -345 nA at the squarer outputs), the fine search
+  ended at code 31 instead of about 34 and left the empty window at -21.8 mV, so the pulse
+  cleared the threshold by 0.14 mV and was not flagged. Behind the 135 ns settling there is a
+  tail: a coarse MSB step is 96% settled at 0.5 us and 99.8% at 1 us (a transient of the sqoff
+  circuit at ss, a scratch deck that is not committed). With 8 frames of wait, the last two
+  coarse steps still pushed the first fine decision by about two fine steps. The wait before the
+  first fine vote is now 20 frames (1.1 us), and the detect bench's search takes frames 4 to 90.
 - **The search leaves [-1, 0) steps.** A half-step unit in the DAC (one unit into out_n, or into
   vdd while the search runs) is switched on after the search. The dac bench reads 0.501 of a step
   at tt.
@@ -149,6 +156,12 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   down at 10 uA and released on gn overshot, and the coarse currents it released pulled the
   squarer's common mode 400 to 680 mV away at 2 us (startup row). The sink reference gn follows
   within about 15 us at ss.
+- **With the first reference, two of three mismatch seeds failed detection.** The detect bench
+  at tt with seeds 1 to 3 ended seed 2 at coarse 83 with the fine code at its rail and seed 3 at
+  coarse 43 (the DC search of the same seed at ss ends at 67), and the crossing at ff, 1.98 V,
+  85 C with high R and C railed the integrator. The coarse stage was the only change between
+  those runs and the next ones: with the follower reference all three seeds flag the pulse and
+  stay quiet (coarse 44 to 83, fine 7 to 34).
 - **The fine DAC's reference needs about 70 us after a supply ramp.** Its 85 nA chain charges
   the 85 unit gates on vbu slowly. The startup bench now compares Vod at the end of the wait with
   the operating point at full supply: with an 18 us wait it read 5.9 S short at tt, exactly the
@@ -157,32 +170,34 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
 
 ### Trim attempts: the residual within half a fine step
 
-The trim bench (benches/trim.py, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, run
-`signoff sim signoff/jured.toml trim --corner ss --samples 30`) ends every sample off both rails
-of both stages (coarse 42 to 89, fine 8 to 48) with the common mode within -4.0 to +9.3 mV and the
-gain 6.2 to 11.0 dB. The DC residual after the half step is -0.508 to +0.481 fine steps: two
-samples at 85 C lie 1.6% and 0.8% of a step beyond -0.5.
+The trim bench (benches/trim.py, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, run in
+`bash .ci/run` by `signoff run signoff/jured.toml`) ends every sample off both rails of both
+stages (coarse 42 to 89, fine 8 to 45) with the common mode within -4.0 to +9.3 mV of vref and vc
+within 0.78 to 0.99 V at mid code, at both coarse end codes and at the final code, and with the
+gain at the final code from 6.2 to 11.0 dB. The coarse step is 31 to 47 fine steps over the
+samples. The DC residual after the half step is -0.552 to +0.487 fine steps: two samples at 85 C
+lie beyond -1/2.
 
 | attempt | what changed | residual, worst of 60 (fine steps) |
 |---|---|---|
-| 1 | half-step unit of one DAC unit (w=2 l=16), the same device as the steered ones | -0.508 |
+| 1 | half-step unit of one DAC unit (w=2 l=16), the same device as the steered ones | -0.508 with the first coarse reference, -0.552 with the follower reference |
 | 2 | half-step unit from three w=6 l=16 devices in series, nine times the area | not run: the dac bench read 0.661 of a step at tt, the stack does not scale like one long device |
 | 3 | the same stack at w=4.5 | not run: 0.453 to 0.490 of a step over the five corners (dac bench), worse tracking than the single unit's mismatch |
 
-Both misses are samples whose search ended exactly one step below zero (pre-half residual
--1.0005 and -1.0 steps) and whose half-step unit came out 1.2% and 2.4% short. The search can only
-bound the residual by the local step, so a sample whose local step exceeds the mean step, or
-whose half unit is short, can end just outside half a mean step whatever the sizing. The row
-stays unmet with its best figure (-0.508) and is listed in signoff/pending.
+The misses are samples whose search ended one local step below zero where that step is longer
+than the mean (sample 26 at 85 C: -1.039 mean steps before the half step, and a half step of
+0.487), or whose half unit came out short. The search can only bound the residual by the local
+step, so such a sample ends just outside half a mean step whatever the sizing. The row stays
+unmet with its best figure and is listed in signoff/pending.
 
 ### Drift after trim
 
 The same run freezes each -40 C sample's codes and reads them at 85 C. The residual moves by
--0.099 to +0.094 S/K (sigma 0.040 S/K, S of the integrated output), so a part trimmed cold reads
--12.5 to +11.8 S when hot. Half a fine step is used up after 1.3 K for the worst sample and about
-15 K on average. The coarse stage follows gm, but the offset also has a current-factor part and
+-0.112 to +0.093 S/K (sigma 0.042 S/K, S of the integrated output), so a part trimmed cold reads
+-14.0 to +11.7 S when hot. Half a fine step is used up after 1.2 K for the worst sample and about
+20 K on average. The coarse stage follows gm, but the offset also has a current-factor part and
 the fine DAC is a fixed current, and neither follows. A new search (recal) is needed after a few
-kelvin, which the datasheet states.
+kelvin, which the datasheet must state.
 
 ## Drawn squarer
 
@@ -227,8 +242,9 @@ on Magic's extracted netlist at every corner.
 
 ## Crossings
 
-Each block bench ran once outside CI at four crossings of the specification's ranges, with
-`signoff sim signoff/jured.toml BENCH --corner C --at NAME=VALUE` (schematic). Every row held:
+Each block bench ran once outside CI at four crossings of the specification's ranges on the
+first cut, with `signoff sim signoff/jured.toml BENCH --corner C --at NAME=VALUE` (schematic).
+Every row held:
 
 | crossing | sq_gain dB | cmfb_pm deg | cmfb_vcm mV | startup mV | int_linearity % | detect ok, S mV |
 |---|---|---|---|---|---|---|
@@ -237,9 +253,22 @@ Each block bench ran once outside CI at four crossings of the specification's ra
 | ff, -40 C | 9.3 | 70.9 | -1.0 | -1.2 | 3.7 | 1, 43.6 |
 | ss, 1.98 V | 11.4 | 65.6 | 0.3 | -0.4 | 1.8 | not run |
 
-S at ss, 85 C is 0.71 of S at tt, below the 0.8 that the plan budgets for one fixed threshold;
-the pulse margin there is still 9.6 mV. The passive corners against the transistor corners
-(for example ss with low resistors and capacitors) were not run.
+On the trimmed design with the squarer extracted, `make crossings` (sweeps/crossings.toml, one
+run a bench and crossing, nominal, logs in build/crossings/) ran the passives against the
+transistors and the fast corner at the lowest supply. Every row of the specification held:
+
+| crossing | sq_gain dB | cmfb_pm deg | int_cmfb_pm deg | int_linearity % | startup mV | cdac ppm/K | detect ok, S mV, pulse and empty margins mV |
+|---|---|---|---|---|---|---|---|
+| ss, 1.62 V, -40 C, low R and C | 7.9 | 71.5 | 46.6 | 5.3 | 4.6 | 64 | 1, 38.1, 30.4 and 7.6 |
+| ff, 1.98 V, 85 C, high R and C | 7.9 | 96.8 | 53.5 | 1.1 | -0.7 | -7 | 1, 21.2, 2.2 and 19.0 |
+| ff, 1.62 V, 85 C, low R and C | 5.4 | 73.4 | 50.8 | 3.1 | 2.4 | 12 | 1, 23.5, 14.0 and 9.6 |
+
+Two figures are thin. S at ff with high R and C is 0.74 of S at tt (28.4 mV, detect), and at ss,
+85 C it was 0.71 on the first cut, both below the 0.8 that one fixed threshold is budgeted for;
+the pulse margin at ff with high R and C is 2.2 mV. The integrator's common-mode margin at ss
+with low R and C is 46.6 degrees against 45. The 6 dB stretch gain is missed at ff, 1.62 V
+(5.4 dB). The first run of the detect bench at ff with high R and C, with the first coarse
+reference, railed the integrator; that case is in the notes above.
 
 ## Open figures and attempts
 
@@ -264,7 +293,16 @@ the plan asks, start-up at ss is 424 mV short at 1.5 us (within 5 mV at 2 us), t
 capacitors grow from about 12,300 to 32,600 um^2, and the Pelgrom offset falls from 109 to 77 S.
 A version with 54 units (0.695 S) keeps 5.44 GHz at ss. Neither is in the product yet: the drawn
 core, the trim stages and every row would have to be redone with it. The figure is not closed
-and stays listed with the product's 1.35 S.
+and stays listed with the product's figure.
+
+The budget now integrates strictly from its 1 kHz lower bound (it used to hold the 1 kHz density
+flat down to DC), which gives 1.33 S for the product. Beside it, `make budget` prints a hand
+floor of channel thermal noise in the pairs and copy loads (0.29 S), a bound on the gate-resistor
+noise that the links do not share (0.66 S), the part of the noise slower than the 49 us search
+that freezes into the trim code (0.48 S from 1 kHz to 20 kHz, a lower figure since nothing below
+1 kHz is simulated), the decision noise of the faster part after 63 votes (0.16 S, votes taken
+as a mean), and the amplitude at which both error rates are 1e-3 with the threshold moved to
+suit: 86 mVp. At 30 mVp a single window is missed 32% of the time and an empty one flagged 39%.
 
 ### Offset before trim
 
