@@ -86,8 +86,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - One full fixed unit on out_n centres the DAC's range on code 31. A second unit, into vdd
        during the search and into out_n after it, moves the residual from [-1, 0) to about
        +-1/2 step.
-     - ``dac`` bench (half_step 0.501 at tt); ``trim`` bench (row trim_residual, -0.508 to
-       +0.481 steps, listed); logic bench pending
+     - ``dac`` bench (half_step 0.501 at tt); ``trim`` bench (row trim_residual, -0.552 to
+       +0.487 steps, listed); logic bench pending
    * - C1
      - With sigma of the offset before trim at 16 to 30 S and a +-9 S DAC range, most parts end
        the search at a rail.
@@ -106,14 +106,15 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - A part trimmed at one temperature drifts after warming, and nothing asks for a new search.
      - major
      - The trim bench freezes each sample's codes at -40 C and reads them at 85 C: sigma
-       0.040 S/K, half a fine step after 1.3 K for the worst sample. A recal input restarts the
+       0.042 S/K, half a fine step after 1.2 K for the worst sample. A recal input restarts the
        wait and the search.
      - ``trim`` bench (drift_s_per_k, allowed_dt_k); the long model record: pending
    * - C4
      - The search can start before the gate biases have settled after power-up.
      - major
-     - The controller waits 80 frames (4.5 us) after rst_n or recal before it searches. The
-       startup bench reads Vod and the common mode at the end of that wait, with the coarse
+     - The controller waits 1400 frames (78 us) after rst_n or recal before it searches, sized
+       from the fine DAC's reference, the slowest to start. The startup bench reads Vod and the
+       common mode at the end of that wait against the settled operating point, with the coarse
        stage at its reset code.
      - ``startup`` bench at every corner (vod_wait_err_s, vcm_wait_err_mv); the record with the
        search after a supply ramp: pending (model)
@@ -140,10 +141,10 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
    * - V1
      - The coarse residual [-dc, 0) against a fine range centred on zero rails the fine DAC.
      - blocker
-     - The fine code is parked at 8 during the coarse search; the coarse step is 35 to 45 fine
-       steps over the samples, so the fine search ends between 8 and 53.
-     - ``trim`` (end codes 8 to 48 over 60 samples); ``detect`` row detect_deep_residual (ss,
-       forced offset of -0.9 coarse step); logic bench pending
+     - The fine code is parked at 8 during the coarse search; the coarse step is 31 to 47 fine
+       steps over the samples, so the fine search ends between 8 and 55.
+     - ``trim`` (fine end codes 8 to 45 over 60 samples); ``detect`` row detect_deep_residual
+       (ss, forced offset of -0.9 coarse step); logic bench pending
    * - V2
      - A steered coarse stage would load the CMFB slices with common current.
      - blocker
@@ -162,7 +163,7 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - major
      - The coarse trim is a gate voltage, vref times a resistor ratio (cdac bench: -28 ppm/K); a
        recal input starts a new search.
-     - ``cdac`` row cdac_drift; ``trim`` prints the drift of each sample (sigma 0.040 S/K)
+     - ``cdac`` row cdac_drift; ``trim`` prints the drift of each sample (sigma 0.042 S/K)
    * - V5
      - Reading offsets as DC voltage clips.
      - major

@@ -47,38 +47,57 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 ## Results
 
-Every figure below is from a schematic simulation (junction areas and estimated wire loads,
-no layout yet) by `signoff sim signoff/jured.toml BENCH --corner C`, or from the error budget
-(`make budget`, model), as marked. Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C),
-ff (1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C).
+Every figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a
+clean clone (run: `bash .ci/run` on commit 246adcc), unless another run is named. The squarer is simulated from its
+extracted layout (Magic, capacitance, parallel units merged) and every other block from its
+schematic with junction areas and estimated wire loads; the figures are marked "extracted
+squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R
+and C), sf and fs (1.8 V, 27 C).
 
-| row | limit | tt | ss | ff | sf | fs | source |
-|---|---|---|---|---|---|---|---|
-| detect (30 mVp flagged, empty windows quiet) | 1 | 1 | 1 | 1 | 1 | 1 | schematic, detect |
-| S, integrated 30 mVp pulse (mV) | | 30.5 | 36.7 | 26.7 | 31.6 | 29.1 | schematic, detect |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 18.6 | 24.7 | 6.2 | 19.8 | 17.0 | schematic, detect |
-| empty-window margin (mV) | > 0 | 11.9 | 11.9 | 20.4 | 11.8 | 12.0 | schematic, detect |
-| trim end code (cal_rail 0 everywhere) | | 31 | 31 | 30 | 31 | 31 | schematic, detect |
-| detect_20mv (stretch) | 1 | 1 | 1 | 0 | 1 | 1 | schematic, detect |
-| sq_gain (dB) | >= 0 | 8.4 | 11.0 | 6.3 | 8.6 | 8.1 | schematic, sqgain |
-| cmfb_pm (deg) | >= 45 | 71.8 | 67.3 | 75.3 | 73.2 | 71.5 | schematic, cmfb |
-| cmfb_vcm (mV) | +-40 | 0.93 | 6.7 | -5.2 | 1.6 | 0.28 | schematic, cmfb |
-| startup, common mode 2 us after the ramp starts (mV) | +-40 | 0.22 | 7.6 | -5.8 | 0.98 | -0.64 | schematic, startup |
-| int_linearity (%) | <= 10 | 2.5 | 2.4 | 2.4 | 2.6 | 2.2 | schematic, integ |
-| int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 | schematic, integ |
-| power (mW) | <= 1.8 | 1.38 | | | | | schematic, power |
-| offset_trim, model_agreement, logic, flow | | pending | | | | | not built yet |
+| row | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| detect (30 mVp flagged, empty windows quiet, search in the loop) | 1 | 1 | 1 | 1 | 1 | 1 |
+| S, integrated 30 mVp pulse (mV) | | 28.7 | 34.6 | 24.9 | 29.7 | 27.4 |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 14.9 | 19.8 | 12.4 | 17.1 | 19.5 |
+| empty-window margin (mV) | > 0 | 13.7 | 14.7 | 12.4 | 12.5 | 7.8 |
+| end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 24 | 64 / 12 | 64 / 34 | 64 / 23 | 64 / 22 |
+| detect_20mv (stretch) | 1 | 0 | 0 | 0 | 1 | 1 |
+| sq_gain (dB) | >= 0 | 8.02 | 10.57 | 5.79 | 8.25 | 7.66 |
+| sq_gain_6db (stretch) | >= 6 | met | met | 5.79, missed | met | met |
+| cmfb_pm (deg) | >= 45 | 84.8 | 86.4 | 76.5 | 85.5 | 83.8 |
+| cmfb_vcm (mV) | +-40 | 1.16 | 4.55 | -1.91 | 1.45 | 0.90 |
+| int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
+| startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.36 | 4.54 | -0.84 | 1.50 | 1.13 |
+| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 |
+| int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
+| int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
+| cdac_drift, coarse trim voltage (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 |
+| power (mW) | <= 1.8 | 1.64 | | | | |
 
-The squarer converts a 50 mVp tone with K = 52.7 V^-1 at tt, and its nominal DC offset is
-5 uV (schematic, sqgain). The trim DAC's unit is 16.9 nA, its zero falls at code 31.0 and its DNL
-is 0.02 LSB (schematic, dac bench at tt).
+Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim is
+92.7 S at tt, referred to the squarer output, and sigma of each sample's offset over the coarse
+stage's reach on its side is 0.19 (rows sq_offset_sigma and sq_offset_reach, limit 0.25); at
+1.62 V, ss, -40 and 85 C the latter is 0.19 too (row sq_offset_reach_low_supply). The CI run
+takes these rows at tt and ss only. At the other corners `signoff sim signoff/jured.toml sqoff
+--corner C --samples 30`, run once on the first version of the coarse stage's reference, gave
+sigma = 101 S (ss), 81.7 S (ff), 95.4 S (sf) and 89.6 S (fs), with offset over reach at 0.19
+everywhere. The coarse stage reaches about -550 to +460 S at tt. The error budget (`make
+budget`, model) gives 99 S by Pelgrom.
 
-The error budget (`make budget`: model, from the gm/ID tables of `make tables` and a .noise run
-at tt) puts sigma of the squarer's offset before trim at 71 S against a DAC range of about
-+-8.7 S, so most mismatched parts would end the search at a rail. It puts the window-weighted
-noise of bias, squarer and loaded integrator (.noise estimate at tt, from 1 kHz) at 1.35 S
-against a 0.03 S target, which means a false flag in about 39% of empty windows. Both are open
-and listed in `signoff/pending`.
+After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C): every sample
+ends off both rails of both stages (coarse 42 to 89, fine 8 to 45), with the output common mode
+within -4.0 to +9.3 mV and the gain at the final code from 6.2 to 11.0 dB. The DC residual after
+the half step is -0.552 to +0.487 fine steps; two samples at 85 C lie just beyond -1/2 (row
+trim_residual, listed with its three attempts). A part trimmed at -40 C drifts by 0.042 S/K
+(sigma) and reads up to 14 S off at 85 C, so it needs a new search (recal) after a few kelvin.
+Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with the coarse
+search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual).
+
+The error budget (`make budget`, model, .noise estimate at tt from 1 kHz) puts the
+window-weighted noise at 1.33 S against a 0.03 S target: a false flag in about 39% of empty
+windows, and error rates of 1e-3 only at 86 mVp. It is listed in `signoff/pending` with three
+recorded attempts. Crossings of the ranges (passives against transistors, ff at 1.62 V) are in
+`doc/design_notes.md`; every row held there.
 
 ## Running it
 
@@ -87,8 +106,8 @@ PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the 
 `signoff`, which judges every row against the locked limits. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, the detect bench at the typical corner (builds the controller and the pulse stimulus
-first):
+The main job, the detect bench at the typical corner (builds the controller, the pulse stimulus
+and the extracted squarer first):
 
     make detect
 
@@ -98,5 +117,8 @@ The tests: Python packages, the main job on the fresh clone, build, pytest, the 
     bash .ci/run
 
 Rows not met yet, and parts of the specification not built yet, are listed with their reasons
-in `signoff/pending`. The error budget is `make budget`; design failures and their fixes are in
-`doc/design_notes.md`, and the review of the plan is in `doc/design_review.rst`.
+in `signoff/pending`. The error budget is `make budget`, and `make crossings` runs every block
+bench at the crossings of the ranges that the locked corners leave out (outside CI, about an
+hour of CPU). Design failures and their fixes are in `doc/design_notes.md`, and the review of the
+plan is in `doc/design_review.rst`. gdstk, which draws the squarer, comes from PyPI with the
+other packages in `requirements.txt`.
