@@ -22,7 +22,7 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - blocker
      - NMOS and PMOS gates of each side linked by a MIM, so the baseband noise is common at both
        outputs and the CMFB removes it. The loads copy the pairs on the same gate biases, so
-       bias noise is common too. The budget still finds 1.35 S (1/f of pairs and loads): open.
+       bias noise is common too. The budget still finds 1.33 S (1/f of pairs and loads): open.
      - ``budget/budget.py`` (.noise of bias, squarer and loaded integrator, weighted by
        abs(T sinc(fT))^2); hand case in ``tests/test_noise.py``
    * - R2
@@ -100,7 +100,7 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
        squaring devices is missing from the budget.
      - major
      - The budget's .noise run includes every device, so channel noise is carried, and it
-       prints sigma_n and the false-flag rate: 1.35 S and 39%, a listed miss.
+       prints sigma_n and the false-flag rate: 1.33 S and 39%, a listed miss.
      - ``budget/budget.py``
    * - C3
      - A part trimmed at one temperature drifts after warming, and nothing asks for a new search.
@@ -161,7 +161,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
    * - V4
      - A fixed-current trim drifts with gm.
      - major
-     - The coarse trim is a gate voltage, vref times a resistor ratio (cdac bench: -28 ppm/K); a
+     - The coarse trim is a gate voltage, vref/2 times a resistor ratio (cdac bench: -3.5 ppm/K
+       at tt, at most 66 ppm/K at ss); a
        recal input starts a new search.
      - ``cdac`` row cdac_drift; ``trim`` prints the drift of each sample (sigma 0.042 S/K)
    * - V5

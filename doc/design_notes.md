@@ -24,9 +24,10 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   replica, the gate networks behind them settled with a time constant near 1 us. At 2 us after
   the start of the supply ramp the CMFB output had railed and the common mode was 92 mV low
   (startup bench). Filters of 5 kohm brought the common mode to -1.2 mV, but Vod was still
-  230 mV at 2 us and settled with a time constant near 0.45 us, so the controller now waits
-  80 frames (4.5 us) after rst_n before it searches. The restructured squarer below needs no
-  filters at all, and its Vod is within 0.1 mV at 2 us (tt and ss); the wait was kept.
+  230 mV at 2 us and settled with a time constant near 0.45 us, so the controller waited
+  80 frames (4.5 us) after rst_n before it searched. The restructured squarer below needs no
+  filters at all, and its Vod is within 0.1 mV at 2 us (tt and ss). The wait is now 1400 frames,
+  set by the fine DAC's reference (see the trim section).
 
 - **Bias noise and bias error landed differentially.** The first squarer had cascode current
   source loads on their own biases (vbn, vbp) and a replica unit behind each of vgn and vgp. Each
@@ -111,7 +112,8 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   coefficient of +514 ppm/K in the kit, so a fixed current into the gate networks would have
   moved the trim by 6% over the temperature range. The unit current is now vref over Rx, a
   1.17 Mohm res_high_po held at vref by a small servo, so the gate shift is vref times a resistor
-  ratio. The cdac bench reads 14.2 mV at half scale and -28 ppm/K from -40 to 85 C at tt.
+  ratio. The cdac bench read 14.2 mV at half scale and -28 ppm/K from -40 to 85 C at tt; with the
+  follower reference below it reads 14.1 mV and -3.5 ppm/K at tt, at most 66 ppm/K (ss) in CI.
 - **The first coarse range fell short of 4 sigma.** With 0.58 uA of reference current the reach
   was -386 to +344 S at tt (schematic) against 4 sigma = 404 S. The reference went to 0.77 uA
   (Rx from 1.56 to 1.17 Mohm), which gave -523 to +450 S.
