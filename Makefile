@@ -4,7 +4,7 @@ BUILD := build
 
 .PHONY: all rtl netlist stimulus tables test signoff check detect budget clean
 
-all: rtl netlist stimulus layout extracted
+all: rtl netlist stimulus layout extracted model
 
 rtl: $(BUILD)/rtl/jured_ctrl $(BUILD)/rtl/jured_ctrl_settled
 
@@ -17,6 +17,19 @@ $(BUILD)/rtl/jured_ctrl: rtl/jured_ctrl.sv Makefile
 $(BUILD)/rtl/jured_ctrl_settled: rtl/jured_ctrl.sv Makefile
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=4 -P jured_ctrl.VOTES=1 -o $@ $<
+
+# Verilog-A models, and the controller that the model's trim search runs: a 4-frame wait, then
+# the product's votes and settling waits
+.PHONY: model
+model: $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va)) $(BUILD)/rtl/jured_ctrl_model
+
+$(BUILD)/model/%.osdi: model/%.va
+	@mkdir -p $(dir $@)
+	openvaf $< -o $@
+
+$(BUILD)/rtl/jured_ctrl_model: rtl/jured_ctrl.sv Makefile
+	@mkdir -p $(dir $@)
+	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=4 -o $@ $<
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 netlist: $(BUILD)/rtl/jured_ctrl_gl.spice
@@ -64,6 +77,11 @@ budget:
 detect: rtl stimulus extracted
 	signoff sim signoff/jured.toml detect --corner tt --samples 0
 
+# the controller's self-checking bench and reset test in Icarus, outside signoff
+.PHONY: logic
+logic:
+	$(PYTHON) benches/logic.py --dir $(BUILD)/logic
+
 # drawn squarer (the script takes a second, so it always runs) and its plan view for the docs
 .PHONY: layout layout_png
 layout:
@@ -90,5 +108,34 @@ crossings: all
 	    head -1 $(BUILD)/crossings/$$bench.$$corner.log; \
 	done; done
 
+# Long records in the model, outside CI: detection statistics at tt, a retrim over temperature
+# on a finished trim sample (the trim bench must have run) and the search after a supply ramp.
+# Everything is rerun into build/records, and the report is also written to records.txt there.
+.PHONY: records
+records: all
+	$(PYTHON) sweeps/records.py
+
+# the controller through the stock ORFS flow in build/flow, with its slack and violations
+.PHONY: flow
+flow:
+	$(PYTHON) benches/flow.py
+
 clean:
 	rm -rf $(BUILD)
+
+# Datasheet plots: the squarer gain over amplitude and frequency at tt, and the main curves from
+# the bench logs of a whole sign-off run (RUN, after make signoff)
+RUN ?= $(BUILD)/signoff/jured
+.PHONY: plots
+plots: layout_png
+	@mkdir -p $(BUILD)/datasheet
+	signoff sim signoff/jured.toml sqgain --corner tt --at amp=0.0025,0.005,0.0075,0.01,0.015,0.02,0.025,0.035 > $(BUILD)/datasheet/sqgain_amp.log
+	signoff sim signoff/jured.toml sqgain --corner tt --at freq=3e9,3.5e9,4e9,4.5e9,5e9 > $(BUILD)/datasheet/sqgain_freq.log
+	$(PYTHON) doc/plots.py --run $(RUN) --amplitude $(BUILD)/datasheet/sqgain_amp.log --frequency $(BUILD)/datasheet/sqgain_freq.log
+
+# offset_trim attempts in the model, on the samples of a finished trim run (TRIM_RUN)
+TRIM_RUN ?= $(BUILD)/signoff/jured/spec/trim
+.PHONY: trim_attempts
+trim_attempts: model
+	$(PYTHON) sweeps/trim_attempts.py $(TRIM_RUN) --votes 255
+	$(PYTHON) sweeps/trim_attempts.py $(TRIM_RUN) --noise-scale 0.5

@@ -45,6 +45,8 @@ let ti = -(vtst#branch+1)/vtst#branch
 let loop = (tv*ti-1)/(tv+ti+2)
 let loop_db = db(loop)
 let loop_deg = 180*cph(loop)/pi
+* Bode data for the datasheet's loop-gain plot, in the run's own folder
+wrdata loop_gain.txt loop_db loop_deg
 let dc_gain_db = loop_db[0]
 * first fall through 0 dB; a loop that never reaches 0 dB has no margin to speak of, so it reads 0
 let pm_deg = 0

@@ -37,12 +37,12 @@ xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d stb_d cal_d
 .control
 set num_threads=1
 save vdd vsup#branch
-tran 50p 620n
-* Two frames of the controller's wait after rst_n, in which every block runs its frames as in
-* detection and the search has not started. Running the whole 80-frame wait, the search and
-* its check frame as transistors would take most of an hour.
-meas tran isup avg vsup#branch from={8n + 8*56n} to={8n + 10*56n}
-meas tran vdd_v avg v(vdd) from={8n + 8*56n} to={8n + 10*56n}
+tran 50p 344n
+* Frames 3 and 4 of the controller's 1400-frame wait after rst_n, in which every block runs its
+* frames as in detection and the search has not started. The controller as transistors is what
+* makes this run slow (about 4 s a nanosecond), so the wait and the search are not run here.
+meas tran isup avg vsup#branch from={8n + 3*56n} to={8n + 5*56n}
+meas tran vdd_v avg v(vdd) from={8n + 3*56n} to={8n + 5*56n}
 let p_mw = -isup*vdd_v*1000
 echo "p_mw = $&p_mw"
 .endc

@@ -1,5 +1,5 @@
 * sqgain: squarer conversion gain with its bias and its real load
-.param amp=0.025
+.param amp=0.025 freq=4g
 
 * supplies, one source a block
 * Separate sources with no series resistance, so each block's supply current can be read.
@@ -14,8 +14,8 @@ rref vrs vref 1k
 XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * differential tone from a 100 ohm source
-vsp srcp 0 sin(0.9 {amp} 4g)
-vsn srcn 0 sin(0.9 {-amp} 4g)
+vsp srcp 0 sin(0.9 {amp} {freq})
+vsn srcn 0 sin(0.9 {-amp} {freq})
 rsp srcp in_p 50
 rsn srcn in_n 50
 
@@ -49,6 +49,9 @@ let rdiff_k = abs(zd[0])/1000
 set tau_ns = $&tau_ns
 set rdiff_k = $&rdiff_k
 
+* tone peak, read from the source before it is switched off
+let a = 2*@vsp[sin][1]
+set tone = $&a
 tran 5p 60n 0 5p
 let vod = v(out_p)-v(out_n)
 meas tran vod_on avg vod from=40n to=60n
@@ -62,7 +65,7 @@ let vcm = (v(out_p)+v(out_n))/2
 meas tran vod_off avg vod from=40n to=60n
 meas tran vcm_off avg vcm from=40n to=60n
 
-let a = 2*0.025
+let a = $tone
 let dvod = $vod_on - vod_off
 let k_per_v = dvod/(a*a)
 let gain_db = 20*log10(dvod/a)

@@ -32,6 +32,8 @@ save vdd vref sq_p sq_n full
 tran 5n 79.5u 0 50n uic
 let vcm_t = (v(sq_p) + v(sq_n))/2
 let vod_t = v(sq_p) - v(sq_n)
+* Vod(t) for the model's start-up record, in the run's own folder
+wrdata startup_vod.txt vod_t
 meas tran vcm find vcm_t at=2u
 meas tran vod find vod_t at=2u
 meas tran vref_v find v(vref) at=2u

@@ -7,7 +7,12 @@ import subprocess
 import sys
 from pathlib import Path
 
+import numpy as np
+
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
+import behavioural  # noqa: E402
+import noise  # noqa: E402
 import stimulus  # noqa: E402
 
 COARSE_BITS = 7
@@ -25,6 +30,10 @@ WINDOW_NS = 32.0
 LINEAR_S = 8.0
 PULSE_AT = 12.0025e-9
 OTHER_TEMP = {-40.0: 85.0}
+NOISE_START = 1e3
+NOISE_STOP = 100e9
+SPECTRUM = "noise_spectrum.txt"
+FRAME_S = 56e-9
 SAVE = "save out_p out_n o_p o_n vc vref vmp#branch vmn#branch"
 
 CIRCUIT = """\
@@ -85,7 +94,7 @@ def code_sources(vdd):
     return "\n".join(lines)
 
 
-TONE_SOURCES = "vsp srcp 0 sin(0.9 0 4g)\nvsn srcn 0 sin(0.9 0 4g)"
+TONE_SOURCES = "vsp srcp 0 sin(0.9 0 4g) ac 1\nvsn srcn 0 sin(0.9 0 4g)"
 
 
 def pulse_sources():
@@ -151,6 +160,15 @@ def tone_gain(tag):
             "alter @vsp[sin] = [ 0.9 0 4e9 ]", "alter @vsn[sin] = [ 0.9 0 4e9 ]"]
 
 
+def noise_lines(vdd, spectrum):
+    """Differential output noise density at the final codes, outputs free, integrator in reset,
+    written as V^2/Hz from NOISE_START to NOISE_STOP."""
+    # A save list leaves the noise analysis with nothing to write, so it is lifted for this run.
+    return codes(vdd, "$cc", "$fc", "$hh") + [
+        "delete all", "set sqrnoise", f"noise v(out_p,out_n) vsp dec 40 {NOISE_START:g} {NOISE_STOP:g}",
+        "setplot previous", f"wrdata {spectrum} onoise_spectrum", "unset sqrnoise", SAVE]
+
+
 def search_lines(vdd):
     """The controller's search on the transistors at DC, outputs free: coarse with the fine code
     parked, then fine; a bit is cleared when Vod reads above zero."""
@@ -194,9 +212,17 @@ def sample_deck(header, netlist, vdd, other_temp):
     control += state("final", vdd)
     control += tone_gain("tone")
 
-    # residual at the end codes, outputs held
+    control += noise_lines(vdd, SPECTRUM)
+
+    # residual at the end codes, and the coarse output at the end code and either side of it,
+    # outputs held
     control += HOLD
     control += held("i_final", vdd)
+    control += ["let cu = $cc + 1", "if cu > 127", "let cu = 127", "end", "set cu = $&cu",
+                "let cd = $cc - 1", "if cd < 0", "let cd = 0", "end", "set cd = $&cd"]
+    control += held("i_cend", vdd, "$cc", FINE_ZERO, 0) + ['echo "c_up = $cu"', 'echo "c_down = $cd"']
+    control += held("i_cup", vdd, "$cu", FINE_ZERO, 0)
+    control += held("i_cdown", vdd, "$cd", FINE_ZERO, 0)
     control += integrator_gain("gint", vdd)
 
     # the same codes at the other temperature
@@ -207,10 +233,9 @@ def sample_deck(header, netlist, vdd, other_temp):
     return deck("Jured trim sample", header, netlist, vdd, control)
 
 
-def nominal_deck(header, netlist):
-    """The same circuit, nominal at tt, 1.8 V, 27 C, integrating one 30 mVp pulse and then an
-    empty window: S is the difference."""
-    vdd = 1.8
+def nominal_deck(header, netlist, vdd=1.8):
+    """The same circuit integrating one 30 mVp pulse and then an empty window: S is the
+    difference. With the typical header it is the nominal part at tt, 1.8 V, 27 C."""
     flat = "[ 0 0.9 1 0.9 ]"
     control = FREE + codes(vdd, COARSE_MID, FINE_ZERO, 0) + window(vdd, [
         "tran 50p 36n 0 50p", "let vout = v(o_p) - v(o_n)", "meas tran pulse_out find vout at=34n",
@@ -386,6 +411,114 @@ def figures(sample, nominal, temp, other_temp):
     return out
 
 
+def bent_weights(weights, full, bend):
+    """Linear bit weights v_k whose bent outputs v - bend*v^2 are the measured single-bit
+    weights, and the bent output of all bits together."""
+    linear = []
+    for weight in weights:
+        if bend == 0:
+            linear.append(weight)
+            continue
+        root = 1 - 4 * bend * weight
+        if root < 0:
+            return None, None
+        linear.append((1 - math.sqrt(root)) / (2 * bend))
+    total = sum(linear)
+    return linear, total - bend * total**2 - full
+
+
+def coarse_fit(weights, full):
+    """The coarse stage's square-law bend (1/unit) and its linear bit weights, from the bit
+    weights read one bit at a time and the output of all bits together (same unit, each from
+    code 0). The bend is the root that makes the bent sum of the linear weights equal full."""
+    if len(weights) < 2 or any(weight <= 0 for weight in weights) or full <= 0:
+        raise ValueError(f"coarse weights must be positive: {weights}, all bits {full}")
+    limit = 1 / (4 * max(weights))
+    low, high = -limit, limit * (1 - 1e-9)
+    low_error, high_error = bent_weights(weights, full, low)[1], bent_weights(weights, full, high)[1]
+    if low_error is None or high_error is None or low_error * high_error > 0:
+        raise ValueError(f"no square-law bend fits coarse weights {weights} and all bits {full}")
+    for _ in range(200):
+        middle = (low + high) / 2
+        error = bent_weights(weights, full, middle)[1]
+        if (error > 0) == (low_error > 0):
+            low, low_error = middle, error
+        else:
+            high = middle
+    bend = (low + high) / 2
+    return bend, bent_weights(weights, full, bend)[0]
+
+
+def coarse_output(linear, bend, code):
+    total = sum(weight for bit, weight in enumerate(linear) if code >> bit & 1)
+    return total - bend * total**2
+
+
+def model_parameters(sample):
+    """The model's squarer offset (V of Vod) and parameters for one sample: every trim weight
+    as measured, in V of Vod through the sample's own differential resistance, and its own
+    integrator gain. The trim output is zero at the zero-trim point, so off carries the offset."""
+    rd_mid, plus, minus, on, off = need(sample, ["rd_mid", "gint_plus", "gint_minus", "tone_on", "tone_off"])
+    i_c63, i_c64, coarse_zero, fine_zero, i_half = need(sample, ["i_c63", "i_c64", "i_c0", "i_f0", "i_half"])
+    coarse = [value - coarse_zero for value in need(sample, [f"i_c{1 << bit}" for bit in range(COARSE_BITS)])]
+    fine = [value - fine_zero for value in need(sample, [f"i_f{1 << bit}" for bit in range(FINE_BITS)])]
+    coarse_full, i_cend, i_cup, i_cdown, c_end, c_up, c_down = need(
+        sample, [f"i_c{2 ** COARSE_BITS - 1}", "i_cend", "i_cup", "i_cdown", "end_coarse", "c_up", "c_down"])
+    zero_trim = (i_c63 + i_c64) / 2
+    bend, linear = coarse_fit(coarse, coarse_full - coarse_zero)
+
+    # The base puts the model exactly on the transistors at the coarse end code (read at fine
+    # code FINE_ZERO, whose bits come off it), where the search ends; the codes either side
+    # show how well the bend holds nearby.
+    fine_at_zero = sum(weight for bit, weight in enumerate(fine) if FINE_ZERO >> bit & 1)
+    base = i_cend - zero_trim - coarse_output(linear, bend, int(c_end)) - fine_at_zero
+    misfit = max(abs(base + zero_trim + coarse_output(linear, bend, int(code)) + fine_at_zero - measured)
+                 for code, measured in ((c_up, i_cup), (c_down, i_cdown)))
+
+    trim_stage = {"base": base * rd_mid, "hw": (i_half - fine_zero) * rd_mid, "bend": bend / rd_mid}
+    trim_stage |= {f"cw{bit}": weight * rd_mid for bit, weight in enumerate(linear)}
+    trim_stage |= {f"fw{bit}": weight * rd_mid for bit, weight in enumerate(fine)}
+    params = {"squarer": {"k": (on - off) / (2 * TONE_PEAK) ** 2},
+              "trim": trim_stage,
+              "integrator": {"gain": (plus - minus) / (2 * TEST_VOD)}}
+    return zero_trim * rd_mid, params, misfit / (coarse[0])
+
+
+def noise_record(spectrum_path, gain, frames, seed):
+    """The comparator's noise, one value a frame (V at the integrator output): the window mean
+    of the squarer's output noise from its own .noise run, times the integrator gain, as a
+    correlated part below half the frame rate (the 1/f part) and an independent part above."""
+    freq, psd = noise.read_noise_table(spectrum_path)
+    # wrdata wrote V^2/Hz under sqrnoise, and the reader squares its second column
+    psd = np.sqrt(psd)
+    if not (math.isclose(freq[0], NOISE_START, rel_tol=1e-3) and math.isclose(freq[-1], NOISE_STOP, rel_tol=1e-3)):
+        raise ValueError(f"the .noise run spans {freq[0]:g} to {freq[-1]:g} Hz")
+    slow, fast = noise.window_noise_record(freq, psd, WINDOW_NS * 1e-9, FRAME_S, frames,
+                                           np.random.default_rng(seed))
+    return gain * slow, gain * fast
+
+
+def model_search(folder, sample, nominal, vdd, seed):
+    """The controller's search in the model over this sample's offset and steps, once with
+    the window noise and once without. Returns the figures in S of the typical 30 mVp signal."""
+    pulse_out, empty_out = need(nominal, ["pulse_out", "empty_out"])
+    s_volts = pulse_out - empty_out
+    offset, params, misfit = model_parameters(sample)
+    frames = behavioural.search_frames() + 1
+    slow, fast = noise_record(folder / SPECTRUM, params["integrator"]["gain"], frames, seed)
+    out = {"model_coarse_misfit_steps": misfit, "model_bend_per_v": params["trim"]["bend"],
+           "noise_slow_s": float(np.std(slow)) / s_volts, "noise_fast_s": float(np.std(fast)) / s_volts}
+    for tag, record in (("quiet", None), ("noisy", slow + fast)):
+        values = behavioural.run_deck(behavioural.search_deck(params, offset, record, vdd=vdd), folder,
+                                      f"model_{tag}")
+        codes = behavioural.search_codes(values)
+        out[f"model_{tag}_coarse"] = codes["coarse"]
+        out[f"model_{tag}_fine"] = codes["fine"]
+        out[f"model_{tag}_resid_pct"] = 100 * codes["vod_after"] / s_volts
+    out["resid_pct"] = out["model_noisy_resid_pct"]
+    return out
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
@@ -398,7 +531,9 @@ def main():
     typical.write_text(typical_header(header.read_text()))
     nominal = readings(run(folder, "nominal", nominal_deck(typical, netlist)))
     sample = readings(run(folder, "sample", sample_deck(header, netlist, vdd, other_temp)))
-    for name, value in figures(sample, nominal, temp, other_temp).items():
+    results = figures(sample, nominal, temp, other_temp)
+    results |= model_search(folder, sample, nominal, vdd, int(os.environ.get("SIGNOFF_SEED", "1")))
+    for name, value in results.items():
         print(f"{name} = {value:.6g}")
 
 

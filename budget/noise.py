@@ -141,3 +141,57 @@ def read_noise_table(path):
         raise ValueError(f"{path}: fewer than two points")
     data = np.array(rows)
     return data[:, 0], data[:, 1] ** 2
+
+
+def log_interpolated_psd(freq, psd, at):
+    """The tabulated density at the frequencies `at`, interpolated in log-log (the .noise grid is
+    logarithmic); zero outside the table."""
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    at = np.asarray(at, dtype=float)
+    inside = (at >= freq[0]) & (at <= freq[-1])
+    out = np.zeros_like(at)
+    if np.any(inside):
+        positive = np.maximum(psd, 1e-300)
+        out[inside] = np.exp(np.interp(np.log(at[inside]), np.log(freq), np.log(positive)))
+    return out
+
+
+def window_noise_record(freq, psd, window, frame, frames, rng, length=2**16):
+    """Per-frame noise of a window mean: the mean over each `window` (s) of a Gaussian noise with
+    the one-sided density psd (V^2/Hz), one value a frame of `frame` seconds, for `frames` frames.
+
+    Below half the frame rate the record is correlated from frame to frame (the 1/f part): it is
+    synthesised on a grid of `length` frames with each bin weighted by the window's sinc^2, so its
+    lowest frequency is 1/(length*frame) and nothing below the table's first point is drawn. Above
+    half the frame rate the windows are taken as independent, with the variance that part leaves
+    in one window. Returns (slow, fast), each an array of `frames` values in V.
+    """
+    freq = np.asarray(freq, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    if freq.ndim != 1 or freq.shape != psd.shape or freq.size < 2:
+        raise ValueError("frequency and PSD must be equal-length vectors of two or more points")
+    if not np.all(np.isfinite(psd)) or np.any(psd < 0) or np.any(np.diff(freq) <= 0) or freq[0] <= 0:
+        raise ValueError("PSD must be finite and non-negative on rising positive frequencies")
+    if not 0 < window <= frame:
+        raise ValueError(f"window {window:g} s must be positive and no longer than the frame {frame:g} s")
+    if not 0 < frames <= length:
+        raise ValueError(f"{frames} frames do not fit a record of {length}")
+
+    split = 0.5 / frame
+    bins = np.arange(1, length // 2)
+    bin_freq = bins / (length * frame)
+    step = 1 / (length * frame)
+    density = log_interpolated_psd(freq, psd, bin_freq) * np.sinc(bin_freq * window) ** 2
+    density[bin_freq >= split] = 0
+    coefficients = np.zeros(length // 2 + 1, dtype=complex)
+    coefficients[bins] = (length / 2) * np.sqrt(density * step) * (rng.standard_normal(bins.size)
+                                                                   - 1j * rng.standard_normal(bins.size))
+    slow = np.fft.irfft(coefficients, n=length)[:frames]
+
+    if freq[-1] > split:
+        fast_variance = band_window_variance(freq, psd, window, max(split, freq[0]), freq[-1]) / window**2
+    else:
+        fast_variance = 0.0
+    fast = math.sqrt(fast_variance) * rng.standard_normal(frames)
+    return slow, fast

@@ -84,34 +84,28 @@ module jured_ctrl #(
         end
     end
 
+    // search start, for rst_n and for recal
+    task automatic restart();
+        state <= SETTLE;
+        settle_count <= '0;
+        vote_count <= '0;
+        high_votes <= '0;
+        wait_count <= '0;
+        bit_index <= 3'd6;
+        coarse <= 7'b1000000;
+        trim <= 6'(FINE_PARK);
+        half <= 1'b0;
+        det <= 1'b0;
+        cal_done <= 1'b0;
+        cal_rail <= 1'b0;
+    endtask
+
     // q is sampled on the edge that ends the strobe cycle, when the SR latch has settled
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
-            state <= SETTLE;
-            settle_count <= '0;
-            vote_count <= '0;
-            high_votes <= '0;
-            wait_count <= '0;
-            bit_index <= 3'd6;
-            coarse <= 7'b1000000;
-            trim <= 6'(FINE_PARK);
-            half <= 1'b0;
-            det <= 1'b0;
-            cal_done <= 1'b0;
-            cal_rail <= 1'b0;
+            restart();
         end else if (frame_end && (recal_seen || recal_sync == 2'b01)) begin
-            state <= SETTLE;
-            settle_count <= '0;
-            vote_count <= '0;
-            high_votes <= '0;
-            wait_count <= '0;
-            bit_index <= 3'd6;
-            coarse <= 7'b1000000;
-            trim <= 6'(FINE_PARK);
-            half <= 1'b0;
-            det <= 1'b0;
-            cal_done <= 1'b0;
-            cal_rail <= 1'b0;
+            restart();
         end else if (frame_end) begin
             case (state)
                 SETTLE: begin

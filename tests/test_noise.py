@@ -184,3 +184,65 @@ def test_band_edge_between_points_follows_a_power_law():
     # straight line would give
     variance = noise.band_window_variance([1e3, 1e5], [1e-12, 1e-14], WINDOW, 1e4, 1.001e4)
     assert variance == pytest.approx(1e-13 * WINDOW**2 * 10, rel=1e-3, abs=0)
+
+
+def flat_table(level, low=1e3, high=1e10):
+    freq = np.logspace(np.log10(low), np.log10(high), 281)
+    return freq, np.full_like(freq, level)
+
+
+def test_record_of_white_noise_has_the_window_variance():
+    level = 1e-16
+    window, frame = 32e-9, 56e-9
+    freq, psd = flat_table(level)
+    slow, fast = noise.window_noise_record(freq, psd, window, frame, 2**16, np.random.default_rng(1))
+    expected_fast = noise.band_window_variance(freq, psd, window, 0.5 / frame, freq[-1]) / window**2
+    expected_slow = noise.band_window_variance(freq, psd, window, freq[0], 0.5 / frame) / window**2
+    assert np.var(fast) == pytest.approx(expected_fast, rel=0.03)
+    assert np.var(slow) == pytest.approx(expected_slow, rel=0.03)
+    # white noise in a 32 ns window: variance of the mean is S/(2T)
+    assert np.var(slow) + np.var(fast) == pytest.approx(level / (2 * window), rel=0.05)
+
+
+def test_slow_part_is_correlated_and_fast_part_is_not():
+    freq = np.logspace(3, 10, 281)
+    psd = np.where(freq < 1e5, 1e-10 / freq, 1e-19)
+    slow, fast = noise.window_noise_record(freq, psd, 32e-9, 56e-9, 4096, np.random.default_rng(2))
+    slow_lag = np.corrcoef(slow[:-1], slow[1:])[0, 1]
+    fast_lag = np.corrcoef(fast[:-1], fast[1:])[0, 1]
+    assert slow_lag > 0.9
+    assert abs(fast_lag) < 0.1
+
+
+def test_record_repeats_with_its_seed_only():
+    freq, psd = flat_table(1e-16)
+    first = noise.window_noise_record(freq, psd, 32e-9, 56e-9, 100, np.random.default_rng(7))
+    again = noise.window_noise_record(freq, psd, 32e-9, 56e-9, 100, np.random.default_rng(7))
+    other = noise.window_noise_record(freq, psd, 32e-9, 56e-9, 100, np.random.default_rng(8))
+    assert np.array_equal(first[0], again[0]) and np.array_equal(first[1], again[1])
+    assert not np.array_equal(first[0], other[0])
+
+
+def test_nothing_is_drawn_below_the_table():
+    freq = np.logspace(6, 10, 161)
+    psd = np.where(freq < 2e6, 1e-12, 0.0)
+    slow, fast = noise.window_noise_record(freq, psd, 32e-9, 56e-9, 2**14, np.random.default_rng(3), length=2**14)
+    expected = noise.band_window_variance(freq, psd, 32e-9, freq[0], 0.5 / 56e-9) / (32e-9) ** 2
+    assert np.var(slow) == pytest.approx(expected, rel=0.25)
+    assert np.all(fast == 0)
+
+
+@pytest.mark.parametrize("window, frame, frames", [(0, 56e-9, 10), (60e-9, 56e-9, 10), (32e-9, 56e-9, 0),
+                                                   (32e-9, 56e-9, 2**17)])
+def test_record_rejects_bad_timing(window, frame, frames):
+    freq, psd = flat_table(1e-16)
+    with pytest.raises(ValueError):
+        noise.window_noise_record(freq, psd, window, frame, frames, np.random.default_rng(1))
+
+
+def test_record_rejects_a_garbled_table():
+    freq, psd = flat_table(1e-16)
+    with pytest.raises(ValueError):
+        noise.window_noise_record(freq[::-1], psd, 32e-9, 56e-9, 10, np.random.default_rng(1))
+    with pytest.raises(ValueError):
+        noise.window_noise_record(freq, -psd, 32e-9, 56e-9, 10, np.random.default_rng(1))

@@ -167,3 +167,81 @@ def test_figures_fail_on_a_missing_reading():
     del sample["i_c8"]
     with pytest.raises(ValueError):
         trim.figures(sample, nominal, -40.0, None)
+
+
+def bent(linear, bend):
+    single = [weight - bend * weight**2 for weight in linear]
+    total = sum(linear)
+    return single, total - bend * total**2
+
+
+@pytest.mark.parametrize("bend", [2e-4, -2e-4, 0.0])
+def test_coarse_fit_recovers_a_known_bend(bend):
+    linear = [8.0 * 2**bit for bit in range(7)]
+    linear[6] *= 0.97
+    single, full = bent(linear, bend)
+    fitted, weights = trim.coarse_fit(single, full)
+    assert fitted == pytest.approx(bend, abs=1e-8)
+    assert weights == pytest.approx(linear, rel=1e-6)
+    # code 55 on the bent curve, against the plain sum of its bits
+    expected = sum(linear[bit] for bit in (0, 1, 2, 4, 5))
+    assert trim.coarse_output(weights, fitted, 55) == pytest.approx(expected - bend * expected**2, rel=1e-6)
+
+
+def test_coarse_fit_bend_sign_follows_the_full_scale():
+    linear = [8.0 * 2**bit for bit in range(7)]
+    single = linear
+    compressed = trim.coarse_fit(single, sum(linear) * 0.95)[0]
+    expanded = trim.coarse_fit(single, sum(linear) * 1.05)[0]
+    assert compressed > 0 > expanded
+
+
+@pytest.mark.parametrize("weights, full", [([8.0, -16.0, 32.0], 56.0), ([8.0, 16.0, 32.0], 0.0),
+                                           ([8.0, 16.0, 32.0], 1e6), ([8.0], 8.0)])
+def test_coarse_fit_rejects_what_no_bend_explains(weights, full):
+    with pytest.raises(ValueError):
+        trim.coarse_fit(weights, full)
+
+
+def test_noise_record_needs_the_full_band(tmp_path):
+    table = tmp_path / "spectrum.txt"
+    table.write_text("".join(f"{freq:g} 1e-16\n" for freq in (1e4, 1e6, 1e8, 1e11)))
+    with pytest.raises(ValueError):
+        trim.noise_record(table, 10.0, 100, 1)
+    with pytest.raises(OSError):
+        trim.noise_record(tmp_path / "missing.txt", 10.0, 100, 1)
+
+
+def test_model_parameters_reproduce_the_transistor_readings():
+    rd, bend_a = 42e3, 1.5e4
+    linear = [2e-7 * 2**bit for bit in range(7)]
+    fine = [5e-9 * 2**bit for bit in range(6)]
+    offset_a = 3.3e-6
+
+    def current(coarse, fine_code, half):
+        # transistor short-circuit current at a code; zero trim sits between coarse 63 and 64
+        return (offset_a + trim.coarse_output(linear, bend_a, coarse) - trim.coarse_output(linear, bend_a, 64)
+                + sum(weight for bit, weight in enumerate(fine) if fine_code >> bit & 1)
+                - sum(weight for bit, weight in enumerate(fine) if 31 >> bit & 1) + half * 2.5e-9)
+
+    sample = {"rd_mid": rd, "gint_plus": 0.006, "gint_minus": -0.006, "tone_on": 0.1, "tone_off": 0.0,
+              "i_c63": current(64, 31, 0) - 1e-12, "i_c64": current(64, 31, 0) + 1e-12,
+              "i_c0": current(0, 31, 0), "i_f0": current(64, 0, 0), "i_half": current(64, 0, 1),
+              f"i_c{2 ** 7 - 1}": current(127, 31, 0), "end_coarse": 50.0, "c_up": 51.0, "c_down": 49.0,
+              "i_cend": current(50, 31, 0), "i_cup": current(51, 31, 0), "i_cdown": current(49, 31, 0)}
+    sample |= {f"i_c{1 << bit}": current(1 << bit, 31, 0) for bit in range(7)}
+    sample |= {f"i_f{1 << bit}": current(64, 1 << bit, 0) for bit in range(6)}
+    offset, params, misfit = trim.model_parameters(sample)
+    stage = params["trim"]
+
+    def model(coarse, fine_code, half):
+        total = sum(stage[f"cw{bit}"] for bit in range(7) if coarse >> bit & 1)
+        return (offset + stage["base"] + total - stage["bend"] * total**2 + half * stage["hw"]
+                + sum(stage[f"fw{bit}"] for bit in range(6) if fine_code >> bit & 1))
+
+    assert offset == pytest.approx(offset_a * rd, rel=1e-6)
+    for codes in ((50, 31, 0), (52, 7, 1), (20, 63, 0), (64, 31, 0)):
+        assert model(*codes) == pytest.approx(current(*codes) * rd, abs=1e-6)
+    assert misfit == pytest.approx(0, abs=1e-6)
+    assert params["integrator"]["gain"] == pytest.approx(6.0)
+    assert params["squarer"]["k"] == pytest.approx(40.0)

@@ -96,6 +96,41 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
 - **A loop with no unity-gain crossing voided the cmfb run.** With the CMFB's sense reversed the
   loop gain never reaches 0 dB, so `meas ... when` failed and the run gave no figure at all. The
   bench now searches the crossing itself and reads 0 degrees where there is none.
+- **CI time went into step limits, not into circuits.** The detect transient ran with a 50 ps
+  step limit, 10.5 minutes a corner; at 250 ps every printed figure at tt agreed within 5 uV
+  (S 28.667 against 28.665 mV, both margins within 1 uV) in 4.5 minutes. The power bench read
+  frames 8 and 9 of the wait in a 620 ns transient (25 minutes, the controller as transistors);
+  frames 3 and 4 give 1.6352 mW as before in 11 minutes.
+
+## Behavioural model
+
+The Verilog-A model (model/, compiled by OpenVAF) takes its squarer and integrator parameters from
+the sqgain and integ benches at each corner (model bench), and its trim steps from each mismatch
+sample's own readings in the trim bench.
+
+- **A square folded into the pole read a tone 1.6% low.** Written inside the output pole's
+  equation, OpenVAF's square was linearised a time step late and ngspice's convergence test did
+  not see it; the error grew as the square of the step. The square is now solved on a node of
+  its own, and a 30 mVp pulse integrates within 0.3% of the analytic value.
+- **Icarus time reversal in the model's search.** With d_cosim's delay at 10 ps and 0.5 to 1 ns
+  steps, ngspice printed time-reversal errors from the Icarus shim. The model's search deck uses
+  a 1 ns d_cosim delay and a 0.5 ns step limit; every read time sits mid-cycle.
+- **Coarse bit weights do not add.** Fed with the coarse weights read one bit at a time from code
+  0, the model's noiseless search ended three coarse codes away from the transistors' DC search
+  (sample 1 at ss, -40 C: 52 against 55), because the coarse stage shifts the copy loads' gates
+  and their current bends with the square law (the step at code 55 is 6.9 S against 8.0 S at
+  code 0). The trim model now carries a bend: the coarse output is the linear sum less bend times
+  its square, with the bend and the linear weights fitted to the single-bit readings and to code
+  127, and the base set on the transistors' reading at the coarse end code. The codes either
+  side then miss by 0.005 coarse steps, and the noiseless model search ends on the transistors'
+  codes in every one of the 60 samples (mean and sigma of the residual 0.04% and 9.87% at -40 C
+  in both).
+- **.noise inside a bench with a save list.** The trim bench's noise run wrote nothing until the
+  save list was lifted for it (`delete all`), and its spectrum is found as the plot before the
+  noise totals, since plot names count on from every earlier analysis in the run.
+- **Decks run by hand need signoff's start-up file.** Outside signoff, a mismatch sample stopped
+  on a BSIM parameter check (Pclm of a DAC unit below zero at ss, sample 1); signoff's .spiceinit
+  sets ng_nomodcheck. Hand runs of a sample's deck set SPICE_USERINIT_DIR to signoff's spice folder.
 
 ## Mismatch and the two-stage trim
 
@@ -316,3 +351,39 @@ offset over the reach on its side is 0.19 at every corner, so the reach covers m
 5 sigma. Changes that did not move sigma: the replicas and the error amplifier (they act on the
 common mode), and drawing the squarer (92.7 S extracted against 101 S schematic is within the
 13% that 30 samples allow). The noise attempt above would lower it to about 77 S.
+
+### Offset after trim (offset_trim, limit 25% of S, model)
+
+The trim bench feeds each mismatch sample's offset and measured steps (extracted squarer, 1.62 V,
+ss, -40 and 85 C, 30 samples each) into the model, which runs the controller's search in
+d_cosim over empty windows with the sample's own window noise: a record from the same sample's
+.noise run, correlated below half the frame rate and independent above. The figure is the
+integrated offset at the final codes in percent of the typical S, mean and three sigma. The
+same search without noise ends on the transistors' DC search codes in every sample, so the
+model's quantisation is the transistors'. Attempts 2 and 3 were run with `sweeps/trim_attempts.py`
+on the trim samples of one `signoff sim signoff/jured.toml trim --corner ss` run.
+
+| attempt | what changed | -40 C: mean +- 3 sigma (worst side) | 85 C |
+|---|---|---|---|
+| 1 | as built, 63 votes a decision | 8.6 +- 211% (up to 220%) | 10.5 +- 173% (184%) |
+| 2 | 255 votes a decision (model only) | 18.0 +- 166% (184%) | 21.8 +- 121% (142%) |
+| 3 | noise halved, as the lower-noise squarer of the noise attempts would give (model only) | -1.2 +- 101% (99%) | 5.3 +- 91% (96%) |
+| floor | no noise at all | 0.04 +- 30% (29.7%) | -0.9 +- 22% (20.8%) |
+
+The noise dominates. At ss the window noise is 1.0 to 2.0 S in the part below half the frame
+rate, and most of it sits between 100 kHz and 9 MHz, so it is common to many of the 63 votes of
+a decision and moves the fine code by up to six steps (1.5 S). More votes help little because
+the part slower than a decision (about 3.5 us at 63 votes) freezes into the code, and halving
+the noise halves the figure. Even without noise the quantisation misses at -40 C: three sigma
+of a residual spread over a fine step of 0.17 to 0.40 S, with the two samples that end beyond
+half a step, is 30% of S. The row needs both a fine step near 0.1 S and a noise near 0.1 S,
+which the noise figure above shows out of reach at this power, so it stays listed with its best
+figure.
+
+A DAC with bit 3 drawn at ten units instead of eight (tests/faults/dac_bit3_weight.patch, applied
+to a copy, one trim run at ss) moved the noiseless figure from 29.7% to 45.1% at -40 C and the
+noisy one from 220% to 319%, on the 17 samples whose steps passed the bench's weight check; the
+other 13 at -40 C and 16 at 85 C failed that check (bit 4 over bit 3 beyond 2.5) and gave no
+figure. The patch is not a [[fault]] of the CI run, because a fault counts only where its row
+passes without it and offset_trim does not, and because it reruns 60 trim samples (about an hour
+of CPU).
