@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before any design work, by hand calculation from the plan's numbers and the
 kit's model parameters, and each finding below was then worked into the design. A second reading
 of the plan added C1 to C4. After the first cut a transistor Monte Carlo and a reading of its
-netlists added F1 to F3, and a review of the revised plan added V1 to V5. "Pending" means the
-row's test is not built yet and the item stands in ``signoff/pending`` with its reason.
+netlists added F1 to F3, and a review of the revised plan added V1 to V5. "Listed" means the
+row is not met and stands in ``signoff/pending`` with its reason.
 
 .. list-table::
    :header-rows: 1
@@ -51,7 +51,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - No single step size serves both detection and the offset_trim row.
      - blocker
      - Fine step sized for detection; a coarse stage ahead of it covers the offset.
-     - ``detect`` at every corner; ``trim`` bench; offset_trim pending (model)
+     - ``detect`` at every corner; ``trim`` bench with the model's search (offset_trim, 220% of S
+       at -40 C, listed with three attempts)
    * - R6
      - The offset estimate's pair does not fit the power row.
      - major
@@ -87,7 +88,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
        during the search and into out_n after it, moves the residual from [-1, 0) to about
        +-1/2 step.
      - ``dac`` bench (half_step 0.501 at tt); ``trim`` bench (row trim_residual, -0.552 to
-       +0.487 steps, listed); logic bench pending
+       +0.487 steps, listed); ``logic`` bench (offsets at k + 1/2 +- 0.05 steps, both signs,
+       half steps 0.48 to 0.52: worst residual 0.07 step)
    * - C1
      - With sigma of the offset before trim at 16 to 30 S and a +-9 S DAC range, most parts end
        the search at a rail.
@@ -108,7 +110,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - The trim bench freezes each sample's codes at -40 C and reads them at 85 C: sigma
        0.042 S/K, half a fine step after 1.2 K for the worst sample. A recal input restarts the
        wait and the search.
-     - ``trim`` bench (drift_s_per_k, allowed_dt_k); the long model record: pending
+     - ``trim`` bench (drift_s_per_k, allowed_dt_k); ``make records`` (model: drift, recal and a
+       second search, which ends 1.20 steps off with the window noise; listed)
    * - C4
      - The search can start before the gate biases have settled after power-up.
      - major
@@ -117,7 +120,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
        common mode at the end of that wait against the settled operating point, with the coarse
        stage at its reset code.
      - ``startup`` bench at every corner (vod_wait_err_s, vcm_wait_err_mv); the record with the
-       search after a supply ramp: pending (model)
+       search after a supply ramp: ``make records`` (model, from the transistors' Vod after the
+       ramp: empty frame quiet, 30 mVp frame flagged)
    * - F1
      - Monte Carlo of the first cut: sigma of the offset 103 S at tt against +-8.7 S of trim, one
        ss sample's common mode at 0.30 V.
@@ -144,7 +148,8 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - The fine code is parked at 8 during the coarse search; the coarse step is 31 to 47 fine
        steps over the samples, so the fine search ends between 8 and 55.
      - ``trim`` (fine end codes 8 to 45 over 60 samples); ``detect`` row detect_deep_residual
-       (ss, forced offset of -0.9 coarse step); logic bench pending
+       (ss, forced offset of -0.9 coarse step); ``logic`` bench (two coarse steps in quarter-step
+       increments at step ratios 31.5 and 46.7: fine end codes 8 to 54)
    * - V2
      - A steered coarse stage would load the CMFB slices with common current.
      - blocker
@@ -157,7 +162,9 @@ row's test is not built yet and the item stands in ``signoff/pending`` with its 
      - major
      - Each decision is the majority of 63 frames (VOTES), sized for the white part; the 1/f part
        is carried by the model.
-     - pending (model search over a correlated noise record, logic bench with random flips)
+     - ``trim`` bench: the model's search over each sample's correlated noise record
+       (offset_trim, listed); ``make trim_attempts`` (255 votes); ``logic`` bench with a flip
+       probability of 0.2 a window
    * - V4
      - A fixed-current trim drifts with gm.
      - major

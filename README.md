@@ -37,6 +37,9 @@ residual. Its main figure is detection of a single 30 mVp pulse at every corner.
 | jured_cmp | cells/jured_cmp.spice | StrongARM with signal and threshold pairs, NAND SR latch |
 | jured_ctrl | rtl/jured_ctrl.sv | frames, 1400-frame settling wait, coarse then fine search with votes and settling waits, half step, recal, detection flag |
 | jured_top | cells/jured_top.spice | the blocks and their kit-cell drivers, included by the system benches |
+| behavioural model | model/*.va | Verilog-A squarer, trim stages, integrator and comparator, compiled by OpenVAF (`make model`) |
+| logic bench | rtl/tb/ | self-checking Icarus bench around a model of the analog, and the reset test |
+| flow | flow/orfs/, flow/run_flow.sh | the controller through the stock OpenROAD flow on sky130hd |
 
 ![jured_sq layout](doc/jured_sq_layout.png)
 
@@ -47,8 +50,9 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 ## Results
 
-Every figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a
-clean clone (run: `bash .ci/run` on commit 246adcc), unless another run is named. The squarer is simulated from its
+The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
+figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a
+clean clone (run: `bash .ci/run` on commit dd0e498), unless another run is named. The squarer is simulated from its
 extracted layout (Magic, capacitance, parallel units merged) and every other block from its
 schematic with junction areas and estimated wire loads; the figures are marked "extracted
 squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R
@@ -73,6 +77,11 @@ and C), sf and fs (1.8 V, 27 C).
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
 | cdac_drift, coarse trim voltage (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 |
 | power (mW) | <= 1.8 | 1.64 | | | | |
+| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 1.16 | 0.60 | 4.42 | 0.84 | 1.69 |
+| logic_bench, failed checks (1481 searches, 10182 checks) | 0 | 0 | | | | |
+| logic_reset, unknown outputs after reset (RTL and gate level) | 0 | 0 | | | | |
+| flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
+| flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim is
 92.7 S at tt, referred to the squarer output, and sigma of each sample's offset over the coarse
@@ -88,14 +97,20 @@ After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C)
 ends off both rails of both stages (coarse 42 to 89, fine 8 to 45), with the output common mode
 within -4.0 to +9.3 mV and the gain at the final code from 6.2 to 11.0 dB. The DC residual after
 the half step is -0.552 to +0.487 fine steps; two samples at 85 C lie just beyond -1/2 (row
-trim_residual, listed with its three attempts). A part trimmed at -40 C drifts by 0.042 S/K
-(sigma) and reads up to 14 S off at 85 C, so it needs a new search (recal) after a few kelvin.
+trim_residual, listed with its three attempts). A part trimmed at -40 C drifts by 0.043 S/K
+(sigma) and reads up to 14 S off at 85 C, so it needs a new search (recal) after 1.3 K for the worst sample.
 Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with the coarse
-search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual).
+search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual). The row
+offset_trim comes from the Verilog-A model, which runs the controller's search in d_cosim over
+each sample's offset, measured steps and a noise record from the same sample's .noise run:
+mean and three sigma of the offset after trim is 220% of S at -40 C and 184% at 85 C against a
+limit of 25%. Without noise the model's search ends on the transistors' codes in every sample
+(30% and 23%). The row is listed with three attempts; the window noise is what breaks it.
 
 The error budget (`make budget`, model, .noise estimate at tt from 1 kHz) puts the
 window-weighted noise at 1.33 S against a 0.03 S target: a false flag in about 39% of empty
-windows, and error rates of 1e-3 only at 86 mVp. It is listed in `signoff/pending` with three
+windows, and error rates of 1e-3 only at 86 mVp (88 mVp in `make records`, whose model record
+counts 98 false flags in 300 empty frames and 107 misses in 300 frames of 30 mVp). It is listed in `signoff/pending` with three
 recorded attempts. Crossings of the ranges (passives against transistors, ff at 1.62 V) are in
 `doc/design_notes.md`; every row held there.
 
@@ -115,6 +130,14 @@ The tests: Python packages, the main job on the fresh clone, build, pytest, the 
 `signoff run` on every configuration in `signoff/`, and the pending list:
 
     bash .ci/run
+
+Besides ngspice, Icarus and Yosys, the build and the benches use OpenVAF (the model), OpenROAD
+with OpenROAD-flow-scripts under `FLOW_HOME` and KLayout (the flow), and Magic and netgen (the
+drawn squarer). Outside CI, `make records` runs the model's long records (detection rates,
+retrim over temperature with recal, start-up after a supply ramp), `make trim_attempts` reruns
+the model's trim search with more votes or less noise on a finished trim run, `make logic` and
+`make flow` run those benches alone, and `make plots` draws the datasheet's plots from a whole
+sign-off run.
 
 Rows not met yet, and parts of the specification not built yet, are listed with their reasons
 in `signoff/pending`. The error budget is `make budget`, and `make crossings` runs every block

@@ -1,0 +1,209 @@
+# Jured datasheet
+
+Jured is the energy-detection baseband of a non-coherent IR-UWB receiver in SKY130. It squares
+the 3 to 5 GHz differential pulse from the LNA in a complementary squarer, integrates the result
+over a 32 ns window and decides pulse or no pulse once a frame. A two-stage trim, searched by
+the controller over empty windows after reset or recal, removes the squarer's offset. The core
+runs from 1.62 to 1.98 V and -40 to 85 C.
+
+Every figure names where it comes from:
+
+- **extracted**: a transistor simulation in which the squarer with its CMFB is the Magic
+  extraction of the drawn cell (capacitance only) and every other block its schematic, with
+  junction areas and estimated wire loads;
+- **schematic**: a transistor simulation of schematics only;
+- **model**: the Verilog-A model (model/), with its parameters drawn from the block benches at
+  the same corner, or an estimate from a .noise run.
+
+Unless a row says otherwise, a figure comes from `signoff run signoff/jured.toml` as
+`bash .ci/run` runs it on a clean clone ("CI run" below, commit named in the README's results).
+Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R and C), sf
+and fs (1.8 V, 27 C).
+
+## Pins
+
+| pin | direction | function |
+|---|---|---|
+| in_p, in_n | analog in | pulse from the LNA, 0.9 V common mode, AC-coupled inside |
+| ibias | analog in | bias current, 10 uA into the pin |
+| vref | analog in | 0.9 V reference for the output common modes |
+| thr_p, thr_n | analog in | detection threshold, differential at the integrator output (12 mV in every bench) |
+| clk | in | 125 MHz frame clock |
+| rst_n | in | asynchronous reset, active low; its release starts the wait and the search |
+| recal | in | a rising edge starts a new wait and search at the end of the frame, without a supply cycle |
+| det | out | the comparator's decision for the previous frame, once cal_done is high |
+| cal_done | out | high from the frame after the search until the next reset or recal |
+| cal_rail | out | high when either trim stage ended on an end code |
+| vdd, vss | supply | 1.62 to 1.98 V |
+
+The squarer outputs out_p and out_n of jured_top are brought out for test only. The controller
+drives the core's frame lines (int, rst, strobe, cal) and the codes (coarse[6:0], trim[5:0],
+half) through kit buffers.
+
+## Timing
+
+A frame is seven clock cycles (56 ns): two cycles of reset (rst), four of integration (int,
+32 ns) and one in which the comparator is strobed (strobe). det changes at the end of each
+frame and carries the decision of the frame before. In a detection bench the pulse peaks 10 ns
+into the window.
+
+| event | frames | time |
+|---|---|---|
+| wait for the biases after rst_n or recal (the fine DAC's reference settles in about 70 us) | 1400 | 78.4 us |
+| coarse search: 7 bits, 63 votes each, 4 + 2k settling frames before bit k | 495 | 27.7 us |
+| fine search: 20 settling frames, then 6 bits of 63 votes | 398 | 22.3 us |
+| check frame, then cal_done | 1 | 56 ns |
+| total from rst_n to cal_done | 2294 | 128.5 us |
+
+recal passes a two-flop synchroniser and is held until the frame ends. While cal_done is low
+det stays low and the comparator runs in cal (threshold zero).
+
+## Performance
+
+| figure | limit | tt | ss | ff | sf | fs | source |
+|---|---|---|---|---|---|---|---|
+| detect: 30 mVp flagged, empty windows quiet, search in the loop | 1 | 1 | 1 | 1 | 1 | 1 | extracted |
+| S, integrated 30 mVp pulse (mV) |  | 28.7 | 34.6 | 24.9 | 29.7 | 27.4 | extracted |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 14.9 | 19.8 | 12.4 | 17.1 | 19.5 | extracted |
+| empty-window margin (mV) | > 0 | 13.7 | 14.7 | 12.4 | 12.5 | 7.8 | extracted |
+| fine end code of the search | 1 to 62 | 24 | 12 | 34 | 23 | 22 | extracted |
+| detect_20mv, stretch | 1 | 0 | 0 | 0 | 1 | 1 | extracted |
+| squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.02 | 10.57 | 5.79 | 8.25 | 7.66 | extracted |
+| squarer conversion K (1/V) |  | 50.4 | 67.5 | 39.0 | 51.7 | 48.3 | extracted |
+| squarer output time constant (ns) |  | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 | extracted |
+| CMFB phase margin (deg) | >= 45 | 84.8 | 86.4 | 76.5 | 85.5 | 83.8 | extracted |
+| output common mode less vref (mV) | +-40 | 1.16 | 4.55 | -1.91 | 1.45 | 0.90 | extracted |
+| integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
+| integrator: error against linear up to 8 S (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
+| integrator: reset residue after 10 ns (mV) | <= 3 | 0.0001 | 0.0180 | 0.0001 | 0.0001 | 0.0001 | schematic |
+| start-up: common mode 2 us after the ramp (mV) | +-40 | 1.36 | 4.54 | -0.84 | 1.50 | 1.13 | extracted |
+| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 | extracted |
+| coarse trim voltage drift (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 | schematic |
+| model against transistors, 30 mVp pulse (%) | <= 15 | 1.16 | 0.60 | 4.42 | 0.84 | 1.69 | model and extracted |
+
+Power is 1.64 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
+controller as kit transistors). The squarer takes 0.85 mW, its bias 0.24 mW and the integrator
+0.33 mW (sqgain and integ benches, tt).
+
+The squarer gain at tt rises with the tone amplitude as a square law should, crossing 0 dB near
+20 mVp, and is flat within 0.6 dB from 3 to 5 GHz at 50 mVp (`make plots`, extracted).
+
+![squarer gain](squarer_gain.png)
+
+![S and margins](detect_corners.png)
+
+![integrator linearity](integrator_linearity.png)
+
+![loop gains](loop_gains.png)
+
+The CMFB loop's phase dips to about -170 degrees near 1 MHz, where its gain is still about
+40 dB, and recovers before the crossing, so the loop is stable with the margins in the table.
+The plots are made by doc/plots.py (`make plots`) from the bench logs of the CI run and from
+`signoff sim` sweeps of the sqgain bench at tt.
+
+## Trim
+
+Mismatch leaves the squarer with an offset of sigma 92.7 S at tt before trim (sqoff, 30
+samples, extracted), which the 7-bit coarse stage reaches to about -550 and +460 S. The 6-bit fine
+DAC and the half-step unit then leave a DC residual within about half a fine step. The trim
+bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted):
+
+| figure | -40 C | 85 C | source |
+|---|---|---|---|
+| coarse end codes | 42 to 88 | 42 to 89 | extracted |
+| fine end codes | 9 to 40 | 8 to 45 | extracted |
+| fine step (S) | 0.215 to 0.395 | 0.173 to 0.297 | extracted |
+| DC residual after the half step (fine steps) | -0.489 to +0.482 | -0.552 to +0.486 | extracted |
+| output common mode at the final code, less vref (mV) | -2.3 to +9.3 | -4.0 to +7.2 | extracted |
+| squarer gain at the final code (dB) | 9.3 to 11.0 | 6.2 to 7.4 | extracted |
+| offset after the search without noise, mean and 3 sigma (% of S) | +0.0, 30 (worst side 30%) | -0.9, 22 (worst side 23%) | model |
+| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | +8.6, 211 (worst side 220%) | +10.5, 173 (worst side 184%) | model |
+
+Without noise the model's search ends on the transistors' DC search codes in every sample. With
+the window noise the fine code moves by up to six steps, because most of the noise lies between
+100 kHz and 9 MHz and is common to many of a decision's 63 votes, so offset_trim is not met.
+
+A part trimmed at -40 C and read at 85 C with the same codes moves by 0.043 S/K (sigma over
+the 30 samples, extracted), up to 0.112 S/K. The worst part uses up half a fine step after 1.3 K,
+so a part that warms must be searched again (recal). The model record of that part (`make
+records`) trims it at -40 C, moves its offset by the measured 125 K drift, and asserts recal:
+without noise the new search leaves 0.056 S (0.20 step), and with the window noise 0.344 S
+(1.20 steps).
+
+![trim residual](trim_residual.png)
+
+## Noise and sensitivity
+
+The squarer noise is an estimate from a .noise run of bias, squarer and loaded integrator at tt,
+weighted by the window's |T sinc(fT)|^2 from 1 kHz (nothing below 1 kHz is counted) to 100 GHz
+(`make budget`, model): sigma = 1.33 S a window, about 69% of it the 1/f noise of the NMOS pair
+and its copy. ngspice has no periodic noise analysis, so the switching of the integrator is not
+in it.
+
+| figure | value | source |
+|---|---|---|
+| window noise sigma, tt | 1.33 S | model (.noise estimate from 1 kHz) |
+| false flags of an empty window at the 12 mV threshold | 38% (estimate), 98 of 300 frames | model |
+| misses of a 30 mVp pulse at the 12 mV threshold | 34% (estimate), 107 of 300 frames | model |
+| sensitivity: amplitude at which both rates are 1e-3 (threshold 126 mV) | 88 mVp | model (.noise estimate) |
+| at 88 mVp: false flags, misses | 0 of 3000, 5 of 3000 frames | model |
+
+The counted rates come from `make records`: the model chain at tt with a seeded per-frame noise
+record sized from the same .noise spectrum (correlated below half the frame rate). 3000 frames
+do not resolve a rate of 1e-3 (about three errors of each kind are expected). The 30 mVp pulse
+of the specification is detected at every corner in the noiseless transistor benches, but with
+this noise a single window decides it about two times in three.
+
+## Model
+
+The Verilog-A model (squarer with its output pole and an offset input, both trim stages with
+measured steps and the coarse stage's square-law bend, integrate-and-dump with its gain, soft
+limit and reset, comparator with threshold and noise input) takes int, rst and the codes as
+continuous inputs. Its parameters come from the sqgain and integ benches at each corner (model
+bench), and for a trim sample from that sample's own readings.
+
+| figure | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|
+| K (1/V), from sqgain | 50.4 | 67.5 | 39.0 | 51.7 | 48.3 |
+| output pole (ns), from sqgain | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 |
+| integrator gain G T/C, from integ | 12.09 | 10.85 | 13.63 | 12.20 | 11.98 |
+| integrator soft limit (V), from integ | 0.93 | 0.84 | 1.05 | 0.92 | 0.98 |
+| S of the transistors (mV) | 28.77 | 35.11 | 24.36 | 29.92 | 27.21 |
+| S of the model (mV) | 29.11 | 34.90 | 25.44 | 30.17 | 27.67 |
+| model less transistors (%) | +1.16 | -0.60 | +4.42 | +0.84 | +1.69 |
+
+A 30 mVp pulse integrated by the model agrees with the transistors within the 15% of the
+specification at every corner (row model_agreement). At start-up (`make records`, model, with
+the transistors' Vod after a 1 us supply ramp fed to the offset input and the product's
+1400-frame wait) the search ends at coarse 79, fine 9 with the half step on, no rail, and a
+residual of 0.043 S; the empty frame after it is quiet and the 30 mVp frame is flagged.
+
+## Logic
+
+The controller (rtl/jured_ctrl.sv) passes its self-checking Icarus bench (rtl/tb/, `logic`
+bench): 1481 searches and 10182 checks with no failure, covering offsets at k + 1/2 +- 0.05 fine
+steps of both signs, two coarse steps in quarter-step increments at step ratios of 31.5 and 46.7
+(fine end codes 8 to 54), both rails, a decision flip probability of 0.2 a window, recal during
+detection and reset in mid-search. The reset test finds no unknown output on the RTL or on the
+gate-level netlist with the kit's cell models. A SAR slip (the coarse MSB decided on the wrong
+comparator level) gives 4185 failures, so the fault is caught.
+
+Through the stock OpenROAD flow on sky130hd (flow/run_flow.sh, slow ss_n40C_1v60 and fast
+ff_n40C_1v95 Liberty, 5% derate on every cell and net delay, 8 ns clock) the controller has
+376 cells in 8312 um^2, worst setup slack 2.29 ns and worst hold slack 0.22 ns
+over both corners, and no routing, DRC or antenna violation.
+
+## Layout
+
+The squarer with its CMFB is drawn by layout/jured_sq.py in common-centroid arrays and passes
+Magic DRC, KLayout DRC and netgen LVS (`signoff run signoff/jured_sq.toml`).
+
+![jured_sq layout](jured_sq_layout.png)
+
+## Open figures
+
+Rows that are not met are listed with their reasons in signoff/pending, and their attempts in
+doc/design_notes.md: the offset after trim (offset_trim), the DC residual of two samples just
+beyond half a step (trim_residual), the window noise against its target, and the drift of a
+trimmed part. The stretch rows missed are the 6 dB gain at ff and the 20 mVp detection at tt,
+ss and ff.
