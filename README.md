@@ -83,15 +83,14 @@ and C), sf and fs (1.8 V, 27 C).
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim is
-92.7 S at tt, referred to the squarer output, and sigma of each sample's offset over the coarse
-stage's reach on its side is 0.19 (rows sq_offset_sigma and sq_offset_reach, limit 0.25); at
-1.62 V, ss, -40 and 85 C the latter is 0.19 too (row sq_offset_reach_low_supply). The CI run
-takes these rows at tt and ss only. At the other corners `signoff sim signoff/jured.toml sqoff
---corner C --samples 30`, run once on the first version of the coarse stage's reference, gave
-sigma = 101 S (ss), 81.7 S (ff), 95.4 S (sf) and 89.6 S (fs), with offset over reach at 0.19
-everywhere. The coarse stage reaches about -550 to +460 S at tt. The error budget (`make
-budget`, model) gives 99 S by Pelgrom.
+Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
+referred to the squarer output, is 92.7 S at tt, 101 S at ss, 81.7 S at ff, 95.4 S at sf and
+89.6 S at fs (row sq_offset_sigma), and sigma of each sample's offset over the coarse stage's
+reach on its side is 0.19 at every corner and at 1.62 V, ss, -40 and 85 C (rows sq_offset_reach
+and sq_offset_reach_low_supply, limit 0.25). The corners other than tt and ss come from
+`signoff sim signoff/jured.toml sqoff --corner C` on the tree of this CI run; the CI run after it
+holds the rows at every corner. The coarse stage reaches about -550 to +460 S at tt. The error
+budget (`make budget`, model) gives 99 S by Pelgrom.
 
 After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C): every sample
 ends off both rails of both stages (coarse 42 to 89, fine 8 to 45), with the output common mode
