@@ -387,3 +387,23 @@ other 13 at -40 C and 16 at 85 C failed that check (bit 4 over bit 3 beyond 2.5)
 figure. The patch is not a [[fault]] of the CI run, because a fault counts only where its row
 passes without it and offset_trim does not, and because it reruns 60 trim samples (about an hour
 of CPU).
+
+### Long records of the model (make records)
+
+The model's records run outside CI. At tt with the noise record of the tt .noise run, 300 empty
+frames gave 98 false flags (estimate 38%) and 300 frames of 30 mVp gave 107 misses (estimate
+34%). At 88 mVp with a 126 mV threshold, where the estimate puts both rates at 1e-3, 3000 frames
+of each gave no false flag and 5 misses, which does not resolve 1e-3. The part with the largest
+drift (sample 2, -0.112 S/K, half a fine step after 1.3 K) was trimmed at -40 C, moved by its
+measured 125 K drift and searched again after recal: 0.056 S (0.20 step) left without noise,
+and 0.344 S (1.20 steps) with the window noise, as the offset_trim figures lead one to expect.
+After a 1 us supply ramp, with the transistors' Vod fed to the model's offset input, the
+product's 1400-frame wait and search end at coarse 79, fine 9 with 0.043 S left; the empty
+frame after it is quiet and the 30 mVp frame is flagged.
+
+The logic bench models the coarse stage's settling as one lag of 2.4 frames, which the 63 votes
+absorb: it passes with every settling wait set to zero, so the waits are covered only by the
+transistor benches (detect, detect_deep_residual) and not by the logic bench. Synthesis by
+flow/synth.ys, for the power bench's gate-level netlist, maps some logic onto the kit's
+lpflow isolation cells, since it sets no cells aside; the gate-level reset test and the power
+bench run with them.
