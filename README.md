@@ -88,8 +88,8 @@ referred to the squarer output, is 92.7 S at tt, 101 S at ss, 81.7 S at ff, 95.4
 89.6 S at fs (row sq_offset_sigma), and sigma of each sample's offset over the coarse stage's
 reach on its side is 0.19 at every corner and at 1.62 V, ss, -40 and 85 C (rows sq_offset_reach
 and sq_offset_reach_low_supply, limit 0.25). The corners other than tt and ss come from
-`signoff sim signoff/jured.toml sqoff --corner C` on the tree of this CI run; the CI run after it
-holds the rows at every corner. The coarse stage reaches about -550 to +460 S at tt. The error
+`signoff sim signoff/jured.toml sqoff --corner C` on the tree of this CI run; the CI run of commit
+7b38003 holds the rows at every corner (worst 101 S and 0.195). The coarse stage reaches about -550 to +460 S at tt. The error
 budget (`make budget`, model) gives 99 S by Pelgrom.
 
 After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C): every sample
