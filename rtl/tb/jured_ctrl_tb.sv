@@ -139,6 +139,13 @@ module jured_ctrl_tb #(
               $sformatf("codes equal the reference search's (%0d, %0d)", coarse_code, fine_code));
     endtask
 
+    // codes of the ideal search on the settled model
+    task automatic check_reference();
+        int coarse_code, fine_code;
+        model.reference(coarse_code, fine_code);
+        check_codes(coarse_code, fine_code);
+    endtask
+
     task automatic check_residual(input bit centred);
         real residual = model.settled_vod();
         check(^{coarse, trim, half} !== 1'bx && residual >= -(1.0 - model.half_step) - TIE && residual <= model.half_step + TIE,
@@ -165,7 +172,6 @@ module jured_ctrl_tb #(
     // one search from reset, judged against the reference codes where they are exact
     task automatic search(input real offset, ratio, half_step, flip_probability, input bit exact, centred);
         bit done;
-        int coarse_code, fine_code;
         set_analog(offset, ratio, half_step, flip_probability);
         pulse_reset();
         clear_monitors();
@@ -174,8 +180,7 @@ module jured_ctrl_tb #(
         check_inside(done);
         check_residual(centred);
         if (exact) begin
-            model.reference(coarse_code, fine_code);
-            check_codes(coarse_code, fine_code);
+            check_reference();
         end
         check_monitors();
     endtask
@@ -210,13 +215,11 @@ module jured_ctrl_tb #(
     // recal during detection restarts the search for a drifted offset
     task automatic recal_in_detection(input real first, second, ratio);
         bit done;
-        int coarse_code, fine_code;
         set_analog(first, ratio, 0.5, 0.0);
         pulse_reset();
         clear_monitors();
         wait_done(done);
-        model.reference(coarse_code, fine_code);
-        check_codes(coarse_code, fine_code);
+        check_reference();
 
         model.offset = second;
         pulse_recal(3);
@@ -226,15 +229,13 @@ module jured_ctrl_tb #(
         searches += 2;
         check_inside(done);
         check_residual(1);
-        model.reference(coarse_code, fine_code);
-        check_codes(coarse_code, fine_code);
+        check_reference();
         check_monitors();
     endtask
 
     // a recal held high starts one search, and its falling edge starts none
     task automatic recal_held(input real offset, ratio);
         bit done;
-        int coarse_code, fine_code;
         set_analog(offset + 200.0, ratio, 0.5, 0.0);
         pulse_reset();
         wait_done(done);
@@ -247,8 +248,7 @@ module jured_ctrl_tb #(
         wait_done(done);
         searches += 2;
         check_inside(done);
-        model.reference(coarse_code, fine_code);
-        check_codes(coarse_code, fine_code);
+        check_reference();
         @(negedge clk);
         #1.9 recal = 1'b0;
         wait_frames(3);
@@ -259,7 +259,6 @@ module jured_ctrl_tb #(
     // recal in the middle of a search restarts it
     task automatic recal_in_search(input real first, second, ratio, input int after_frames);
         bit done;
-        int coarse_code, fine_code;
         set_analog(first, ratio, 0.5, 0.0);
         pulse_reset();
         clear_monitors();
@@ -271,15 +270,13 @@ module jured_ctrl_tb #(
         wait_done(done);
         searches++;
         check_inside(done);
-        model.reference(coarse_code, fine_code);
-        check_codes(coarse_code, fine_code);
+        check_reference();
         check_monitors();
     endtask
 
     // reset in the middle of a search: reset values at once, then a clean search
     task automatic reset_in_search(input real first, second, ratio, input int after_frames);
         bit done;
-        int coarse_code, fine_code;
         set_analog(first, ratio, 0.5, 0.0);
         pulse_reset();
         clear_monitors();
@@ -296,8 +293,7 @@ module jured_ctrl_tb #(
         searches++;
         check_inside(done);
         check_residual(1);
-        model.reference(coarse_code, fine_code);
-        check_codes(coarse_code, fine_code);
+        check_reference();
         check_monitors();
     endtask
 

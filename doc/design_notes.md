@@ -117,7 +117,7 @@ sample's own readings in the trim bench.
   a 1 ns d_cosim delay and a 0.5 ns step limit; every read time sits mid-cycle.
 - **Coarse bit weights do not add.** Fed with the coarse weights read one bit at a time from code
   0, the model's noiseless search ended three coarse codes away from the transistors' DC search
-  (sample 1 at ss, -40 C: 52 against 55), because the coarse stage shifts the copy loads' gates
+  (sample 1 at ss, -40 C, trim bench run by hand on the CI run's header and netlist: 52 against 55), because the coarse stage shifts the copy loads' gates
   and their current bends with the square law (the step at code 55 is 6.9 S against 8.0 S at
   code 0). The trim model now carries a bend: the coarse output is the linear sum less bend times
   its square, with the bend and the linear weights fitted to the single-bit readings and to code
@@ -125,6 +125,10 @@ sample's own readings in the trim bench.
   side then miss by 0.005 coarse steps, and the noiseless model search ends on the transistors'
   codes in every one of the 60 samples (mean and sigma of the residual 0.04% and 9.87% at -40 C
   in both).
+- **Long pulse records slowed with the square of their pulses.** With every pulse of a record in
+  one PWL source, ngspice's run time grew with the square of the number of pulses, and the
+  3000-frame rate record would not finish. `make records` now splits the pulses over sources of
+  two pulses each, in series.
 - **.noise inside a bench with a save list.** The trim bench's noise run wrote nothing until the
   save list was lifted for it (`delete all`), and its spectrum is found as the plot before the
   noise totals, since plot names count on from every earlier analysis in the run.
