@@ -481,13 +481,14 @@ def model_parameters(sample):
     params = {"squarer": {"k": (on - off) / (2 * TONE_PEAK) ** 2},
               "trim": trim_stage,
               "integrator": {"gain": (plus - minus) / (2 * TEST_VOD)}}
-    return zero_trim * rd_mid, params, misfit / (coarse[0])
+    return zero_trim * rd_mid, params, misfit / coarse[0]
 
 
 def noise_record(spectrum_path, gain, frames, seed):
     """The comparator's noise, one value a frame (V at the integrator output): the window mean
     of the squarer's output noise from its own .noise run, times the integrator gain, as a
-    correlated part below half the frame rate (the 1/f part) and an independent part above."""
+    correlated part below half the frame rate (1/f noise and the slower white noise) and an
+    independent part above."""
     freq, psd = noise.read_noise_table(spectrum_path)
     # wrdata wrote V^2/Hz under sqrnoise, and the reader squares its second column
     psd = np.sqrt(psd)

@@ -161,9 +161,10 @@ def window_noise_record(freq, psd, window, frame, frames, rng, length=2**16):
     """Per-frame noise of a window mean: the mean over each `window` (s) of a Gaussian noise with
     the one-sided density psd (V^2/Hz), one value a frame of `frame` seconds, for `frames` frames.
 
-    Below half the frame rate the record is correlated from frame to frame (the 1/f part): it is
-    synthesised on a grid of `length` frames with each bin weighted by the window's sinc^2, so its
-    lowest frequency is 1/(length*frame) and nothing below the table's first point is drawn. Above
+    Below half the frame rate the record is correlated from frame to frame (the 1/f noise and the
+    slower part of the white noise): it is synthesised on a grid of `length` frames with each bin
+    weighted by the window's sinc^2, so its lowest frequency is 1/(length*frame) and nothing below
+    the table's first point is drawn. Above
     half the frame rate the windows are taken as independent, with the variance that part leaves
     in one window. Returns (slow, fast), each an array of `frames` values in V.
     """
