@@ -237,10 +237,11 @@ def nominal_deck(header, netlist, vdd=1.8):
     """The same circuit integrating one 30 mVp pulse and then an empty window: S is the
     difference. With the typical header it is the nominal part at tt, 1.8 V, 27 C."""
     flat = "[ 0 0.9 1 0.9 ]"
+    # The empty window carries no 4 GHz carrier, so its step may be ten times the pulse's.
     control = FREE + codes(vdd, COARSE_MID, FINE_ZERO, 0) + window(vdd, [
         "tran 50p 36n 0 50p", "let vout = v(o_p) - v(o_n)", "meas tran pulse_out find vout at=34n",
         f"alter @vsp[pwl] = {flat}", f"alter @vsn[pwl] = {flat}",
-        "tran 50p 36n 0 100p", "let vout = v(o_p) - v(o_n)", "meas tran empty_out find vout at=34n"])
+        "tran 100p 36n 0 500p", "let vout = v(o_p) - v(o_n)", "meas tran empty_out find vout at=34n"])
     return deck("Jured trim, nominal S", header, netlist, vdd, control, pulse_sources())
 
 

@@ -113,11 +113,17 @@ bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted)
 | coarse end codes | 42 to 88 | 42 to 89 | extracted |
 | fine end codes | 9 to 40 | 8 to 45 | extracted |
 | fine step (S) | 0.215 to 0.395 | 0.173 to 0.297 | extracted |
+| fine DAC's DNL (LSB), row dac_dnl_mismatch, limit 0.5 | 0.037 to 0.330 | 0.018 to 0.246 | schematic, dac bench |
 | DC residual after the half step (fine steps) | -0.489 to +0.482 | -0.552 to +0.486 | extracted |
 | output common mode at the final code, less vref (mV) | -2.3 to +9.3 | -4.0 to +7.2 | extracted |
 | squarer gain at the final code (dB) | 9.3 to 11.0 | 6.2 to 7.4 | extracted |
 | offset after the search without noise, mean and 3 sigma (% of S) | +0.0, 30 (worst side 30%) | -0.9, 22 (worst side 23%) | model |
 | offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | +8.6, 211 (worst side 220%) | +10.5, 173 (worst side 184%) | model |
+
+The DNL row comes from the dac bench on the same 30 samples (`signoff sim signoff/jured.toml dac
+--corner ss`); every sample is monotonic, and the nominal DAC reads 0.009 to 0.040 LSB at the five
+corners (row dac_dnl). A DAC with bit 3 drawn at ten units instead of eight reads 1.98 LSB and
+is caught by that row (fault dac_bit3_weight).
 
 Without noise the model's search ends on the transistors' DC search codes in every sample. With
 the window noise the fine code moves by up to six steps, because most of the noise lies between

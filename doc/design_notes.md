@@ -388,9 +388,14 @@ A DAC with bit 3 drawn at ten units instead of eight (tests/faults/dac_bit3_weig
 to a copy, one trim run at ss) moved the noiseless figure from 29.7% to 45.1% at -40 C and the
 noisy one from 220% to 319%, on the 17 samples whose steps passed the bench's weight check; the
 other 13 at -40 C and 16 at 85 C failed that check (bit 4 over bit 3 beyond 2.5) and gave no
-figure. The patch is not a [[fault]] of the CI run, because a fault counts only where its row
-passes without it and offset_trim does not, and because it reruns 60 trim samples (about an hour
-of CPU).
+figure. The patch cannot be caught on offset_trim, because a fault counts only where its row
+passes without it and offset_trim does not, and it would rerun 60 trim samples (about an hour of
+CPU). In the CI run it is caught by the fine DAC's own linearity rows instead: dac_dnl (nominal,
+every corner) and dac_dnl_mismatch (30 samples at 1.62 V, ss, -40 and 85 C), both at most
+0.5 LSB. The dac bench reads 0.019 LSB at tt and 0.037 to 0.330 LSB over the mismatch samples
+(`signoff sim signoff/jured.toml dac`, schematic), and 1.98 LSB, non-monotonic, with the patch
+applied to a copy. The move of the model's trim figure stays a record, listed as
+fault_dac_weight_model.
 
 ### Long records of the model (make records)
 
