@@ -412,7 +412,9 @@ frame after it is quiet and the 30 mVp frame is flagged.
 
 The logic bench models the coarse stage's settling as one lag of 2.4 frames, which the 63 votes
 absorb: it passes with every settling wait set to zero, so the waits are covered only by the
-transistor benches (detect, detect_deep_residual) and not by the logic bench. Synthesis by
-flow/synth.ys, for the power bench's gate-level netlist, maps some logic onto the kit's
-lpflow isolation cells, since it sets no cells aside; the gate-level reset test and the power
-bench run with them.
+transistor benches (detect, detect_deep_residual) and not by the logic bench.
+
+- **Isolation cells in the gate-level netlist.** Synthesis by flow/synth.ys, for the power
+  bench's gate-level netlist, mapped three gates onto the kit's lpflow isolation cells, since it
+  set no cells aside. It now sets the lpflow and probe cells aside, as the stock flow does
+  (292 cells, 2739 um^2); the gate-level reset test finds no unknown output.
