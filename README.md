@@ -76,13 +76,18 @@ and C), sf and fs (1.8 V, 27 C).
 | int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
 | cdac_drift, coarse trim voltage (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 |
-| dac_dnl, fine DAC's largest step error (LSB; `signoff sim ... dac`, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
+| dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
+| cmp_decide, decisions 0.5 mV about the threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
 | power (mW) | <= 1.8 | 1.64 | | | | |
 | model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 1.16 | 0.60 | 4.42 | 0.84 | 1.69 |
 | logic_bench, failed checks (1481 searches, 10182 checks) | 0 | 0 | | | | |
 | logic_reset, unknown outputs after reset (RTL and gate level) | 0 | 0 | | | | |
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
+
+The rows dac_dnl and cmp_decide come from `signoff sim signoff/jured.toml dac --corner C` and
+`... cmp --corner C` on commit bfe8b66, and power with the present gate-level netlist reads
+1.6352 mW there too (`... power --corner tt`).
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
 referred to the squarer output, is 92.7 S at tt, 101 S at ss, 81.7 S at ff, 95.4 S at sf and
@@ -101,7 +106,7 @@ trim_residual, listed with its three attempts). A part trimmed at -40 C drifts b
 (sigma) and reads up to 14 S off at 85 C, so it needs a new search (recal) after 1.3 K for the worst sample.
 The fine DAC's DNL over 30 mismatch samples at 1.62 V, ss is 0.037 to 0.330 LSB at -40 C and
 0.018 to 0.246 LSB at 85 C, every sample monotonic (row dac_dnl_mismatch, limit 0.5, `signoff sim
-signoff/jured.toml dac --corner ss`, schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with the coarse
+signoff/jured.toml dac --corner ss` on commit bfe8b66, schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with the coarse
 search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual). The row
 offset_trim comes from the Verilog-A model, which runs the controller's search in d_cosim over
 each sample's offset, measured steps and a noise record from the same sample's .noise run:

@@ -80,6 +80,11 @@ det stays low and the comparator runs in cal (threshold zero).
 | start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 | extracted |
 | coarse trim voltage drift (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 | schematic |
 | model against transistors, 30 mVp pulse (%) | <= 15 | 1.16 | 0.60 | 4.42 | 0.84 | 1.69 | model and extracted |
+| comparator: decisions 0.5 mV about the threshold | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
+
+The comparator rows come from `signoff sim signoff/jured.toml cmp --corner C` on commit bfe8b66,
+with inputs through 10 kohm and 1 pF as the held integrator presents them.
 
 Power is 1.64 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
 controller as kit transistors). The squarer takes 0.85 mW, its bias 0.24 mW and the integrator
