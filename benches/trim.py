@@ -30,6 +30,7 @@ WINDOW_NS = 32.0
 LINEAR_S = 8.0
 PULSE_AT = 12.0025e-9
 OTHER_TEMP = {-40.0: 85.0}
+OTHER_SUPPLY = {1.62: 1.98}
 NOISE_START = 1e3
 NOISE_STOP = 100e9
 SPECTRUM = "noise_spectrum.txt"
@@ -83,14 +84,15 @@ HOLD = [f"alter rmp = {HOLD_OHM}", f"alter rmn = {HOLD_OHM}"]
 FREE = [f"alter rmp = {OPEN_OHM}", f"alter rmn = {OPEN_OHM}"]
 
 
-def code_sources(vdd):
-    """Bit k of a code node, rounded so that a code voltage lands on whole codes."""
+def code_sources():
+    """Bit k of a code node, rounded so that a code voltage lands on whole codes, at the supply's
+    level."""
     lines = []
     for name, node, bits in (("c", "ccode", COARSE_BITS), ("t", "fcode", FINE_BITS)):
         for bit in range(bits - 1, -1, -1):
             level = f"(floor((v({node})+0.5)/{2 ** bit}) - 2*floor((v({node})+0.5)/{2 ** (bit + 1)}))"
-            lines.append(f"B{name}{bit} {name}{bit} 0 V = {vdd}*{level}")
-            lines.append(f"B{name}b{bit} {name}b{bit} 0 V = {vdd}*(1 - {level})")
+            lines.append(f"B{name}{bit} {name}{bit} 0 V = v(vdd)*{level}")
+            lines.append(f"B{name}b{bit} {name}b{bit} 0 V = v(vdd)*(1 - {level})")
     return "\n".join(lines)
 
 
@@ -104,7 +106,7 @@ def pulse_sources():
 
 
 def circuit(vdd, sources=TONE_SOURCES):
-    return CIRCUIT.format(vdd=vdd, code_sources=code_sources(vdd), hold=HOLD_OHM, coarse=COARSE_MID,
+    return CIRCUIT.format(vdd=vdd, code_sources=code_sources(), hold=HOLD_OHM, coarse=COARSE_MID,
                           fine=FINE_ZERO, half_level=0, half_bar=vdd, sources=sources)
 
 
@@ -190,7 +192,7 @@ def deck(title, header, netlist, vdd, control, sources=TONE_SOURCES):
                       ".control", "set num_threads=1", SAVE] + control + [".endc", ".end", ""])
 
 
-def sample_deck(header, netlist, vdd, other_temp):
+def sample_deck(header, netlist, vdd, other_temp, other_vdd=None):
     control = list(HOLD)
 
     # offset, resistance and every bit's step, outputs held
@@ -225,11 +227,15 @@ def sample_deck(header, netlist, vdd, other_temp):
     control += held("i_cdown", vdd, "$cd", FINE_ZERO, 0)
     control += integrator_gain("gint", vdd)
 
-    # the same codes at the other temperature
+    # the same codes at the other supply, and at the other temperature with each supply
+    if other_vdd is not None:
+        control += [f"alter vsup dc = {other_vdd}"] + held("i_supply", other_vdd) + [f"alter vsup dc = {vdd}"]
     if other_temp is not None:
         control += [f"option temp = {other_temp}"]
         control += held("i_other", vdd)
         control += integrator_gain("gother", vdd)
+        if other_vdd is not None:
+            control += [f"alter vsup dc = {other_vdd}"] + held("i_both", other_vdd) + [f"alter vsup dc = {vdd}"]
     return deck("Jured trim sample", header, netlist, vdd, control)
 
 
@@ -348,8 +354,9 @@ def replay(trials, bits, stage):
     return search(reads_high, bits)
 
 
-def figures(sample, nominal, temp, other_temp):
-    """Every printed figure of one sample, in S of the typical integrated 30 mVp signal."""
+def figures(sample, nominal, temp, other_temp, vdd=None, other_vdd=None):
+    """Every printed figure of one sample, in S of the typical integrated 30 mVp signal. A
+    residual at another supply is referred through the trim supply's resistance and gain."""
     pulse_out, empty_out = need(nominal, ["pulse_out", "empty_out"])
     s_volts = pulse_out - empty_out
     if s_volts <= 0:
@@ -409,6 +416,16 @@ def figures(sample, nominal, temp, other_temp):
         out["resid_other_s"] = resid_other
         out["drift_s_per_k"] = slope
         out["allowed_dt_k"] = 0.5 * out["fine_step_s"] / max(abs(slope), 1e-9)
+
+    if other_vdd is not None:
+        i_supply, = need(sample, ["i_supply"])
+        out["resid_supply_s"] = i_supply * mid_scale
+        slope = (out["resid_supply_s"] - out["resid_s"]) / (other_vdd - vdd)
+        out["drift_s_per_v"] = slope
+        out["allowed_dv_mv"] = 1000 * 0.5 * out["fine_step_s"] / max(abs(slope), 1e-9)
+        if other_temp is not None:
+            i_both, = need(sample, ["i_both"])
+            out["resid_both_s"] = i_both * rd_mid * (other_plus - other_minus) / (2 * TEST_VOD) / s_volts
     return out
 
 
@@ -528,12 +545,13 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
     other_temp = OTHER_TEMP.get(temp)
+    other_vdd = OTHER_SUPPLY.get(round(vdd, 2))
 
     typical = folder / "typical.spice"
     typical.write_text(typical_header(header.read_text()))
     nominal = readings(run(folder, "nominal", nominal_deck(typical, netlist)))
-    sample = readings(run(folder, "sample", sample_deck(header, netlist, vdd, other_temp)))
-    results = figures(sample, nominal, temp, other_temp)
+    sample = readings(run(folder, "sample", sample_deck(header, netlist, vdd, other_temp, other_vdd)))
+    results = figures(sample, nominal, temp, other_temp, vdd, other_vdd)
     results |= model_search(folder, sample, nominal, vdd, int(os.environ.get("SIGNOFF_SEED", "1")))
     for name, value in results.items():
         print(f"{name} = {value:.6g}")

@@ -148,6 +148,28 @@ def test_figures_scale_current_to_s():
     assert out["drift_s_per_k"] == pytest.approx((other - out["resid_s"]) / 125.0)
 
 
+@pytest.mark.parametrize("factor", [2.0, -1.0])
+def test_figures_supply_drift_takes_its_sign_from_the_readings(factor):
+    sample, nominal = synthetic()
+    sample["i_supply"] = factor * 2e-9
+    sample["i_both"] = 5 * 2e-9
+    out = trim.figures(sample, nominal, -40.0, 85.0, 1.62, 1.98)
+    per_amp = 40e3 * 11.0 / 0.030
+    assert out["resid_supply_s"] == pytest.approx(factor * 2e-9 * per_amp)
+    slope = (factor - 1) * 2e-9 * per_amp / 0.36
+    assert out["drift_s_per_v"] == pytest.approx(slope)
+    assert out["allowed_dv_mv"] == pytest.approx(1000 * 0.5 * 0.5e-9 * per_amp / abs(slope))
+    # the hot reading at the high supply goes through the hot gain, 10 against 11
+    assert out["resid_both_s"] == pytest.approx(5 * 2e-9 * 40e3 * 10.0 / 0.030)
+
+
+def test_figures_fail_without_the_supply_reading():
+    sample, nominal = synthetic()
+    sample["i_both"] = 2e-9
+    with pytest.raises(ValueError):
+        trim.figures(sample, nominal, -40.0, 85.0, 1.62, 1.98)
+
+
 def test_figures_fail_when_end_codes_do_not_follow_the_trials():
     sample, nominal = synthetic()
     sample["end_coarse"] = 61
