@@ -104,6 +104,8 @@ within -4.0 to +9.3 mV and the gain at the final code from 6.2 to 11.0 dB. The D
 the half step is -0.552 to +0.487 fine steps; two samples at 85 C lie just beyond -1/2 (row
 trim_residual, listed with its three attempts). A part trimmed at -40 C drifts by 0.043 S/K
 (sigma) and reads up to 14 S off at 85 C, so it needs a new search (recal) after 1.3 K for the worst sample.
+Read at 1.98 V, the same parts move by -25 to +3.6 S/V, so recal must also follow a supply
+change of more than 6.5 mV (trim bench on commit d878dab, listed as retrim_supply).
 The fine DAC's DNL over 30 mismatch samples at 1.62 V, ss is 0.037 to 0.330 LSB at -40 C and
 0.018 to 0.246 LSB at 85 C, every sample monotonic (row dac_dnl_mismatch, limit 0.5, `signoff sim
 signoff/jured.toml dac --corner ss` on commit bfe8b66, schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with the coarse

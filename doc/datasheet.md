@@ -141,6 +141,19 @@ records`) trims it at -40 C, moves its offset by the measured 125 K drift, and a
 without noise the new search leaves 0.056 S (0.20 step), and with the window noise 0.344 S
 (1.20 steps).
 
+The supply moves a trimmed part further. Read at 1.98 V with the codes found at 1.62 V, the
+residual shifts by -9.1 to +1.3 S at -40 C and -5.2 to -0.9 S at 85 C (-25 to +3.6 S/V), and a
+part trimmed at -40 C and 1.62 V reads -17.5 to +9.2 S at 85 C and 1.98 V (trim bench,
+extracted squarer, `signoff sim signoff/jured.toml trim --corner ss` on commit d878dab). Half a
+fine step is used up after 6.5 mV of supply change for the worst sample and about 20 mV on
+average, so recal must follow any change of the supply as well as of the temperature.
+
+| after trim at 1.62 V, ss | -40 C | 85 C | source |
+|---|---|---|---|
+| drift with temperature to the other end (S/K) | -0.112 to +0.093 | | extracted |
+| drift with supply to 1.98 V (S/V) | -25.2 to +3.6 | -14.2 to -2.7 | extracted |
+| supply change that uses half a fine step, worst and mean (mV) | 6.5, 27 | 8.0, 16 | extracted |
+
 ![trim residual](trim_residual.png)
 
 ## Noise and sensitivity
@@ -216,5 +229,5 @@ Magic DRC, KLayout DRC and netgen LVS (`signoff run signoff/jured_sq.toml`).
 Rows that are not met are listed with their reasons in signoff/pending, and their attempts in
 doc/design_notes.md: the offset after trim (offset_trim), the DC residual of two samples just
 beyond half a step (trim_residual), the window noise against its target, and the drift of a
-trimmed part. The stretch rows missed are the 6 dB gain at ff and the 20 mVp detection at tt,
+trimmed part with temperature and with supply. The stretch rows missed are the 6 dB gain at ff and the 20 mVp detection at tt,
 ss and ff.

@@ -240,6 +240,25 @@ The same run freezes each -40 C sample's codes and reads them at 85 C. The resid
 the fine DAC is a fixed current, and neither follows. A new search (recal) is needed after a few
 kelvin, which the datasheet must state.
 
+### Drift with supply after trim
+
+The trim bench also reads each sample's final codes at 1.98 V, at the trim temperature and, for
+the -40 C samples, at 85 C (`signoff sim signoff/jured.toml trim --corner ss` on commit d878dab, extracted squarer; the residual at the other supply is referred through the trim supply's
+resistance and integrator gain). Moving from 1.62 to 1.98 V shifts the residual by -9.1 to
++1.3 S at -40 C (mean -3.3 S) and -5.2 to -0.9 S at 85 C, which is -25 to +3.6 S/V. Half a fine
+step is used up after 6.5 mV for the worst sample, 27 mV on average at -40 C and 16 mV at 85 C. A
+part trimmed cold at 1.62 V reads -17.5 to +9.2 S hot at 1.98 V.
+
+Fitted over the samples, the drift is -11.1 S/V plus 5.3% of the sample's offset per volt at
+-40 C (-8.5 S/V and 2.6%/V at 85 C). The proportional part is the coarse stage's correction,
+which does not scale with the supply as the offset does. The fixed part belongs to the nominal
+part: its offset before trim moves by about 4 S between the two supplies, within the plan's
++-5 S at each corner but sixteen fine steps for a trimmed part. The controller therefore must
+search again after any supply change of more than a few millivolts, and the whole-circuit benches
+(search in the loop at a fixed supply) do not see it. The model's retrim record moves the offset
+by the temperature drift only. A squarer whose pair and copy-load currents track each other with
+the supply would be needed to close it; it is listed as retrim_supply.
+
 ## Drawn squarer
 
 The squarer with its CMFB is drawn by layout/jured_sq.py (gdstk) and passes Magic DRC, KLayout
