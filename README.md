@@ -75,7 +75,7 @@ and C), sf and fs (1.8 V, 27 C).
 | startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 |
 | int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
-| cdac_drift, coarse trim voltage (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 |
+| cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
 | cmp_decide, decisions 0.5 mV about the threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
 | power (mW) | <= 1.8 | 1.64 | | | | |
@@ -86,7 +86,8 @@ and C), sf and fs (1.8 V, 27 C).
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
 The rows dac_dnl and cmp_decide come from `signoff sim signoff/jured.toml dac --corner C` and
-`... cmp --corner C` on commit bfe8b66, and power with the present gate-level netlist reads
+`... cmp --corner C` on commit bfe8b66, cdac_drift from `... cdac --corner C` on commit 6d46ea2
+(the coarse stage's cascodes), and power with the present gate-level netlist reads
 1.6352 mW there too (`... power --corner tt`).
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
@@ -98,23 +99,25 @@ and sq_offset_reach_low_supply, limit 0.25). The corners other than tt and ss co
 7b38003 holds the rows at every corner (worst 101 S and 0.195). The coarse stage reaches about -550 to +460 S at tt. The error
 budget (`make budget`, model) gives 99 S by Pelgrom.
 
-After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C): every sample
-ends off both rails of both stages (coarse 42 to 89, fine 8 to 45), with the output common mode
-within -4.0 to +9.3 mV and the gain at the final code from 6.2 to 11.0 dB. The DC residual after
-the half step is -0.552 to +0.487 fine steps; two samples at 85 C lie just beyond -1/2 (row
-trim_residual, listed with its three attempts). A part trimmed at -40 C drifts by 0.043 S/K
-(sigma) and reads up to 14 S off at 85 C, so it needs a new search (recal) after 1.3 K for the worst sample.
-Read at 1.98 V, the same parts move by -25 to +3.6 S/V, so recal must also follow a supply
-change of more than 6.5 mV (trim bench on commit d878dab, listed as retrim_supply).
-The fine DAC's DNL over 30 mismatch samples at 1.62 V, ss is 0.037 to 0.330 LSB at -40 C and
-0.018 to 0.246 LSB at 85 C, every sample monotonic (row dac_dnl_mismatch, limit 0.5, `signoff sim
-signoff/jured.toml dac --corner ss` on commit bfe8b66, schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with the coarse
-search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual). The row
-offset_trim comes from the Verilog-A model, which runs the controller's search in d_cosim over
-each sample's offset, measured steps and a noise record from the same sample's .noise run:
-mean and three sigma of the offset after trim is 220% of S at -40 C and 184% at 85 C against a
-limit of 25%. Without noise the model's search ends on the transistors' codes in every sample
-(30% and 23%). The row is listed with three attempts; the window noise is what breaks it.
+After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, `signoff sim
+signoff/jured.toml trim --corner ss` on commit 6d46ea2): every sample ends off both rails of both
+stages (coarse 42 to 89, fine 8 to 44), with the output common mode within -4.0 to +9.3 mV and
+the gain at the final code from 6.2 to 11.0 dB. The DC residual after the half step is -0.448 to
++0.470 fine steps (row trim_residual). A part trimmed at -40 C drifts by 0.044 S/K (sigma) and
+reads up to 13 S off at 85 C, so it needs a new search (recal) after 1.2 K for the worst sample.
+Read at 1.98 V, the same parts move by -5.9 to +1.4 S/V, so recal must also follow a supply
+change of more than 23 mV (listed as retrim_supply). The coarse stage's units are cascoded for
+this; before, the drift was -25 S/V. The fine DAC's DNL over 30 mismatch samples at 1.62 V, ss
+is 0.037 to 0.330 LSB at -40 C and 0.018 to 0.246 LSB at 85 C, every sample monotonic (row
+dac_dnl_mismatch, limit 0.5, `signoff sim signoff/jured.toml dac --corner ss` on commit bfe8b66,
+schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with
+the coarse search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual), in
+the CI run named above. The row offset_trim comes from the Verilog-A model, which runs the
+controller's search in d_cosim over each sample's offset, measured steps and a noise record from
+the same sample's .noise run: mean and three sigma of the offset after trim is 271% of S at -40 C
+and 220% at 85 C against a limit of 25%. Without noise the model's search ends on the
+transistors' codes in every sample (25.2% and 19.9%). The row is listed with its attempts; the
+window noise is what breaks it.
 
 The error budget (`make budget`, model, .noise estimate at tt from 1 kHz) puts the
 window-weighted noise at 1.33 S against a 0.03 S target: a false flag in about 39% of empty

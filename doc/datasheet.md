@@ -111,48 +111,49 @@ The plots are made by doc/plots.py (`make plots`) from the bench logs of the CI 
 Mismatch leaves the squarer with an offset of sigma 92.7 S at tt before trim (sqoff, 30
 samples, extracted), which the 7-bit coarse stage reaches to about -550 and +460 S. The 6-bit fine
 DAC and the half-step unit then leave a DC residual within about half a fine step. The trim
-bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted):
+bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted squarer,
+`signoff sim signoff/jured.toml trim --corner ss` on commit 6d46ea2):
 
 | figure | -40 C | 85 C | source |
 |---|---|---|---|
 | coarse end codes | 42 to 88 | 42 to 89 | extracted |
-| fine end codes | 9 to 40 | 8 to 45 | extracted |
-| fine step (S) | 0.215 to 0.395 | 0.173 to 0.297 | extracted |
+| fine end codes | 8 to 44 | 8 to 41 | extracted |
+| fine step (S) | 0.222 to 0.423 | 0.182 to 0.289 | extracted |
 | fine DAC's DNL (LSB), row dac_dnl_mismatch, limit 0.5 | 0.037 to 0.330 | 0.018 to 0.246 | schematic, dac bench |
-| DC residual after the half step (fine steps) | -0.489 to +0.482 | -0.552 to +0.486 | extracted |
+| DC residual after the half step (fine steps), row trim_residual | -0.387 to +0.453 | -0.448 to +0.470 | extracted |
 | output common mode at the final code, less vref (mV) | -2.3 to +9.3 | -4.0 to +7.2 | extracted |
 | squarer gain at the final code (dB) | 9.3 to 11.0 | 6.2 to 7.4 | extracted |
-| offset after the search without noise, mean and 3 sigma (% of S) | +0.0, 30 (worst side 30%) | -0.9, 22 (worst side 23%) | model |
-| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | +8.6, 211 (worst side 220%) | +10.5, 173 (worst side 184%) | model |
+| offset after the search without noise, mean and 3 sigma (% of S) | +2.1, 23 (worst side 25.2%) | +0.1, 20 (worst side 19.9%) | model |
+| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -20.6, 250 (worst side 271%) | +15.2, 204 (worst side 220%) | model |
 
 The DNL row comes from the dac bench on the same 30 samples (`signoff sim signoff/jured.toml dac
---corner ss`); every sample is monotonic, and the nominal DAC reads 0.009 to 0.040 LSB at the five
-corners (row dac_dnl). A DAC with bit 3 drawn at ten units instead of eight reads 1.98 LSB and
-is caught by that row (fault dac_bit3_weight).
+--corner ss` on commit bfe8b66); every sample is monotonic, and the nominal DAC reads 0.009 to
+0.040 LSB at the five corners (row dac_dnl). A DAC with bit 3 drawn at ten units instead of eight
+reads 1.98 LSB and is caught by that row (fault dac_bit3_weight).
 
 Without noise the model's search ends on the transistors' DC search codes in every sample. With
 the window noise the fine code moves by up to six steps, because most of the noise lies between
 100 kHz and 9 MHz and is common to many of a decision's 63 votes, so offset_trim is not met.
 
-A part trimmed at -40 C and read at 85 C with the same codes moves by 0.043 S/K (sigma over
-the 30 samples, extracted), up to 0.112 S/K. The worst part uses up half a fine step after 1.3 K,
-so a part that warms must be searched again (recal). The model record of that part (`make
-records`) trims it at -40 C, moves its offset by the measured 125 K drift, and asserts recal:
-without noise the new search leaves 0.056 S (0.20 step), and with the window noise 0.344 S
-(1.20 steps).
+A part trimmed at -40 C and read at 85 C with the same codes moves by 0.044 S/K (sigma over
+the 30 samples, extracted), up to 0.102 S/K. The worst part uses up half a fine step after 1.2 K,
+so a part that warms must be searched again (recal). The model record of the worst part of an
+earlier trim run (`make records`, on trim samples from before the coarse stage was cascoded,
+with 0.112 S/K) trims it at -40 C, moves its offset by the measured 125 K drift,
+and asserts recal: without noise the new search leaves 0.056 S (0.20 step), and with the window
+noise 0.344 S (1.20 steps).
 
-The supply moves a trimmed part further. Read at 1.98 V with the codes found at 1.62 V, the
-residual shifts by -9.1 to +1.3 S at -40 C and -5.2 to -0.9 S at 85 C (-25 to +3.6 S/V), and a
-part trimmed at -40 C and 1.62 V reads -17.5 to +9.2 S at 85 C and 1.98 V (trim bench,
-extracted squarer, `signoff sim signoff/jured.toml trim --corner ss` on commit d878dab). Half a
-fine step is used up after 6.5 mV of supply change for the worst sample and about 20 mV on
-average, so recal must follow any change of the supply as well as of the temperature.
+The supply moves a trimmed part too. Read at 1.98 V with the codes found at 1.62 V, the residual
+shifts by -2.0 to +0.6 S at -40 C and -1.2 to +0.6 S at 85 C, and a part trimmed at -40 C and
+1.62 V reads -13.5 to +13.6 S at 85 C and 1.98 V. Half a fine step is used up after 23 mV of
+supply change for the worst sample, so recal must follow a change of the supply as well as of
+the temperature.
 
 | after trim at 1.62 V, ss | -40 C | 85 C | source |
 |---|---|---|---|
-| drift with temperature to the other end (S/K) | -0.112 to +0.093 | | extracted |
-| drift with supply to 1.98 V (S/V) | -25.2 to +3.6 | -14.2 to -2.7 | extracted |
-| supply change that uses half a fine step, worst and mean (mV) | 6.5, 27 | 8.0, 16 | extracted |
+| drift with temperature to the other end (S/K) | -0.095 to +0.102 | | extracted |
+| drift with supply to 1.98 V (S/V) | -5.9 to +1.4 | -3.5 to +1.3 | extracted |
+| supply change that uses half a fine step, worst sample (mV) | 23 | 30 | extracted |
 
 ![trim residual](trim_residual.png)
 

@@ -211,25 +211,29 @@ sample's own readings in the trim bench.
 
 ### Trim attempts: the residual within half a fine step
 
-The trim bench (benches/trim.py, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, run in
-`bash .ci/run` by `signoff run signoff/jured.toml`) ends every sample off both rails of both
-stages (coarse 42 to 89, fine 8 to 45) with the common mode within -4.0 to +9.3 mV of vref and vc
-within 0.78 to 0.99 V at mid code, at both coarse end codes and at the final code, and with the
-gain at the final code from 6.2 to 11.0 dB. The coarse step is 31 to 47 fine steps over the
-samples. The DC residual after the half step is -0.552 to +0.487 fine steps: two samples at 85 C
-lie beyond -1/2.
+The trim bench (benches/trim.py, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C) ended
+every sample off both rails of both stages in the CI run of commit 7b38003 (coarse 42 to 89, fine
+8 to 45), with the common mode within -4.0 to +9.3 mV of vref at the final code and the gain at
+the final code from 6.2 to 11.0 dB. The coarse step is 31 to 47 fine steps over the samples. The
+DC residual after the half step was -0.552 to +0.487 fine steps there: two samples at 85 C lay
+beyond -1/2.
 
 | attempt | what changed | residual, worst of 60 (fine steps) |
 |---|---|---|
 | 1 | half-step unit of one DAC unit (w=2 l=16), the same device as the steered ones | -0.508 with the first coarse reference, -0.552 with the follower reference |
 | 2 | half-step unit from three w=6 l=16 devices in series, nine times the area | not run: the dac bench read 0.661 of a step at tt, the stack does not scale like one long device |
 | 3 | the same stack at w=4.5 | not run: 0.453 to 0.490 of a step over the five corners (dac bench), worse tracking than the single unit's mismatch |
+| 4 | coarse units cascoded (for the supply drift below), DAC unchanged | -0.448 to +0.470, met |
 
-The misses are samples whose search ended one local step below zero where that step is longer
+The misses were samples whose search ended one local step below zero where that step is longer
 than the mean (sample 26 at 85 C: -1.039 mean steps before the half step, and a half step of
 0.487), or whose half unit came out short. The search can only bound the residual by the local
-step, so such a sample ends just outside half a mean step whatever the sizing. The row stays
-unmet with its best figure and is listed in signoff/pending.
+step, so a sample can end just outside half a mean step whatever the sizing. The cascoded coarse
+stage of attempt 4 (`signoff sim signoff/jured.toml trim --corner ss` on commit 6d46ea2) moves
+each sample's coarse residual, and so where its fine search ends, and the 60 samples then end
+within -0.448 to +0.470 steps (coarse 42 to 89, fine 8 to 44, common mode -4.0 to +9.3 mV, gain
+6.2 to 11.0 dB). The row is met, but the margin comes from where the samples happen to land, not
+from a bound: a part whose search ends on a long local step can still end beyond half a mean step.
 
 ### Drift after trim
 
@@ -238,26 +242,44 @@ The same run freezes each -40 C sample's codes and reads them at 85 C. The resid
 -14.0 to +11.7 S when hot. Half a fine step is used up after 1.2 K for the worst sample and about
 20 K on average. The coarse stage follows gm, but the offset also has a current-factor part and
 the fine DAC is a fixed current, and neither follows. A new search (recal) is needed after a few
-kelvin, which the datasheet must state.
+kelvin, which the datasheet must state. With the cascoded coarse stage (trim bench on commit
+6d46ea2) the drift is -0.095 to +0.102 S/K (sigma 0.044 S/K), the hot readings -11.8 to +12.9 S,
+and the worst sample uses half a step after 1.19 K.
 
 ### Drift with supply after trim
 
 The trim bench also reads each sample's final codes at 1.98 V, at the trim temperature and, for
-the -40 C samples, at 85 C (`signoff sim signoff/jured.toml trim --corner ss` on commit d878dab, extracted squarer; the residual at the other supply is referred through the trim supply's
-resistance and integrator gain). Moving from 1.62 to 1.98 V shifts the residual by -9.1 to
-+1.3 S at -40 C (mean -3.3 S) and -5.2 to -0.9 S at 85 C, which is -25 to +3.6 S/V. Half a fine
-step is used up after 6.5 mV for the worst sample, 27 mV on average at -40 C and 16 mV at 85 C. A
-part trimmed cold at 1.62 V reads -17.5 to +9.2 S hot at 1.98 V.
+the -40 C samples, at 85 C and 1.98 V. The residual at the other supply is referred through the
+trim supply's resistance and integrator gain.
 
-Fitted over the samples, the drift is -11.1 S/V plus 5.3% of the sample's offset per volt at
--40 C (-8.5 S/V and 2.6%/V at 85 C). The proportional part is the coarse stage's correction,
-which does not scale with the supply as the offset does. The fixed part belongs to the nominal
-part: its offset before trim moves by about 4 S between the two supplies, within the plan's
-+-5 S at each corner but sixteen fine steps for a trimmed part. The controller therefore must
-search again after any supply change of more than a few millivolts, and the whole-circuit benches
-(search in the loop at a fixed supply) do not see it. The model's retrim record moves the offset
-by the temperature drift only. A squarer whose pair and copy-load currents track each other with
-the supply would be needed to close it; it is listed as retrim_supply.
+- **The coarse units followed the supply.** The first reading (`signoff sim signoff/jured.toml
+  trim --corner ss` on commit d878dab, extracted squarer) moved the residual by -25 to +3.6 S/V,
+  so half a fine step was used up after 6.5 mV for the worst sample. Fitted over the samples the
+  drift was -11.1 S/V plus 5.3% of the offset per volt at -40 C. Removing the coarse stage from a
+  nominal tt part left the short-circuit output current flat within 0.01 nA from 1.62 to
+  1.98 V, against -230 nA with it, so the fixed part was the coarse stage's. A clear bit's sink on
+  gpl and source on gln see their drains follow vdd (gpl sits a PMOS Vsg below vdd), and the units
+  in weak inversion follow their drains. Every unit now has a cascode on its own gate line, with
+  W/L 64 (PMOS) and 213 (NMOS) times the unit's, which leaves a unit 0.08 to 0.23 V. The nominal
+  part's output current at code 63 then moves by -30 nA at tt and -42 nA at ss.
+- **Unit cascodes alone broke the coarse stage's temperature drift.** With the reference diodes
+  left without cascodes, the units' drains sat 0.5 V below the diodes' and cdac_drift read
+  286 ppm/K at ss (limit 100). The reference diode XMx and the sink diode XMnd now carry the same
+  cascodes as the units: cdac_drift reads -0.5 to -18.5 ppm/K at the five corners (`signoff sim
+  signoff/jured.toml cdac`, schematic, commit 6d46ea2).
+- **A node named gnd is ground in ngspice.** The sink diode's cascode node was first called gnd,
+  which ngspice ties to node 0: the sink reference carried no current and the coarse trim voltage
+  halved (7.3 mV at half scale against 14.0 mV). It is now gnd_u.
+
+With the cascodes (trim bench on commit 6d46ea2) the residual moves by -5.9 to +1.4 S/V at -40 C
+(mean -1.8 S/V) and -3.5 to +1.3 S/V at 85 C. Half a fine step is used up after 23 mV of supply
+change for the worst sample at -40 C and 30 mV at 85 C. A part trimmed at -40 C and 1.62 V reads
+-13.5 to +13.6 S at 85 C and 1.98 V, mostly the temperature drift above. What is left is mostly
+proportional to the coarse correction: the coarse full scale itself rises about 4% from 1.62 to
+1.98 V, from the copy loads' conversion rather than the units. The controller therefore must
+search again after a supply change of more than about 20 mV, and the whole-circuit benches (search
+in the loop at a fixed supply) do not see it. The model's retrim record moves the offset by the
+temperature drift only. It is listed as retrim_supply.
 
 ## Drawn squarer
 
@@ -392,14 +414,18 @@ on the trim samples of one `signoff sim signoff/jured.toml trim --corner ss` run
 | 2 | 255 votes a decision (model only) | 18.0 +- 166% (184%) | 21.8 +- 121% (142%) |
 | 3 | noise halved, as the lower-noise squarer of the noise attempts would give (model only) | -1.2 +- 101% (99%) | 5.3 +- 91% (96%) |
 | floor | no noise at all | 0.04 +- 30% (29.7%) | -0.9 +- 22% (20.8%) |
+| 4 | coarse units cascoded (for the supply drift, not aimed at this row), commit 6d46ea2 | -20.6 +- 250% (271%) | 15.2 +- 204% (220%) |
+| floor 4 | the same, no noise | 2.1 +- 23% (25.2%) | 0.06 +- 20% (19.9%) |
 
 The noise dominates. At ss the window noise is 1.0 to 2.0 S in the part below half the frame
 rate, and most of it sits between 100 kHz and 9 MHz, so it is common to many of the 63 votes of
 a decision and moves the fine code by up to six steps (1.5 S). More votes help little because
 the part slower than a decision (about 3.5 us at 63 votes) freezes into the code, and halving
-the noise halves the figure. Even without noise the quantisation misses at -40 C: three sigma
-of a residual spread over a fine step of 0.17 to 0.40 S, with the two samples that end beyond
-half a step, is 30% of S. The row needs both a fine step near 0.1 S and a noise near 0.1 S,
+the noise halves the figure. The rise from 220% to 271% with the cascoded coarse stage is the
+same noise meeting different codes: one sample ends at -233%, and three sigma of 30 such samples
+is itself uncertain by about 13%. Even without noise the quantisation misses at -40 C: three sigma
+of a residual spread over a fine step of 0.17 to 0.40 S is 30% of S, and 25.2% with the samples
+of attempt 4. The row needs both a fine step near 0.1 S and a noise near 0.1 S,
 which the noise figure above shows out of reach at this power, so it stays listed with its best
 figure.
 
