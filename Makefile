@@ -127,11 +127,16 @@ clean:
 # the bench logs of a whole sign-off run (RUN, after make signoff)
 RUN ?= $(BUILD)/signoff/jured
 .PHONY: plots
+AMPLITUDES = 0.0025,0.005,0.0075,0.01,0.015,0.02,0.025,0.035
+FREQUENCIES = 3e9,3.5e9,4e9,4.5e9,5e9
+# The amplitude sweep goes below 0 dB on purpose, so signoff sim reports sq_gain missed and exits
+# non-zero; plots.py then fails unless every swept point printed its gain.
 plots: layout_png
 	@mkdir -p $(BUILD)/datasheet
-	signoff sim signoff/jured.toml sqgain --corner tt --at amp=0.0025,0.005,0.0075,0.01,0.015,0.02,0.025,0.035 > $(BUILD)/datasheet/sqgain_amp.log
-	signoff sim signoff/jured.toml sqgain --corner tt --at freq=3e9,3.5e9,4e9,4.5e9,5e9 > $(BUILD)/datasheet/sqgain_freq.log
-	$(PYTHON) doc/plots.py --run $(RUN) --amplitude $(BUILD)/datasheet/sqgain_amp.log --frequency $(BUILD)/datasheet/sqgain_freq.log
+	-signoff sim signoff/jured.toml sqgain --corner tt --at amp=$(AMPLITUDES) > $(BUILD)/datasheet/sqgain_amp.log
+	-signoff sim signoff/jured.toml sqgain --corner tt --at freq=$(FREQUENCIES) > $(BUILD)/datasheet/sqgain_freq.log
+	$(PYTHON) doc/plots.py --run $(RUN) --amplitude $(BUILD)/datasheet/sqgain_amp.log --frequency $(BUILD)/datasheet/sqgain_freq.log \
+		--amplitudes $(AMPLITUDES) --frequencies $(FREQUENCIES)
 
 # offset_trim attempts in the model, on the samples of a finished trim run (TRIM_RUN)
 TRIM_RUN ?= $(BUILD)/signoff/jured/spec/trim

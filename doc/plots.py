@@ -33,9 +33,10 @@ def figures(text, names):
     return found
 
 
-def sweep(text, bench, parameter, figure):
+def sweep(text, bench, parameter, figure, expected=None):
     """(parameter, figure) pairs from the lines that signoff sim prints for a swept bench, in
-    the order of the parameter; a sweep line without the figure fails."""
+    the order of the parameter; a sweep line without the figure fails, and so does a sweep
+    whose points are not exactly the expected ones."""
     points = []
     for line in text.splitlines():
         match = re.match(rf"^{bench} \S+ {parameter}=({NUMBER}):(.*)$", line)
@@ -47,6 +48,11 @@ def sweep(text, bench, parameter, figure):
         points.append((float(match[1]), float(value[1])))
     if len(points) < 2:
         raise ValueError(f"fewer than two {bench} points over {parameter}")
+    if expected is not None:
+        found = sorted(value for value, _ in points)
+        wanted = sorted(float(value) for value in expected)
+        if len(found) != len(wanted) or any(abs(a - b) > 1e-9 * abs(b) for a, b in zip(found, wanted)):
+            raise ValueError(f"{bench} over {parameter} printed {found}, expected {wanted}")
     return sorted(points)
 
 
@@ -72,9 +78,9 @@ def save(figure, path):
     plt.close(figure)
 
 
-def plot_gain(amplitude_text, frequency_text, out):
-    amplitude = sweep(amplitude_text, "sqgain", "amp", "gain_db")
-    frequency = sweep(frequency_text, "sqgain", "freq", "gain_db")
+def plot_gain(amplitude_text, frequency_text, out, amplitudes=None, frequencies=None):
+    amplitude = sweep(amplitude_text, "sqgain", "amp", "gain_db", amplitudes)
+    frequency = sweep(frequency_text, "sqgain", "freq", "gain_db", frequencies)
     figure, (left, right) = plt.subplots(1, 2, figsize=SIZE, sharey=True)
     left.plot([2000 * amp for amp, _ in amplitude], [gain for _, gain in amplitude], "o-")
     left.axhline(0, color="red", lw=0.8)
@@ -170,9 +176,12 @@ def main(argv=None):
     parser.add_argument("--run", type=Path, required=True, help="a signoff run folder, build/signoff/jured")
     parser.add_argument("--amplitude", type=Path, required=True, help="signoff sim output of sqgain over amp")
     parser.add_argument("--frequency", type=Path, required=True, help="signoff sim output of sqgain over freq")
+    parser.add_argument("--amplitudes", required=True, help="the amp values swept, comma-separated")
+    parser.add_argument("--frequencies", required=True, help="the freq values swept, comma-separated")
     parser.add_argument("--out", type=Path, default=Path(__file__).resolve().parent)
     args = parser.parse_args(argv)
-    plot_gain(args.amplitude.read_text(), args.frequency.read_text(), args.out / "squarer_gain.png")
+    plot_gain(args.amplitude.read_text(), args.frequency.read_text(), args.out / "squarer_gain.png",
+              args.amplitudes.split(","), args.frequencies.split(","))
     plot_detect(args.run, args.out / "detect_corners.png")
     plot_integrator(args.run, args.out / "integrator_linearity.png")
     plot_loops(args.run, args.out / "loop_gains.png")

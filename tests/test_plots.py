@@ -30,6 +30,18 @@ def test_sweep_fails_without_its_figure_or_points(text):
         plots.sweep(text, "sqgain", "amp", "gain_db")
 
 
+def test_sweep_takes_exactly_the_expected_points():
+    lines = "sqgain tt amp=0.05: gain_db=10.5\nsqgain tt amp=0.01: gain_db=-3.5\nsqgain tt amp=0.02: gain_db=1.0"
+    assert plots.sweep(lines, "sqgain", "amp", "gain_db", ["0.05", "0.01", "0.02"])[0] == (0.01, -3.5)
+
+
+@pytest.mark.parametrize("expected", [["0.01", "0.05"], ["0.01", "0.02", "0.05", "0.1"], ["0.01", "0.02", "0.04"]])
+def test_sweep_fails_on_a_missing_extra_or_other_point(expected):
+    lines = "sqgain tt amp=0.05: gain_db=10.5\nsqgain tt amp=0.01: gain_db=-3.5\nsqgain tt amp=0.02: gain_db=1.0"
+    with pytest.raises(ValueError):
+        plots.sweep(lines, "sqgain", "amp", "gain_db", expected)
+
+
 def test_loop_table_reads_gain_and_phase(tmp_path):
     path = tmp_path / "loop.txt"
     path.write_text("1e3 60 1e3 -2\n1e6 20 1e6 -90\n1e8 -10 1e8 -130\n")

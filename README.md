@@ -52,7 +52,7 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
 figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a
-clean clone (run: `bash .ci/run` on commit dd0e498), unless another run is named. The squarer is simulated from its
+clean clone (run: `bash .ci/run` on commit 177d2a1), unless another run is named. The squarer is simulated from its
 extracted layout (Magic, capacitance, parallel units merged) and every other block from its
 schematic with junction areas and estimated wire loads; the figures are marked "extracted
 squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R
@@ -61,43 +61,36 @@ and C), sf and fs (1.8 V, 27 C).
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | detect (30 mVp flagged, empty windows quiet, search in the loop) | 1 | 1 | 1 | 1 | 1 | 1 |
-| S, integrated 30 mVp pulse (mV) | | 28.7 | 34.6 | 24.9 | 29.7 | 27.4 |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 14.9 | 19.8 | 12.4 | 17.1 | 19.5 |
-| empty-window margin (mV) | > 0 | 13.7 | 14.7 | 12.4 | 12.5 | 7.8 |
-| end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 24 | 64 / 12 | 64 / 34 | 64 / 23 | 64 / 22 |
-| detect_20mv (stretch) | 1 | 0 | 0 | 0 | 1 | 1 |
+| S, integrated 30 mVp pulse (mV) | | 28.6 | 34.6 | 24.9 | 29.7 | 27.3 |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 19.9 | 15.9 |
+| empty-window margin (mV) | > 0 | 12.0 | 11.9 | 14.1 | 9.7 | 11.4 |
+| end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 16 | 64 / 14 | 64 / 18 | 64 / 15 | 64 / 17 |
+| detect_20mv (stretch) | 1 | 1 | 1 | 0 | 1 | 0 |
 | sq_gain (dB) | >= 0 | 8.02 | 10.57 | 5.79 | 8.25 | 7.66 |
 | sq_gain_6db (stretch) | >= 6 | met | met | 5.79, missed | met | met |
 | cmfb_pm (deg) | >= 45 | 84.8 | 86.4 | 76.5 | 85.5 | 83.8 |
 | cmfb_vcm (mV) | +-40 | 1.16 | 4.55 | -1.91 | 1.45 | 0.90 |
 | int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
-| startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.36 | 4.54 | -0.84 | 1.50 | 1.13 |
-| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 |
+| startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.08 | 4.53 | -1.90 | 1.39 | 0.80 |
+| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.003 | 0.009 | 0.006 |
 | int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
 | cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
 | cmp_decide, decisions 0.5 mV about the threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
-| power (mW) | <= 1.8 | 1.64 | | | | |
-| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 1.16 | 0.60 | 4.42 | 0.84 | 1.69 |
+| power (mW) | <= 1.8 | 1.63 | | | | |
+| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 1.52 | 0.65 | 4.20 | 1.00 | 1.40 |
 | logic_bench, failed checks (1481 searches, 10182 checks) | 0 | 0 | | | | |
 | logic_reset, unknown outputs after reset (RTL and gate level) | 0 | 0 | | | | |
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-The rows dac_dnl and cmp_decide come from `signoff sim signoff/jured.toml dac --corner C` and
-`... cmp --corner C` on commit bfe8b66, cdac_drift from `... cdac --corner C` on commit 6d46ea2
-(the coarse stage's cascodes), and power with the present gate-level netlist reads
-1.6352 mW there too (`... power --corner tt`).
-
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
-referred to the squarer output, is 92.7 S at tt, 101 S at ss, 81.7 S at ff, 95.4 S at sf and
-89.6 S at fs (row sq_offset_sigma), and sigma of each sample's offset over the coarse stage's
-reach on its side is 0.19 at every corner and at 1.62 V, ss, -40 and 85 C (rows sq_offset_reach
-and sq_offset_reach_low_supply, limit 0.25). The corners other than tt and ss come from
-`signoff sim signoff/jured.toml sqoff --corner C` on the tree of this CI run; the CI run of commit
-7b38003 holds the rows at every corner (worst 101 S and 0.195). The coarse stage reaches about -550 to +460 S at tt. The error
-budget (`make budget`, model) gives 99 S by Pelgrom.
+referred to the squarer output, is 92.9 S at tt, 101 S at ss, 81.8 S at ff, 95.6 S at sf and
+89.7 S at fs (row sq_offset_sigma), and sigma of each sample's offset over the coarse stage's
+reach on its side is 0.19 to 0.20 at every corner and at 1.62 V, ss, -40 and 85 C (rows
+sq_offset_reach and sq_offset_reach_low_supply, limit 0.25). The coarse stage reaches about -550
+to +460 S at tt. The error budget (`make budget`, model) gives 99 S by Pelgrom.
 
 After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, `signoff sim
 signoff/jured.toml trim --corner ss` on commit 6d46ea2): every sample ends off both rails of both

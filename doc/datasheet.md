@@ -63,11 +63,11 @@ det stays low and the comparator runs in cal (threshold zero).
 | figure | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | detect: 30 mVp flagged, empty windows quiet, search in the loop | 1 | 1 | 1 | 1 | 1 | 1 | extracted |
-| S, integrated 30 mVp pulse (mV) |  | 28.7 | 34.6 | 24.9 | 29.7 | 27.4 | extracted |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 14.9 | 19.8 | 12.4 | 17.1 | 19.5 | extracted |
-| empty-window margin (mV) | > 0 | 13.7 | 14.7 | 12.4 | 12.5 | 7.8 | extracted |
-| fine end code of the search | 1 to 62 | 24 | 12 | 34 | 23 | 22 | extracted |
-| detect_20mv, stretch | 1 | 0 | 0 | 0 | 1 | 1 | extracted |
+| S, integrated 30 mVp pulse (mV) |  | 28.6 | 34.6 | 24.9 | 29.7 | 27.3 | extracted |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 19.9 | 15.9 | extracted |
+| empty-window margin (mV) | > 0 | 12.0 | 11.9 | 14.1 | 9.7 | 11.4 | extracted |
+| fine end code of the search | 1 to 62 | 16 | 14 | 18 | 15 | 17 | extracted |
+| detect_20mv, stretch | 1 | 1 | 1 | 0 | 1 | 0 | extracted |
 | squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.02 | 10.57 | 5.79 | 8.25 | 7.66 | extracted |
 | squarer conversion K (1/V) |  | 50.4 | 67.5 | 39.0 | 51.7 | 48.3 | extracted |
 | squarer output time constant (ns) |  | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 | extracted |
@@ -76,17 +76,18 @@ det stays low and the comparator runs in cal (threshold zero).
 | integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
 | integrator: error against linear up to 8 S (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
 | integrator: reset residue after 10 ns (mV) | <= 3 | 0.0001 | 0.0180 | 0.0001 | 0.0001 | 0.0001 | schematic |
-| start-up: common mode 2 us after the ramp (mV) | +-40 | 1.36 | 4.54 | -0.84 | 1.50 | 1.13 | extracted |
-| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 | extracted |
-| coarse trim voltage drift (ppm/K) | +-100 | -3.5 | 66.2 | -9.2 | 10.1 | 5.9 | schematic |
-| model against transistors, 30 mVp pulse (%) | <= 15 | 1.16 | 0.60 | 4.42 | 0.84 | 1.69 | model and extracted |
-| comparator: decisions 0.5 mV about the threshold | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| start-up: common mode 2 us after the ramp (mV) | +-40 | 1.08 | 4.53 | -1.90 | 1.39 | 0.80 | extracted |
+| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.003 | 0.009 | 0.006 | extracted |
+| coarse trim voltage drift (ppm/K) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 | schematic |
+| fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
+| model against transistors, 30 mVp pulse (%) | <= 15 | 1.52 | 0.65 | 4.20 | 1.00 | 1.40 | model and extracted |
+| comparator: decisions 0.5 mV about the threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
 
-The comparator rows come from `signoff sim signoff/jured.toml cmp --corner C` on commit bfe8b66,
-with inputs through 10 kohm and 1 pF as the held integrator presents them.
+The comparator's inputs come through 10 kohm and 1 pF, as the held integrator presents them; its
+clk-to-q delay is printed by the cmp bench and gates nothing.
 
-Power is 1.64 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
+Power is 1.63 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
 controller as kit transistors). The squarer takes 0.85 mW, its bias 0.24 mW and the integrator
 0.33 mW (sqgain and integ benches, tt).
 
@@ -193,9 +194,9 @@ bench), and for a trim sample from that sample's own readings.
 | output pole (ns), from sqgain | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 |
 | integrator gain G T/C, from integ | 12.09 | 10.85 | 13.63 | 12.20 | 11.98 |
 | integrator soft limit (V), from integ | 0.93 | 0.84 | 1.05 | 0.92 | 0.98 |
-| S of the transistors (mV) | 28.77 | 35.11 | 24.36 | 29.92 | 27.21 |
+| S of the transistors (mV) | 28.67 | 35.13 | 24.42 | 29.87 | 27.29 |
 | S of the model (mV) | 29.11 | 34.90 | 25.44 | 30.17 | 27.67 |
-| model less transistors (%) | +1.16 | -0.60 | +4.42 | +0.84 | +1.69 |
+| model less transistors (%) | +1.52 | -0.65 | +4.20 | +1.00 | +1.40 |
 
 A 30 mVp pulse integrated by the model agrees with the transistors within the 15% of the
 specification at every corner (row model_agreement). At start-up (`make records`, model, with
@@ -228,7 +229,7 @@ Magic DRC, KLayout DRC and netgen LVS (`signoff run signoff/jured_sq.toml`).
 ## Open figures
 
 Rows that are not met are listed with their reasons in signoff/pending, and their attempts in
-doc/design_notes.md: the offset after trim (offset_trim), the DC residual of two samples just
-beyond half a step (trim_residual), the window noise against its target, and the drift of a
-trimmed part with temperature and with supply. The stretch rows missed are the 6 dB gain at ff and the 20 mVp detection at tt,
-ss and ff.
+doc/design_notes.md: the offset after trim (offset_trim), the window noise against its target,
+the drift of a trimmed part with temperature and with supply, and the move of the model's trim
+figure by the DAC bit-weight fault. The stretch rows missed are the 6 dB gain at ff and the
+20 mVp detection at ff and fs.
