@@ -128,6 +128,11 @@ def state(tag, vdd, coarse="$cc", fine="$fc", half="$hh"):
         f'echo "{tag}_vod = $&vod"', f'echo "{tag}_vcm = $&vcm"', f'echo "{tag}_vc = $&v(vc)"']
 
 
+def held_at_supply(tag, vdd, other_vdd):
+    """held() at the final codes with the supply moved to other_vdd, then put back."""
+    return [f"alter vsup dc = {other_vdd}"] + held(tag, other_vdd) + [f"alter vsup dc = {vdd}"]
+
+
 def rdiff(tag):
     """Differential resistance at the codes set, read as the current change for 1 mV of Vod."""
     return ["op", "let isc = (i(vmp) - i(vmn))/2", "set isc_a = $&isc", f"alter vmp dc = {TEST_VOD}",
@@ -229,13 +234,13 @@ def sample_deck(header, netlist, vdd, other_temp, other_vdd=None):
 
     # the same codes at the other supply, and at the other temperature with each supply
     if other_vdd is not None:
-        control += [f"alter vsup dc = {other_vdd}"] + held("i_supply", other_vdd) + [f"alter vsup dc = {vdd}"]
+        control += held_at_supply("i_supply", vdd, other_vdd)
     if other_temp is not None:
         control += [f"option temp = {other_temp}"]
         control += held("i_other", vdd)
         control += integrator_gain("gother", vdd)
         if other_vdd is not None:
-            control += [f"alter vsup dc = {other_vdd}"] + held("i_both", other_vdd) + [f"alter vsup dc = {vdd}"]
+            control += held_at_supply("i_both", vdd, other_vdd)
     return deck("Jured trim sample", header, netlist, vdd, control)
 
 
@@ -411,7 +416,8 @@ def figures(sample, nominal, temp, other_temp, vdd=None, other_vdd=None):
 
     if other_temp is not None:
         i_other, other_plus, other_minus = need(sample, ["i_other", "gother_plus", "gother_minus"])
-        resid_other = i_other * rd_mid * (other_plus - other_minus) / (2 * TEST_VOD) / s_volts
+        other_scale = rd_mid * (other_plus - other_minus) / (2 * TEST_VOD) / s_volts
+        resid_other = i_other * other_scale
         slope = (resid_other - out["resid_s"]) / (other_temp - temp)
         out["resid_other_s"] = resid_other
         out["drift_s_per_k"] = slope
@@ -425,7 +431,7 @@ def figures(sample, nominal, temp, other_temp, vdd=None, other_vdd=None):
         out["allowed_dv_mv"] = 1000 * 0.5 * out["fine_step_s"] / max(abs(slope), 1e-9)
         if other_temp is not None:
             i_both, = need(sample, ["i_both"])
-            out["resid_both_s"] = i_both * rd_mid * (other_plus - other_minus) / (2 * TEST_VOD) / s_volts
+            out["resid_both_s"] = i_both * other_scale
     return out
 
 
