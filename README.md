@@ -77,7 +77,7 @@ and C), sf and fs (1.8 V, 27 C).
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
 | cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
-| cmp_decide, decisions 0.5 mV about the threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
+| cmp_decide, decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
 | power (mW) | <= 1.8 | 1.63 | | | | |
 | model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 1.52 | 0.65 | 4.20 | 1.00 | 1.40 |
 | logic_bench, failed checks (1481 searches, 10182 checks) | 0 | 0 | | | | |

@@ -81,7 +81,7 @@ det stays low and the comparator runs in cal (threshold zero).
 | coarse trim voltage drift (ppm/K) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 | schematic |
 | fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
 | model against transistors, 30 mVp pulse (%) | <= 15 | 1.52 | 0.65 | 4.20 | 1.00 | 1.40 | model and extracted |
-| comparator: decisions 0.5 mV about the threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
+| comparator: decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
 
 The comparator's inputs come through 10 kohm and 1 pF, as the held integrator presents them; its

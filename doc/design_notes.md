@@ -459,6 +459,10 @@ The logic bench models the coarse stage's settling as one lag of 2.4 frames, whi
 absorb: it passes with every settling wait set to zero, so the waits are covered only by the
 transistor benches (detect, detect_deep_residual) and not by the logic bench.
 
+- **make plots stopped on the gain sweep.** Its amplitude sweep goes below 0 dB on purpose, so
+  `signoff sim` reports sq_gain missed and exits non-zero, which ended the make target before any
+  plot. The target now goes on past that exit status, and plots.py fails instead unless every
+  swept amplitude and frequency printed its gain.
 - **Isolation cells in the gate-level netlist.** Synthesis by flow/synth.ys, for the power
   bench's gate-level netlist, mapped three gates onto the kit's lpflow isolation cells, since it
   set no cells aside. It now sets the lpflow and probe cells aside, as the stock flow does
