@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by hand calculation from the plan's numbers and the
 kit's model parameters, and each finding below was then worked into the design. A second reading
 of the plan added C1 to C4. After the first cut a transistor Monte Carlo and a reading of its
-netlists added F1 to F3, and a review of the revised plan added V1 to V5. "Listed" means the
+netlists added F1 to F3, and a review of the revised plan added V1 to V5. A review of revision 3 (window
+modes, a quieter squarer, tracking trim, more drawn blocks, CI time) added D1 to D7. "Listed" means the
 row is not met and stands in ``signoff/pending`` with its reason.
 
 .. list-table::
@@ -178,4 +179,61 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - Outputs held at one node through 0 V meters; offset and steps read as current.
      - ``sqoff`` and ``trim`` benches; ``tests/test_trim.py`` (a clipped sweep fails; the final
        residual read by voltage and by current must agree within 2%)
-
+   * - D1
+     - A short window loses part of the pulse: the squarer's output pole (tau 4.1 ns extracted)
+       spreads the squared pulse, so an 8 ns window opening 4 ns before the peak holds 62% of its
+       area.
+     - major
+     - S is measured for each window and lead, noise and margins are quoted against it, and the
+       8 ns window is offered only with tau at most 1.5 ns.
+     - No run covers it yet. A transient bench at tt will print S for 8, 16 and 32 ns windows at
+       leads of 1, 2 and 4 ns, and the squarer bench will print tau.
+   * - D2
+     - The 32 ns search nulls the comparator's offset together with the squarer's, so a shorter
+       window keeps V_cmp (1 - T/32 ns), sigma about 0.09 S at 8 ns.
+     - major
+     - The fine search and half step run at each window length, and the controller keeps one
+       fine code a length.
+     - No run covers it yet. A comparator Monte Carlo row (30 seeds, trip point at threshold
+       zero) and detect runs with mismatch seeds at 8 and 16 ns will.
+   * - D3
+     - A threshold DAC of 0 to 1.2 S cannot reach the 3.1 sigma that a false-flag rate of 1e-3
+       needs (4.1 S at 32 ns with today's noise).
+     - major
+     - Full scale at least 3.1 times the largest window sigma at the worst corner with the frozen
+       trim error in quadrature, steps of 0.04 S or less near S/2.
+     - No run covers it yet. The threshold DAC bench (full scale, step, monotonicity, drift at
+       every corner) and a model record of at least 3000 empty frames will.
+   * - D4
+     - Tracking cannot tell an idle window from a pulse, and each search adds its own frozen
+       noise: pulses in 20% of the votes settle the code 0.42 S low.
+     - major
+     - An ``idle`` input gates tracking, a search runs only when the expected drift exceeds the
+       search's own error, and det_valid marks the blind frames.
+     - No run covers it yet. Model records with pulses in 0, 10 and 20% of the tracking windows
+       and 100 successive searches on one sample will.
+   * - D5
+     - Fine-only tracking rails over the temperature range: trimmed at -40 C, samples read up to
+       54 fine steps off at 85 C.
+     - major
+     - Tracking steps the coarse code once when the fine code ends within 8 codes of a rail.
+     - No run covers it yet. A model retrim of the trim samples from -40 to 85 C in 1 K steps and
+       a logic bench case pushing the fine code past each rail will.
+   * - D6
+     - CI's time was spent before revision 3 added to it: a clean-clone run of 583b3f4 took 590
+       core-minutes on one machine, against the 30 minutes that the specification aims at.
+     - blocker
+     - At most 60 core-minutes for the whole of CI and no run over 10 minutes, with every row's
+       corners and samples kept. Each run is made cheaper instead (see the design notes,
+       "CI time").
+     - The clean-clone ``bash .ci/run`` of commit 867efbf timed with ``/usr/bin/time -v``:
+       29.2 minutes, 152 core-minutes, longest run 7.0 minutes, so the 60 core-minutes are missed
+       and listed (ci_time); the CI log prints each bench's summed run time and the CPU time of
+       the whole (datasheet, "How it was run").
+   * - D7
+     - int and rst are decoded from the frame counter through gates, so a skew between the
+       counter's flops can pulse rst during integration.
+     - minor
+     - int, rst and strobe come straight from flops.
+     - No run covers it yet. The power bench will print the largest rst and int excursion during
+       integration, and the logic bench will check each output against its registered reference.
