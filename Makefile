@@ -55,16 +55,12 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# every configuration in signoff/, whole and side by side, each log printed in turn; the pending
-# list is printed whatever the verdict
+# every configuration in signoff/, whole and one after another, since each takes every core;
+# the pending list is printed whatever the verdict
 signoff: all
-	@mkdir -p $(BUILD)/logs; status=0; pids=""; \
+	@status=0; \
 	for config in $$(ls signoff/*.toml | grep -v '\.limits\.toml$$'); do \
-	    name=$$(basename $$config .toml); \
-	    signoff run $$config > $(BUILD)/logs/signoff.$$name.log 2>&1 & pids="$$pids $$!:$$name"; \
-	done; \
-	for entry in $$pids; do \
-	    wait $${entry%%:*} || status=1; cat $(BUILD)/logs/signoff.$${entry#*:}.log; \
+	    signoff run $$config || status=1; \
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
@@ -74,8 +70,9 @@ check: all test signoff budget
 budget:
 	$(PYTHON) budget/budget.py
 
+# one transient: --at takes the place of every row's own, so the forced-offset case stays out
 detect: rtl stimulus extracted
-	signoff sim signoff/jured.toml detect --corner tt --samples 0
+	signoff sim signoff/jured.toml detect --corner tt --samples 0 --at ioff_na=0
 
 # the controller's self-checking bench and reset test in Icarus, outside signoff
 .PHONY: logic
@@ -93,7 +90,7 @@ layout_png: layout
 # Magic's extraction of the drawn squarer, with its parallel units merged for the system benches
 .PHONY: extracted
 extracted: layout
-	signoff extract signoff/jured_sq.toml jured_sq
+	signoff extract signoff/jured_sq.toml -D merged= jured_sq
 	$(PYTHON) layout/merge_units.py $(BUILD)/extracted/jured_sq.spice --out $(BUILD)/extracted/jured_sq_merged.spice
 
 # Crossings outside CI: every block bench, then detect, at each crossing corner of
@@ -138,9 +135,21 @@ plots: layout_png
 	$(PYTHON) doc/plots.py --run $(RUN) --amplitude $(BUILD)/datasheet/sqgain_amp.log --frequency $(BUILD)/datasheet/sqgain_freq.log \
 		--amplitudes $(AMPLITUDES) --frequencies $(FREQUENCIES)
 
-# offset_trim attempts in the model, on the samples of a finished trim run (TRIM_RUN)
+# offset_trim attempts in the model, on the samples of a finished trim run (TRIM_RUN), and the
+# search without noise
 TRIM_RUN ?= $(BUILD)/signoff/jured/spec/trim
 .PHONY: trim_attempts
 trim_attempts: model
 	$(PYTHON) sweeps/trim_attempts.py $(TRIM_RUN) --votes 255
 	$(PYTHON) sweeps/trim_attempts.py $(TRIM_RUN) --noise-scale 0.5
+	$(PYTHON) sweeps/trim_attempts.py $(TRIM_RUN) --noise-scale 0
+
+# offset_trim's three records in doc/attempts: a trim run of its own, then the attempts on it
+.PHONY: offset_trim_records
+offset_trim_records: all
+	$(PYTHON) sweeps/offset_trim_records.py
+
+# the trim samples' final codes read at the other temperature and supply (drift), outside CI
+.PHONY: trim_drift
+trim_drift: all
+	signoff sim signoff/jured.toml trim --corner ss -D trim_options=--drift --out $(BUILD)/signoff/jured.sim.trim

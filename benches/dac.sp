@@ -46,6 +46,10 @@ vhn hn 0 dc 0.9
 rhn hn mn 100
 vmn mn outn 0
 
+* At 1.62 V and -40 C Newton from the kit's starting guesses fails at most codes, so go to gmin
+* stepping at once.
+.option noopiter
+
 .control
 set num_threads=1
 let ip = vector(64)

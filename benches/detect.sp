@@ -56,12 +56,15 @@ xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d stb_d cal_d
 .param ioff_na=0
 ioff sq_n sq_p dc {ioff_na*1n}
 
+.option reltol=1e-3 klu noopiter
+
 .control
 set num_threads=1
 save vdd thr_p thr_n in_p in_n xdut.o_p xdut.o_n sq_p sq_n det done rail
 + c6_d c5_d c4_d c3_d c2_d c1_d c0_d t5_d t4_d t3_d t2_d t1_d t0_d half_d q int_d
-* A 250 ps step limit: at 50 ps every figure agreed within 5 uV, at twice the run time.
-tran 20p 5420n 0 250p
+* A 1 ns step limit with reltol 1e-3: every figure at tt moved by less than a
+* tenth of its margin against 250 ps and reltol 1e-4 (design notes, CI time).
+tran 20p 5420n 0 1n
 let vod = v(xdut.o_p) - v(xdut.o_n)
 let code = (v(t5_d)*32 + v(t4_d)*16 + v(t3_d)*8 + v(t2_d)*4 + v(t1_d)*2 + v(t0_d))/v(vdd)
 let ccode = (v(c6_d)*64 + v(c5_d)*32 + v(c4_d)*16 + v(c3_d)*8 + v(c2_d)*4 + v(c1_d)*2 + v(c0_d))/v(vdd)

@@ -34,15 +34,18 @@ xctrl clk rst_n 0 q int_d rst_d stb_d cal_d c6_d c5_d c4_d c3_d c2_d c1_d c0_d
 xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d stb_d cal_d
 + c6_d c5_d c4_d c3_d c2_d c1_d c0_d t5_d t4_d t3_d t2_d t1_d t0_d half_d q sq_p sq_n vdd 0 jured_top
 
+.option reltol=1e-3 klu noopiter
+
 .control
 set num_threads=1
 save vdd vsup#branch
-tran 50p 344n
-* Frames 3 and 4 of the controller's 1400-frame wait after rst_n, in which every block runs its
-* frames as in detection and the search has not started. The controller as transistors is what
-* makes this run slow (about 4 s a nanosecond), so the wait and the search are not run here.
-meas tran isup avg vsup#branch from={8n + 3*56n} to={8n + 5*56n}
-meas tran vdd_v avg v(vdd) from={8n + 3*56n} to={8n + 5*56n}
+tran 50p 120n
+* Frame 1 of the controller's 1400-frame wait after rst_n, in which every block runs its frames
+* as in detection and the search has not started. The controller as transistors is what makes
+* this run slow, so the wait and the search are not run here. The frames repeat: frame 2 read
+* 0.01% above frame 1 (design notes, CI time).
+meas tran isup avg vsup#branch from={8n + 1*56n} to={8n + 2*56n}
+meas tran vdd_v avg v(vdd) from={8n + 1*56n} to={8n + 2*56n}
 let p_mw = -isup*vdd_v*1000
 echo "p_mw = $&p_mw"
 .endc

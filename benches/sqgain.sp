@@ -33,11 +33,16 @@ iinj out_n out_p dc 0 ac 1
 set num_threads=1
 save out_p out_n vref vdd_sq vdd_b vsq#branch vbs#branch
 
+* The quiet operating point is the tone-off state, which a transient would only repeat.
 op
 let p_sq = -v(vdd_sq)*vsq#branch*1000
 let p_bias = -v(vdd_b)*vbs#branch*1000
 set p_sq = $&p_sq
 set p_bias = $&p_bias
+let vod_off = v(out_p)-v(out_n)
+let vcm_off = (v(out_p)+v(out_n))/2
+set vod_off = $&vod_off
+set vcm_off = $&vcm_off
 
 ac dec 40 1e5 1e10
 let zd = v(out_p)-v(out_n)
@@ -52,21 +57,15 @@ set rdiff_k = $&rdiff_k
 * tone peak, read from the source before it is switched off
 let a = 2*@vsp[sin][1]
 set tone = $&a
+* A 10 ps step reads K 2.3% low at tt, so the tone keeps 5 ps.
 tran 5p 60n 0 5p
 let vod = v(out_p)-v(out_n)
 meas tran vod_on avg vod from=40n to=60n
-set vod_on = $&vod_on
-
-alter @vsp[sin] = [ 0.9 0 4e9 ]
-alter @vsn[sin] = [ 0.9 0 4e9 ]
-tran 5p 60n 0 5p
-let vod = v(out_p)-v(out_n)
-let vcm = (v(out_p)+v(out_n))/2
-meas tran vod_off avg vod from=40n to=60n
-meas tran vcm_off avg vcm from=40n to=60n
 
 let a = $tone
-let dvod = $vod_on - vod_off
+let vod_off = $vod_off
+let vcm_off = $vcm_off
+let dvod = vod_on - vod_off
 let k_per_v = dvod/(a*a)
 let gain_db = 20*log10(dvod/a)
 let vod_off_mv = 1000*vod_off

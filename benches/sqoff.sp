@@ -64,6 +64,10 @@ Xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 0 vdd_l out_p out_n vbd vdd_l 0 j
 vmp out_p vo dc 0
 vmn out_n vo dc 0
 
+* Newton from the kit's starting guesses fails at every operating point of this circuit, so go
+* to gmin stepping at once.
+.option noopiter
+
 .control
 set num_threads=1
 save vo vref vc vmp#branch vmn#branch

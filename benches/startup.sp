@@ -26,6 +26,10 @@ rsrc_n src in_n 50
 xdut in_p in_n ibias vref thr_p thr_n 0 0 vdd 0 vdd
 + vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 q sq_p sq_n vdd 0 jured_top
 
+* reltol 1e-3 and KLU: 85 s instead of 199 s at tt, every figure within 0.15 mV or 0.001 S
+* (design notes, CI time)
+.option reltol=1e-3 klu
+
 .control
 set num_threads=1
 save vdd vref sq_p sq_n full

@@ -1,5 +1,6 @@
 #!/usr/bin/env python3
 """Trim bench for one mismatch sample: offset, trim steps, a DC search and the drift."""
+import argparse
 import math
 import os
 import re
@@ -28,6 +29,9 @@ PULSE_PEAK = 0.03
 ENVELOPE_NS = 1.71
 WINDOW_NS = 32.0
 LINEAR_S = 8.0
+# S, the typical integrated 30 mVp signal: the nominal part at tt integrating one pulse against an
+# empty window (nominal_deck). The nominal bench checks it in every sign-off run (row nominal_s).
+TYPICAL_S_V = 28.83e-3
 PULSE_AT = 12.0025e-9
 OTHER_TEMP = {-40.0: 85.0}
 OTHER_SUPPLY = {1.62: 1.98}
@@ -37,22 +41,32 @@ SPECTRUM = "noise_spectrum.txt"
 FRAME_S = 56e-9
 SAVE = "save out_p out_n o_p o_n vc vref vmp#branch vmn#branch"
 
-CIRCUIT = """\
+REFERENCES = """\
 * supply, bias current and reference
 vsup vdd 0 {vdd}
 ib vdd ibias 10u
 vref vrs 0 0.9
 rref vrs vref 1k
 XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-
-* 100 ohm differential source, quiet until the gain or pulse reading
-{sources}
+"""
+SOURCE = """{sources}
 rsp srcp in_p 50
 rsn srcn in_n 50
-
-Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+"""
+SQUARER = """Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
-Xcdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd 0 jured_cdac
+"""
+INTEGRATOR = """xinv1 int_d 0 0 vdd vdd intb sky130_fd_sc_hd__inv_2
+xinv2 intb 0 0 vdd vdd int sky130_fd_sc_hd__inv_2
+xinv3 rst_d 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
+xinv4 rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
+Xint out_p out_n int intb rst rstb vref vbi o_p o_n pcm pcm vdd 0 jured_int
+Xcmp o_p o_n vref vref vdd 0 0 q vdd 0 jured_cmp
+"""
+
+CIRCUIT = REFERENCES + """
+* 100 ohm differential source, quiet until the gain or pulse reading
+""" + SOURCE + "\n" + SQUARER + """Xcdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd 0 jured_cdac
 Xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 h hb out_p out_n vbd vdd 0 jured_dac
 
 * codes: the voltage of ccode and fcode is the code, so that a DC sweep steps through every code
@@ -66,19 +80,23 @@ vhb hb 0 {half_bar}
 * integrator and its comparator load, held in reset unless a transient integrates
 vintd int_d 0 pwl(0 0 1 0)
 vrstd rst_d 0 pwl(0 {vdd} 1 {vdd})
-xinv1 int_d 0 0 vdd vdd intb sky130_fd_sc_hd__inv_2
-xinv2 intb 0 0 vdd vdd int sky130_fd_sc_hd__inv_2
-xinv3 rst_d 0 0 vdd vdd rstb sky130_fd_sc_hd__inv_2
-xinv4 rstb 0 0 vdd vdd rst sky130_fd_sc_hd__inv_2
-Xint out_p out_n int intb rst rstb vref vbi o_p o_n pcm pcm vdd 0 jured_int
-Xcmp o_p o_n vref vref vdd 0 0 q vdd 0 jured_cmp
-
+""" + INTEGRATOR + """
 * output meters: 1 mohm holds both outputs at the common node vo, 1 Tohm lets them go
 vmp out_p mp 0
 rmp mp vo {hold}
 vmn out_n mn 0
 rmn mn vo {hold}
 """
+
+# S needs only the squarer and the integrator with its comparator load: the trim stages shift
+# the outputs, which the empty window takes out again.
+NOMINAL_CIRCUIT = REFERENCES + """
+* 100 ohm differential source
+""" + SOURCE + "\n" + SQUARER + """
+* integrator and its comparator load, released for one window
+vintd int_d 0 pwl(0 0 2e-9 0 2.1e-9 {vdd} 34e-9 {vdd} 34.1e-9 0)
+vrstd rst_d 0 pwl(0 {vdd} 2e-9 {vdd} 2.1e-9 0)
+""" + INTEGRATOR
 
 HOLD = [f"alter rmp = {HOLD_OHM}", f"alter rmn = {HOLD_OHM}"]
 FREE = [f"alter rmp = {OPEN_OHM}", f"alter rmn = {OPEN_OHM}"]
@@ -152,7 +170,7 @@ def integrator_gain(tag, vdd):
     lines = []
     for sign, name in ((1, "plus"), (-1, "minus")):
         lines += [f"alter vmp dc = {sign * TEST_VOD / 2}", f"alter vmn dc = {-sign * TEST_VOD / 2}",
-                  "tran 50p 36n 0 100p", "let vout = v(o_p) - v(o_n)",
+                  "tran 50p 36n 0 500p", "let vout = v(o_p) - v(o_n)",
                   f"meas tran {tag}_{name} find vout at=34n"]
     return window(vdd, lines + ["alter vmp dc = 0", "alter vmn dc = 0"])
 
@@ -162,7 +180,7 @@ def tone_gain(tag):
     reset: the tone's Vod averaged from 20 to 30 ns against the quiet operating point."""
     return ["op", "let vodq = v(out_p) - v(out_n)", f'echo "{tag}_off = $&vodq"',
             f"alter @vsp[sin] = [ 0.9 {TONE_PEAK} 4e9 ]", f"alter @vsn[sin] = [ 0.9 {-TONE_PEAK} 4e9 ]",
-            "tran 10p 30n 0 10p", "let vodt = v(out_p) - v(out_n)",
+            "tran 10p 30n 0 25p", "let vodt = v(out_p) - v(out_n)",
             f"meas tran {tag}_on avg vodt from=20n to=30n",
             "alter @vsp[sin] = [ 0.9 0 4e9 ]", "alter @vsn[sin] = [ 0.9 0 4e9 ]"]
 
@@ -171,33 +189,75 @@ def noise_lines(vdd, spectrum):
     """Differential output noise density at the final codes, outputs free, integrator in reset,
     written as V^2/Hz from NOISE_START to NOISE_STOP."""
     # A save list leaves the noise analysis with nothing to write, so it is lifted for this run.
+    # ngspice's noise analysis runs on SPARSE only
     return codes(vdd, "$cc", "$fc", "$hh") + [
-        "delete all", "set sqrnoise", f"noise v(out_p,out_n) vsp dec 40 {NOISE_START:g} {NOISE_STOP:g}",
-        "setplot previous", f"wrdata {spectrum} onoise_spectrum", "unset sqrnoise", SAVE]
+        "delete all", "option sparse", "set sqrnoise",
+        f"noise v(out_p,out_n) vsp dec 40 {NOISE_START:g} {NOISE_STOP:g}", "setplot previous",
+        f"wrdata {spectrum} onoise_spectrum", "unset sqrnoise", "option klu", SAVE]
 
 
 def search_lines(vdd):
-    """The controller's search on the transistors at DC, outputs free: coarse with the fine code
-    parked, then fine; a bit is cleared when Vod reads above zero."""
+    """The controller's search on the transistors at DC, outputs held: coarse with the fine code
+    parked, then fine; a bit is cleared when the output current reads above zero, which is when
+    Vod would (the differential resistance is positive)."""
     lines = [f"set cc = {COARSE_MID}", f"set fc = {FINE_PARK}", "set hh = 0"]
     for stage, bits in (("cc", COARSE_BITS), ("fc", FINE_BITS)):
         if stage == "fc":
             lines.append(f"set fc = {2 ** (FINE_BITS - 1)}")
         for bit in range(bits - 1, -1, -1):
             lines += codes(vdd, "$cc", "$fc", "$hh")
-            lines += ["op", "let vod = v(out_p) - v(out_n)", f'echo "try_{stage}{bit} = $&vod"',
-                      "if vod > 0", f"let nc = ${stage} - {2 ** bit}", f"set {stage} = $&nc", "end"]
+            lines += ["op", "let isc = (i(vmp) - i(vmn))/2", f'echo "try_{stage}{bit} = $&isc"',
+                      "if isc > 0", f"let nc = ${stage} - {2 ** bit}", f"set {stage} = $&nc", "end"]
             if bit:
                 lines += [f"let nc = ${stage} + {2 ** (bit - 1)}", f"set {stage} = $&nc"]
     return lines + ["set hh = 1", 'echo "end_coarse = $cc"', 'echo "end_fine = $fc"']
 
 
-def deck(title, header, netlist, vdd, control, sources=TONE_SOURCES):
+def deck(title, header, netlist, vdd, control, sources=TONE_SOURCES, nodeset=()):
+    # KLU solves these operating points in half the time; the noise analysis switches to SPARSE
     return "\n".join([f"* {title}", f".include {header}", f".include {netlist}", circuit(vdd, sources),
-                      ".control", "set num_threads=1", SAVE] + control + [".endc", ".end", ""])
+                      *nodeset, ".option klu", ".control", "set num_threads=1", SAVE] + control
+                     + [".endc", ".end", ""])
 
 
-def sample_deck(header, netlist, vdd, other_temp, other_vdd=None):
+def start_deck(header, netlist, vdd):
+    """One operating point at mid code, outputs held, with every node voltage printed. Every
+    held reading, and the free outputs at the final codes, lie near it."""
+    # the save list would leave only the named nodes to print
+    control = HOLD + codes(vdd, COARSE_MID, FINE_ZERO, 0) + ["delete all", "op", "print all"]
+    return deck("Jured trim sample, starting point", header, netlist, vdd, control)
+
+
+def driven_nodes(text):
+    """Nodes that a voltage source of the circuit drives against ground."""
+    nodes = set()
+    for line in text.splitlines():
+        words = line.split()
+        if len(words) >= 3 and words[0][0] in "vVbB" and words[2] == "0":
+            nodes.add(words[1].lower())
+    return nodes
+
+
+def nodeset(log, skip, per_line=6, least=20):
+    """.nodeset cards from a printed operating point: every node voltage but those in skip.
+    Newton fails from the kit's junction guesses here and needs gmin stepping (about a thousand
+    iterations); from a nearby solution it converges in ten to forty, and the nodes are let go
+    before it does."""
+    cards = []
+    for line in log.splitlines():
+        match = re.match(r"^([A-Za-z_][\w.]*)\s*=\s*(\S+)\s*$", line)
+        if not match or match.group(1).lower() in skip:
+            continue
+        value = float(match.group(2))
+        if not math.isfinite(value):
+            raise ValueError(f"node {match.group(1)} reads {value}")
+        cards.append(f"v({match.group(1)})={value:.9g}")
+    if len(cards) < least:
+        raise ValueError(f"the starting point printed only {len(cards)} node voltages")
+    return [".nodeset " + " ".join(cards[start:start + per_line]) for start in range(0, len(cards), per_line)]
+
+
+def sample_deck(header, netlist, vdd, other_temp, other_vdd=None, start=()):
     control = list(HOLD)
 
     # offset, resistance and every bit's step, outputs held
@@ -210,20 +270,9 @@ def sample_deck(header, netlist, vdd, other_temp, other_vdd=None):
         control += held(f"i_f{code}", vdd, COARSE_MID, code, 0)
     control += held("i_half", vdd, COARSE_MID, 0, 1)
 
-    # the search and the states around it, outputs free
-    control += FREE
-    control += state("mid", vdd, COARSE_MID, FINE_PARK, 0)
-    control += state("clow", vdd, 0, FINE_PARK, 0)
-    control += state("chigh", vdd, 2 ** COARSE_BITS - 1, FINE_PARK, 0)
+    # the search, then the residual at the end codes and the coarse output at the end code and
+    # either side of it
     control += search_lines(vdd)
-    control += state("final", vdd)
-    control += tone_gain("tone")
-
-    control += noise_lines(vdd, SPECTRUM)
-
-    # residual at the end codes, and the coarse output at the end code and either side of it,
-    # outputs held
-    control += HOLD
     control += held("i_final", vdd)
     control += ["let cu = $cc + 1", "if cu > 127", "let cu = 127", "end", "set cu = $&cu",
                 "let cd = $cc - 1", "if cd < 0", "let cd = 0", "end", "set cd = $&cd"]
@@ -231,6 +280,16 @@ def sample_deck(header, netlist, vdd, other_temp, other_vdd=None):
     control += held("i_cup", vdd, "$cu", FINE_ZERO, 0)
     control += held("i_cdown", vdd, "$cd", FINE_ZERO, 0)
     control += integrator_gain("gint", vdd)
+
+    # the states around the search, the tone and the noise, outputs free
+    control += FREE
+    control += state("mid", vdd, COARSE_MID, FINE_PARK, 0)
+    control += state("clow", vdd, 0, FINE_PARK, 0)
+    control += state("chigh", vdd, 2 ** COARSE_BITS - 1, FINE_PARK, 0)
+    control += state("final", vdd)
+    control += tone_gain("tone")
+    control += noise_lines(vdd, SPECTRUM)
+    control += HOLD
 
     # the same codes at the other supply, and at the other temperature with each supply
     if other_vdd is not None:
@@ -241,19 +300,21 @@ def sample_deck(header, netlist, vdd, other_temp, other_vdd=None):
         control += integrator_gain("gother", vdd)
         if other_vdd is not None:
             control += held_at_supply("i_both", vdd, other_vdd)
-    return deck("Jured trim sample", header, netlist, vdd, control)
+    return deck("Jured trim sample", header, netlist, vdd, control, nodeset=start)
 
 
 def nominal_deck(header, netlist, vdd=1.8):
-    """The same circuit integrating one 30 mVp pulse and then an empty window: S is the
-    difference. With the typical header it is the nominal part at tt, 1.8 V, 27 C."""
+    """Squarer and integrator integrating one 30 mVp pulse and then an empty window: S is the
+    difference. At tt without mismatch it is the nominal part's, TYPICAL_S_V."""
     flat = "[ 0 0.9 1 0.9 ]"
     # The empty window carries no 4 GHz carrier, so its step may be ten times the pulse's.
-    control = FREE + codes(vdd, COARSE_MID, FINE_ZERO, 0) + window(vdd, [
-        "tran 50p 36n 0 50p", "let vout = v(o_p) - v(o_n)", "meas tran pulse_out find vout at=34n",
+    control = [
+        "tran 50p 36n 0 200p", "let vout = v(o_p) - v(o_n)", "meas tran pulse_out find vout at=34n",
         f"alter @vsp[pwl] = {flat}", f"alter @vsn[pwl] = {flat}",
-        "tran 100p 36n 0 500p", "let vout = v(o_p) - v(o_n)", "meas tran empty_out find vout at=34n"])
-    return deck("Jured trim, nominal S", header, netlist, vdd, control, pulse_sources())
+        "tran 100p 36n 0 500p", "let vout = v(o_p) - v(o_n)", "meas tran empty_out find vout at=34n"]
+    circuit = NOMINAL_CIRCUIT.format(vdd=vdd, sources=pulse_sources())
+    return "\n".join(["* Jured nominal S", f".include {header}", f".include {netlist}", circuit,
+                      ".control", "set num_threads=1", "save o_p o_n"] + control + [".endc", ".end", ""])
 
 
 def search(reads_high, bits):
@@ -266,29 +327,6 @@ def search(reads_high, bits):
         if bit:
             code |= 1 << (bit - 1)
     return code
-
-
-def typical_header(header_text):
-    """The sign-off header turned into tt, nominal resistors and capacitors, 1.8 V, 27 C, no
-    mismatch. Each substitution must find its line, so a changed header fails here."""
-    rules = [
-        (r"(parameters_fet_)\w+(\.spice)", r"\g<1>tt\2"),
-        (r"(parameters_res_)\w+(\.spice)", r"\g<1>nom\2"),
-        (r"(parameters_cap_)\w+(\.spice)", r"\g<1>nom\2"),
-        (r"(corners/)\w+(\.spice)", r"\g<1>tt\2"),
-        (r"(corners/)\w+(/specialized_cells\.spice)", r"\g<1>tt\2"),
-        (r"(rescap/)res_[a-z]+__cap_[a-z]+(\.spice)", r"\1res_typical__cap_typical\2"),
-        (r"(rescap/)res_[a-z]+__cap_[a-z]+(__lin\.spice)", r"\1res_typical__cap_typical\2"),
-        (r"\.param MC_MM_SWITCH=\d", ".param MC_MM_SWITCH=0"),
-        (r"\.temp \S+", ".temp 27"),
-        (r"\.param vdd=\S+", ".param vdd=1.8"),
-    ]
-    text = header_text
-    for pattern, replacement in rules:
-        text, count = re.subn(pattern, replacement, text)
-        if count != 1:
-            raise ValueError(f"header line for {pattern!r} found {count} times")
-    return text
 
 
 def run(folder, name, text):
@@ -359,18 +397,16 @@ def replay(trials, bits, stage):
     return search(reads_high, bits)
 
 
-def figures(sample, nominal, temp, other_temp, vdd=None, other_vdd=None):
-    """Every printed figure of one sample, in S of the typical integrated 30 mVp signal. A
-    residual at another supply is referred through the trim supply's resistance and gain."""
-    pulse_out, empty_out = need(nominal, ["pulse_out", "empty_out"])
-    s_volts = pulse_out - empty_out
-    if s_volts <= 0:
+def figures(sample, s_volts, temp, other_temp, vdd=None, other_vdd=None):
+    """Every printed figure of one sample, in S of the typical integrated 30 mVp signal (s_volts).
+    A residual at another supply is referred through the trim supply's resistance and gain."""
+    if not s_volts > 0:
         raise ValueError(f"typical S is not positive: {s_volts:.4g} V")
 
     rd_mid, plus, minus = need(sample, ["rd_mid", "gint_plus", "gint_minus"])
     gain = (plus - minus) / (2 * TEST_VOD)
     mid_scale = rd_mid * gain / s_volts
-    out = {"s_tt_mv": 1000 * s_volts, "gint": gain, "rdiff_kohm": rd_mid / 1000}
+    out = {"gint": gain, "rdiff_kohm": rd_mid / 1000}
 
     i_c63, i_c64 = need(sample, ["i_c63", "i_c64"])
     zero_trim = (i_c63 + i_c64) / 2
@@ -523,42 +559,41 @@ def noise_record(spectrum_path, gain, frames, seed):
     return gain * slow, gain * fast
 
 
-def model_search(folder, sample, nominal, vdd, seed):
-    """The controller's search in the model over this sample's offset and steps, once with
-    the window noise and once without. Returns the figures in S of the typical 30 mVp signal."""
-    pulse_out, empty_out = need(nominal, ["pulse_out", "empty_out"])
-    s_volts = pulse_out - empty_out
+def model_search(folder, sample, s_volts, vdd, seed):
+    """The controller's search in the model over this sample's offset and steps with the window
+    noise. Returns the figures in S of the typical 30 mVp signal (s_volts). The search without
+    noise is an attempt of its own (sweeps/trim_attempts.py)."""
     offset, params, misfit = model_parameters(sample)
     frames = behavioural.search_frames() + 1
     slow, fast = noise_record(folder / SPECTRUM, params["integrator"]["gain"], frames, seed)
     out = {"model_coarse_misfit_steps": misfit, "model_bend_per_v": params["trim"]["bend"],
            "noise_slow_s": float(np.std(slow)) / s_volts, "noise_fast_s": float(np.std(fast)) / s_volts}
-    for tag, record in (("quiet", None), ("noisy", slow + fast)):
-        values = behavioural.run_deck(behavioural.search_deck(params, offset, record, vdd=vdd), folder,
-                                      f"model_{tag}")
-        codes = behavioural.search_codes(values)
-        out[f"model_{tag}_coarse"] = codes["coarse"]
-        out[f"model_{tag}_fine"] = codes["fine"]
-        out[f"model_{tag}_resid_pct"] = 100 * codes["vod_after"] / s_volts
-    out["resid_pct"] = out["model_noisy_resid_pct"]
+    values = behavioural.run_deck(behavioural.search_deck(params, offset, slow + fast, vdd=vdd), folder,
+                                  "model_noisy")
+    codes = behavioural.search_codes(values)
+    out["model_noisy_coarse"] = codes["coarse"]
+    out["model_noisy_fine"] = codes["fine"]
+    out["resid_pct"] = out["model_noisy_resid_pct"] = 100 * codes["vod_after"] / s_volts
     return out
 
 
-def main():
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    parser.add_argument("--drift", action="store_true",
+                        help="also read the final codes at the other temperature and supply")
+    args = parser.parse_args(argv)
     folder = Path(os.environ["SIGNOFF_DIR"])
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     vdd = float(os.environ["SIGNOFF_VDD"])
     temp = float(os.environ["SIGNOFF_TEMP"])
-    other_temp = OTHER_TEMP.get(temp)
-    other_vdd = OTHER_SUPPLY.get(round(vdd, 2))
+    other_temp = OTHER_TEMP.get(temp) if args.drift else None
+    other_vdd = OTHER_SUPPLY.get(round(vdd, 2)) if args.drift else None
 
-    typical = folder / "typical.spice"
-    typical.write_text(typical_header(header.read_text()))
-    nominal = readings(run(folder, "nominal", nominal_deck(typical, netlist)))
-    sample = readings(run(folder, "sample", sample_deck(header, netlist, vdd, other_temp, other_vdd)))
-    results = figures(sample, nominal, temp, other_temp, vdd, other_vdd)
-    results |= model_search(folder, sample, nominal, vdd, int(os.environ.get("SIGNOFF_SEED", "1")))
+    start = nodeset(run(folder, "start", start_deck(header, netlist, vdd)), driven_nodes(circuit(vdd)))
+    sample = readings(run(folder, "sample", sample_deck(header, netlist, vdd, other_temp, other_vdd, start)))
+    results = figures(sample, TYPICAL_S_V, temp, other_temp, vdd, other_vdd)
+    results |= model_search(folder, sample, TYPICAL_S_V, vdd, int(os.environ.get("SIGNOFF_SEED", "1")))
     for name, value in results.items():
         print(f"{name} = {value:.6g}")
 

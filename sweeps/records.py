@@ -201,8 +201,7 @@ def sample_figures(folder):
     if other is None:
         raise ValueError(f"{folder}: the trim bench reads no other temperature after {temp:g} C")
     sample = trim.readings((folder / "sample.log").read_text())
-    nominal = trim.readings((folder / "nominal.log").read_text())
-    return sample, nominal, trim.figures(sample, nominal, temp, other) | {"temp": temp, "other_temp": other}
+    return sample, trim.figures(sample, trim.TYPICAL_S_V, temp, other) | {"temp": temp, "other_temp": other}
 
 
 def pick_sample(drifts):
@@ -281,9 +280,9 @@ def retrim(tt, folders, args):
     """Search at the cold end, the drift to the hot end as a ramp of off, then recal and a new
     search."""
     figures = {str(folder): sample_figures(folder) for folder in folders}
-    chosen = Path(pick_sample({folder: found[2]["drift_s_per_k"] for folder, found in figures.items()}))
-    sample, _, found = figures[str(chosen)]
-    s_volts = found["s_tt_mv"] * 1e-3
+    chosen = Path(pick_sample({folder: found[1]["drift_s_per_k"] for folder, found in figures.items()}))
+    sample, found = figures[str(chosen)]
+    s_volts = trim.TYPICAL_S_V
     offset, part, misfit = sample_part(sample, tt)
     gain = part["integrator"]["gain"]
     change_k = found["other_temp"] - found["temp"]
@@ -384,7 +383,7 @@ def startup(tt, s_volts, chosen, args):
     times, vod = read_wave(STARTUP_RUN / STARTUP_WAVE)
     shutil.copy(STARTUP_RUN / STARTUP_WAVE, OUT / "startup" / STARTUP_WAVE)
 
-    sample, _, found = sample_figures(chosen)
+    sample, found = sample_figures(chosen)
     offset, part, _ = sample_part(sample, tt)
     wait = behavioural.settle_frames(behavioural.RTL)
     done = behavioural.search_frames() - behavioural.SETTLE_FRAMES + wait
@@ -491,7 +490,7 @@ def main(argv=None):
         parser.error("frame counts must be positive, the chunk even, and one or two workers")
     folders = args.trim_folder or sorted(TRIM_RUN.glob("ss_temp_-40_sample_*"))
     if not folders:
-        raise FileNotFoundError(f"no trim samples in {TRIM_RUN}: run the trim bench first")
+        raise FileNotFoundError(f"no trim samples in {TRIM_RUN}: run make trim_drift first")
 
     shutil.rmtree(OUT, ignore_errors=True)
     for folder in ("detection", "rate", "retrim", "startup", "benches"):

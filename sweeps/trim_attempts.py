@@ -1,6 +1,6 @@
 """The model's noisy trim search rerun on finished trim samples with more votes or less noise.
 
-Each sample folder of a trim run (sample.log, nominal.log, noise_spectrum.txt) gives the model
+Each sample folder of a trim run (sample.log, noise_spectrum.txt) gives the model
 its offset, steps and noise spectrum, as in the trim bench. The figure is the offset after trim,
 mean and three sigma over the samples, in percent of the typical integrated 30 mVp signal.
 """
@@ -51,8 +51,7 @@ def controller(votes, folder):
 def one(job):
     sample_folder, work, rtl, built, scale, vdd, seed = job
     sample = trim.readings((sample_folder / "sample.log").read_text())
-    nominal = trim.readings((sample_folder / "nominal.log").read_text())
-    s_volts = trim.need(nominal, ["pulse_out"])[0] - trim.need(nominal, ["empty_out"])[0]
+    s_volts = trim.TYPICAL_S_V
     offset, params, _ = trim.model_parameters(sample)
     frames = behavioural.search_frames(rtl) + 1
     slow, fast = trim.noise_record(sample_folder / trim.SPECTRUM, params["integrator"]["gain"], frames, seed)
@@ -62,29 +61,45 @@ def one(job):
     return 100 * codes["vod_after"] / s_volts
 
 
+def sample_folders(trim_run, temp):
+    """The trim run's sample folders at one temperature, in sample order."""
+    folders = sorted(Path(trim_run).glob(f"ss_temp_{temp}_sample_*"),
+                     key=lambda path: int(path.name.rsplit("_", 1)[1]))
+    if not folders:
+        raise FileNotFoundError(f"no samples at {temp} C in {trim_run}")
+    return folders
+
+
+def summary_line(votes, scale, temp, residuals):
+    mean, sigma, low, high = summary(residuals)
+    return (f"votes {votes}, noise x{scale:g}, {temp} C, {len(residuals)} samples: mean {mean:.1f}%, "
+            f"sigma {sigma:.1f}%, mean-3sigma {low:.1f}%, mean+3sigma {high:.1f}% (model)")
+
+
+def attempt(trim_run, votes, scale, workers, out):
+    """The model's search on every sample of a finished trim run: {temp: [residual %, ...]}."""
+    work = out / f"votes{votes}_noise{scale:g}"
+    rtl, built = controller(votes, work)
+    results = {}
+    for temp in ("-40", "85"):
+        jobs = [(folder, work, rtl, built, scale, 1.62, int(folder.name.rsplit("_", 1)[1]))
+                for folder in sample_folders(trim_run, temp)]
+        with ProcessPoolExecutor(workers) as pool:
+            results[temp] = list(pool.map(one, jobs))
+    return results
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("trim_run", type=Path, help="the trim bench's folder, e.g. build/signoff/jured/spec/trim")
     parser.add_argument("--votes", type=int, default=63)
-    parser.add_argument("--noise-scale", type=float, default=1.0)
+    parser.add_argument("--noise-scale", type=float, default=1.0, help="0 gives the search without noise")
     parser.add_argument("--workers", type=int, default=2)
     parser.add_argument("--out", type=Path, default=ROOT / "build/trim_attempts")
     args = parser.parse_args(argv)
-
-    work = args.out / f"votes{args.votes}_noise{args.noise_scale:g}"
-    rtl, built = controller(args.votes, work)
-    for temp in ("-40", "85"):
-        folders = sorted(args.trim_run.glob(f"ss_temp_{temp}_sample_*"),
-                         key=lambda path: int(path.name.rsplit("_", 1)[1]))
-        if not folders:
-            raise FileNotFoundError(f"no samples at {temp} C in {args.trim_run}")
-        jobs = [(folder, work, rtl, built, args.noise_scale, 1.62, int(folder.name.rsplit("_", 1)[1]))
-                for folder in folders]
-        with ProcessPoolExecutor(args.workers) as pool:
-            residuals = list(pool.map(one, jobs))
-        mean, sigma, low, high = summary(residuals)
-        print(f"votes {args.votes}, noise x{args.noise_scale:g}, {temp} C, {len(residuals)} samples: "
-              f"mean {mean:.1f}%, sigma {sigma:.1f}%, mean-3sigma {low:.1f}%, mean+3sigma {high:.1f}% (model)")
+    results = attempt(args.trim_run, args.votes, args.noise_scale, args.workers, args.out)
+    for temp, residuals in results.items():
+        print(summary_line(args.votes, args.noise_scale, temp, residuals))
 
 
 if __name__ == "__main__":

@@ -4,22 +4,6 @@ import pytest
 
 import trim
 
-SS_HEADER = """* ss
-.param MC_MM_SWITCH=1
-.include /pdk/continuous/parameters_fet_ss.spice
-.include /pdk/continuous/parameters_res_high.spice
-.include /pdk/continuous/parameters_cap_high.spice
-.include /pdk/continuous/models_fet.spice
-.include /pdk/corners/ss.spice
-.include /pdk/corners/ss/specialized_cells.spice
-.include /pdk/rescap/res_high__cap_high.spice
-.include /pdk/rescap/res_high__cap_high__lin.spice
-.option seed=7 reltol=1e-4
-.temp -40
-.param vdd=1.62
-"""
-
-
 def threshold(limit):
     return lambda code: code > limit
 
@@ -47,20 +31,6 @@ def test_replay_follows_the_printed_trials():
     assert trim.replay(trials, 6, "fc") == limit
     trials["try_fc5"] = -trials["try_fc5"]
     assert trim.replay(trials, 6, "fc") != limit
-
-
-def test_typical_header_turns_every_corner_line():
-    text = trim.typical_header(SS_HEADER)
-    assert "parameters_fet_tt.spice" in text and "parameters_fet_ss" not in text
-    assert "parameters_res_nom.spice" in text and "parameters_cap_nom.spice" in text
-    assert "corners/tt.spice" in text and "corners/tt/specialized_cells.spice" in text
-    assert "res_typical__cap_typical.spice" in text and "res_typical__cap_typical__lin.spice" in text
-    assert ".param MC_MM_SWITCH=0" in text and ".temp 27" in text and ".param vdd=1.8" in text
-
-
-def test_typical_header_fails_on_a_missing_line():
-    with pytest.raises(ValueError):
-        trim.typical_header(SS_HEADER.replace(".temp -40\n", ""))
 
 
 def test_readings_and_need():
@@ -123,15 +93,13 @@ def synthetic(offset_na=1000.0, unit_na=10.0, fine_na=0.5, end_coarse=60, end_fi
         sample[f"{name}_vcm"], sample[f"{name}_vc"] = 0.004, 0.85
     sample["tone_on"], sample["tone_off"] = 0.13, 0.0
     sample["i_other"], sample["gother_plus"], sample["gother_minus"] = 3 * resid_na * nano, 10e-3, -10e-3
-    nominal = {"pulse_out": 0.0288, "empty_out": -0.0012}
-    return sample, nominal
+    return sample, 0.030
 
 
 def test_figures_scale_current_to_s():
-    sample, nominal = synthetic()
-    out = trim.figures(sample, nominal, -40.0, 85.0)
+    sample, s_volts = synthetic()
+    out = trim.figures(sample, s_volts, -40.0, 85.0)
     per_amp = 40e3 * 11.0 / 0.030
-    assert out["s_tt_mv"] == pytest.approx(30.0)
     assert out["gint"] == pytest.approx(11.0)
     assert out["offset_s"] == pytest.approx(1000e-9 * per_amp)
     assert out["coarse_w0_s"] == pytest.approx(10e-9 * per_amp)
@@ -150,10 +118,10 @@ def test_figures_scale_current_to_s():
 
 @pytest.mark.parametrize("factor", [2.0, -1.0])
 def test_figures_supply_drift_takes_its_sign_from_the_readings(factor):
-    sample, nominal = synthetic()
+    sample, s_volts = synthetic()
     sample["i_supply"] = factor * 2e-9
     sample["i_both"] = 5 * 2e-9
-    out = trim.figures(sample, nominal, -40.0, 85.0, 1.62, 1.98)
+    out = trim.figures(sample, s_volts, -40.0, 85.0, 1.62, 1.98)
     per_amp = 40e3 * 11.0 / 0.030
     assert out["resid_supply_s"] == pytest.approx(factor * 2e-9 * per_amp)
     slope = (factor - 1) * 2e-9 * per_amp / 0.36
@@ -164,31 +132,31 @@ def test_figures_supply_drift_takes_its_sign_from_the_readings(factor):
 
 
 def test_figures_fail_without_the_supply_reading():
-    sample, nominal = synthetic()
+    sample, s_volts = synthetic()
     sample["i_both"] = 2e-9
     with pytest.raises(ValueError):
-        trim.figures(sample, nominal, -40.0, 85.0, 1.62, 1.98)
+        trim.figures(sample, s_volts, -40.0, 85.0, 1.62, 1.98)
 
 
 def test_figures_fail_when_end_codes_do_not_follow_the_trials():
-    sample, nominal = synthetic()
+    sample, s_volts = synthetic()
     sample["end_coarse"] = 61
     with pytest.raises(ValueError):
-        trim.figures(sample, nominal, -40.0, None)
+        trim.figures(sample, s_volts, -40.0, None)
 
 
 def test_figures_fail_when_voltage_and_current_disagree():
-    sample, nominal = synthetic()
+    sample, s_volts = synthetic()
     sample["final_vod"] *= 2
     with pytest.raises(ValueError):
-        trim.figures(sample, nominal, -40.0, None)
+        trim.figures(sample, s_volts, -40.0, None)
 
 
 def test_figures_fail_on_a_missing_reading():
-    sample, nominal = synthetic()
+    sample, s_volts = synthetic()
     del sample["i_c8"]
     with pytest.raises(ValueError):
-        trim.figures(sample, nominal, -40.0, None)
+        trim.figures(sample, s_volts, -40.0, None)
 
 
 def bent(linear, bend):
@@ -267,3 +235,28 @@ def test_model_parameters_reproduce_the_transistor_readings():
     assert misfit == pytest.approx(0, abs=1e-6)
     assert params["integrator"]["gain"] == pytest.approx(6.0)
     assert params["squarer"]["k"] == pytest.approx(40.0)
+
+
+START_LOG = """Circuit: * jured trim sample, starting point
+vdd = 1.6200000000e+00
+vmp#branch = 4.0e-06
+m.xsq.x1.msky130_fd_pr__nfet_01v8#body = 1.0e-11
+out_p = 9.0348965954e-01
+xsq.xcore.dn = 2.5e-01
+"""
+
+
+def test_nodeset_takes_node_voltages_but_driven_nodes_and_branches():
+    cards = trim.nodeset(START_LOG, {"vdd"}, per_line=1, least=2)
+    assert cards == [".nodeset v(out_p)=0.90348966", ".nodeset v(xsq.xcore.dn)=0.25"]
+
+
+@pytest.mark.parametrize("log", [START_LOG.replace("2.5e-01", "nan"), "vdd = 1.62\nout_p = 0.9\n"])
+def test_nodeset_fails_on_a_garbled_or_short_operating_point(log):
+    with pytest.raises(ValueError):
+        trim.nodeset(log, {"vdd"}, least=2)
+
+
+def test_driven_nodes_are_the_grounded_sources():
+    text = "vsup vdd 0 1.8\nvmp out_p mp 0\nBc0 c0 0 V = 1\nrsp srcp in_p 50\nvref vrs 0 0.9\n"
+    assert trim.driven_nodes(text) == {"vdd", "c0", "vrs"}

@@ -52,7 +52,7 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
 figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a
-clean clone (run: `bash .ci/run` on commit 177d2a1), unless another run is named. The squarer is simulated from its
+clean clone (run: `bash .ci/run` on commit 867efbf), unless another run is named. The squarer is simulated from its
 extracted layout (Magic, capacitance, parallel units merged) and every other block from its
 schematic with junction areas and estimated wire loads; the figures are marked "extracted
 squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R
@@ -61,8 +61,8 @@ and C), sf and fs (1.8 V, 27 C).
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | detect (30 mVp flagged, empty windows quiet, search in the loop) | 1 | 1 | 1 | 1 | 1 | 1 |
-| S, integrated 30 mVp pulse (mV) | | 28.6 | 34.6 | 24.9 | 29.7 | 27.3 |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 19.9 | 15.9 |
+| S, integrated 30 mVp pulse (mV) | | 28.7 | 34.6 | 24.9 | 29.8 | 27.4 |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 20.0 | 16.0 |
 | empty-window margin (mV) | > 0 | 12.0 | 11.9 | 14.1 | 9.7 | 11.4 |
 | end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 16 | 64 / 14 | 64 / 18 | 64 / 15 | 64 / 17 |
 | detect_20mv (stretch) | 1 | 1 | 1 | 0 | 1 | 0 |
@@ -71,19 +71,26 @@ and C), sf and fs (1.8 V, 27 C).
 | cmfb_pm (deg) | >= 45 | 84.8 | 86.4 | 76.5 | 85.5 | 83.8 |
 | cmfb_vcm (mV) | +-40 | 1.16 | 4.55 | -1.91 | 1.45 | 0.90 |
 | int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
-| startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.08 | 4.53 | -1.90 | 1.39 | 0.80 |
-| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.003 | 0.009 | 0.006 |
+| startup, common mode 2 us after the ramp starts (mV) | +-40 | 0.94 | 4.52 | -1.90 | 1.41 | 0.88 |
+| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 |
 | int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
 | cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
 | cmp_decide, decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
 | power (mW) | <= 1.8 | 1.63 | | | | |
-| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 1.52 | 0.65 | 4.20 | 1.00 | 1.40 |
+| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.97 | 0.65 | 4.38 | 0.51 | 1.32 |
+| nominal_s, S of the nominal squarer and integrator against the trim bench's unit of 28.83 mV (%) | +-0.5 | -0.009 | | | | |
 | logic_bench, failed checks (1481 searches, 10182 checks) | 0 | 0 | | | | |
 | logic_reset, unknown outputs after reset (RTL and gate level) | 0 | 0 | | | | |
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
+
+That CI run took 29.2 minutes on 8 cores and 153 core-minutes of user and system time
+(`/usr/bin/time -v`, empty HOME), against the 60 that CI is to take, so the bound is listed as
+ci_time; 40% of it is the nine detect transients. No run took more than 7.1 minutes. The main
+job, `make detect`, took 4.25 minutes on one core (commit 2d27774, the same detect bench). The
+datasheet gives the time of every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
 referred to the squarer output, is 92.9 S at tt, 101 S at ss, 81.8 S at ff, 95.6 S at sf and
@@ -92,25 +99,31 @@ reach on its side is 0.19 to 0.20 at every corner and at 1.62 V, ss, -40 and 85 
 sq_offset_reach and sq_offset_reach_low_supply, limit 0.25). The coarse stage reaches about -550
 to +460 S at tt. The error budget (`make budget`, model) gives 99 S by Pelgrom.
 
-After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, `signoff sim
-signoff/jured.toml trim --corner ss` on commit 6d46ea2): every sample ends off both rails of both
-stages (coarse 42 to 89, fine 8 to 44), with the output common mode within -4.0 to +9.3 mV and
-the gain at the final code from 6.2 to 11.0 dB. The DC residual after the half step is -0.448 to
-+0.470 fine steps (row trim_residual). A part trimmed at -40 C drifts by 0.044 S/K (sigma) and
-reads up to 13 S off at 85 C, so it needs a new search (recal) after 1.2 K for the worst sample.
-Read at 1.98 V, the same parts move by -5.9 to +1.4 S/V, so recal must also follow a supply
-change of more than 23 mV (listed as retrim_supply). The coarse stage's units are cascoded for
-this; before, the drift was -25 S/V. The fine DAC's DNL over 30 mismatch samples at 1.62 V, ss
-is 0.037 to 0.330 LSB at -40 C and 0.018 to 0.246 LSB at 85 C, every sample monotonic (row
-dac_dnl_mismatch, limit 0.5, `signoff sim signoff/jured.toml dac --corner ss` on commit bfe8b66,
-schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch) and with
-the coarse search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual), in
-the CI run named above. The row offset_trim comes from the Verilog-A model, which runs the
-controller's search in d_cosim over each sample's offset, measured steps and a noise record from
-the same sample's .noise run: mean and three sigma of the offset after trim is 271% of S at -40 C
-and 220% at 85 C against a limit of 25%. Without noise the model's search ends on the
-transistors' codes in every sample (25.2% and 19.9%). The row is listed with its attempts; the
-window noise is what breaks it.
+After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, in the CI run
+named above): every sample ends off both rails of both stages (coarse 42 to 89, fine 8 to 43),
+with the output common mode within -4.0 to +9.3 mV and the gain at the final code from 6.2 to
+11.0 dB. The DC residual after the half step is -0.480 to +0.512 fine steps, so one sample (21 at
+-40 C, whose search ended 0.0017 step below zero and whose half-step unit is 0.513 of a mean
+step) misses row trim_residual; it is listed, with the analysis that no sizing bounds the row.
+These samples are new draws: the fine DAC's bits became one device each (m=N mult=N, the same
+spread) to cut CI time, which moved the mismatch draws of the blocks after it. The fine DAC's DNL
+over the same samples is 0.052 to 0.339 LSB at -40 C and 0.037 to 0.242 LSB at 85 C, every
+sample monotonic (row dac_dnl_mismatch, limit 0.5, schematic). Detection with mismatch holds on
+the three tt seeds (row detect_mismatch: pulse margins 14.4 to 16.9 mV, empty margins 11.7 to
+14.3 mV) and with the coarse search forced 0.9 of a coarse step below zero at ss (row
+detect_deep_residual: 20.6 and 13.9 mV). The row offset_trim comes from the Verilog-A model,
+which runs the controller's search in d_cosim over each sample's offset, measured steps and a
+noise record from the same sample's .noise run: mean and three sigma of the offset after trim is
+232% of S at -40 C and 200% at 85 C against a limit of 25%. It is out of reach by analysis, and
+signoff reports it so with its three records in `doc/attempts` (255 votes: 191% and 147%; the
+noise halved: 104% and 108%).
+
+A part trimmed at -40 C drifts by 0.044 S/K (sigma) and reads up to 13 S off at 85 C, so it needs
+a new search (recal) after 1.2 K for the worst sample; read at 1.98 V, the same parts move by
+-5.9 to +1.4 S/V, so recal must also follow a supply change of more than 23 mV (listed as
+retrim_temperature and retrim_supply). These figures come from the trim samples of commit
+6d46ea2 (`signoff sim signoff/jured.toml trim --corner ss`); the readings at the other
+temperature and supply now run outside CI (`make trim_drift`).
 
 The error budget (`make budget`, model, .noise estimate at tt from 1 kHz) puts the
 window-weighted noise at 1.33 S against a 0.03 S target: a false flag in about 39% of empty
@@ -126,23 +139,26 @@ PDK under `PDK_ROOT`, Python 3 with the packages in `requirements.txt`, and the 
 `signoff`, which judges every row against the locked limits. Only a run whose last line is
 SIGNOFF PASS is signed off; SIGNOFF OPEN means that everything that failed is on the pending list.
 
-The main job, the detect bench at the typical corner (builds the controller, the pulse stimulus
-and the extracted squarer first):
+The main job, one whole-circuit detect transient at the typical corner, search in the loop
+(builds the controller, the pulse stimulus and the extracted squarer first):
 
     make detect
 
 The tests: Python packages, the main job on the fresh clone, build, pytest, the error budget,
-`signoff run` on every configuration in `signoff/`, and the pending list:
+`signoff run` on every configuration in `signoff/`, the pending list, and the run time of every
+bench with the CPU time of the whole:
 
     bash .ci/run
 
 Besides ngspice, Icarus and Yosys, the build and the benches use OpenVAF (the model), OpenROAD
 with OpenROAD-flow-scripts under `FLOW_HOME` and KLayout (the flow), and Magic and netgen (the
-drawn squarer). Outside CI, `make records` runs the model's long records (detection rates,
-retrim over temperature with recal, start-up after a supply ramp), `make trim_attempts` reruns
-the model's trim search with more votes or less noise on a finished trim run, `make logic` and
-`make flow` run those benches alone, and `make plots` draws the datasheet's plots from a whole
-sign-off run.
+drawn squarer). Outside CI, `make trim_drift` reads every trim sample at the other temperature
+and supply as well, `make records` then runs the model's long records (detection rates, retrim
+over temperature with recal, start-up after a supply ramp), `make trim_attempts` reruns the
+model's trim search with more votes, less noise or none on a finished trim run,
+`make offset_trim_records` remakes the three records of offset_trim in `doc/attempts`,
+`make logic` and `make flow` run those benches alone, and `make plots` draws the datasheet's
+plots from a whole sign-off run.
 
 Rows not met yet, and parts of the specification not built yet, are listed with their reasons
 in `signoff/pending`. The error budget is `make budget`, and `make crossings` runs every block

@@ -63,8 +63,8 @@ det stays low and the comparator runs in cal (threshold zero).
 | figure | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | detect: 30 mVp flagged, empty windows quiet, search in the loop | 1 | 1 | 1 | 1 | 1 | 1 | extracted |
-| S, integrated 30 mVp pulse (mV) |  | 28.6 | 34.6 | 24.9 | 29.7 | 27.3 | extracted |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 19.9 | 15.9 | extracted |
+| S, integrated 30 mVp pulse (mV) |  | 28.7 | 34.6 | 24.9 | 29.8 | 27.4 | extracted |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 20.0 | 16.0 | extracted |
 | empty-window margin (mV) | > 0 | 12.0 | 11.9 | 14.1 | 9.7 | 11.4 | extracted |
 | fine end code of the search | 1 to 62 | 16 | 14 | 18 | 15 | 17 | extracted |
 | detect_20mv, stretch | 1 | 1 | 1 | 0 | 1 | 0 | extracted |
@@ -76,11 +76,11 @@ det stays low and the comparator runs in cal (threshold zero).
 | integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
 | integrator: error against linear up to 8 S (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
 | integrator: reset residue after 10 ns (mV) | <= 3 | 0.0001 | 0.0180 | 0.0001 | 0.0001 | 0.0001 | schematic |
-| start-up: common mode 2 us after the ramp (mV) | +-40 | 1.08 | 4.53 | -1.90 | 1.39 | 0.80 | extracted |
-| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.003 | 0.009 | 0.006 | extracted |
+| start-up: common mode 2 us after the ramp (mV) | +-40 | 0.94 | 4.52 | -1.90 | 1.41 | 0.88 | extracted |
+| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 | extracted |
 | coarse trim voltage drift (ppm/K) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 | schematic |
 | fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
-| model against transistors, 30 mVp pulse (%) | <= 15 | 1.52 | 0.65 | 4.20 | 1.00 | 1.40 | model and extracted |
+| model against transistors, 30 mVp pulse (%) | <= 15 | 0.97 | 0.65 | 4.38 | 0.51 | 1.32 | model and extracted |
 | comparator: decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
 
@@ -88,7 +88,7 @@ The comparator's inputs come through 10 kohm and 1 pF, as the held integrator pr
 clk-to-q delay is printed by the cmp bench and gates nothing.
 
 Power is 1.63 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
-controller as kit transistors). The squarer takes 0.85 mW, its bias 0.24 mW and the integrator
+controller as kit transistors, averaged over frame 1 of the wait). The squarer takes 0.85 mW, its bias 0.24 mW and the integrator
 0.33 mW (sqgain and integ benches, tt).
 
 The squarer gain at tt rises with the tone amplitude as a square law should, crossing 0 dB near
@@ -109,35 +109,42 @@ The plots are made by doc/plots.py (`make plots`) from the bench logs of the CI 
 
 ## Trim
 
-Mismatch leaves the squarer with an offset of sigma 92.7 S at tt before trim (sqoff, 30
+Mismatch leaves the squarer with an offset of sigma 92.9 S at tt before trim (sqoff, 30
 samples, extracted), which the 7-bit coarse stage reaches to about -550 and +460 S. The 6-bit fine
 DAC and the half-step unit then leave a DC residual within about half a fine step. The trim
-bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted squarer,
-`signoff sim signoff/jured.toml trim --corner ss` on commit 6d46ea2):
+bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted squarer, CI run):
 
 | figure | -40 C | 85 C | source |
 |---|---|---|---|
 | coarse end codes | 42 to 88 | 42 to 89 | extracted |
-| fine end codes | 8 to 44 | 8 to 41 | extracted |
-| fine step (S) | 0.222 to 0.423 | 0.182 to 0.289 | extracted |
-| fine DAC's DNL (LSB), row dac_dnl_mismatch, limit 0.5 | 0.037 to 0.330 | 0.018 to 0.246 | schematic, dac bench |
-| DC residual after the half step (fine steps), row trim_residual | -0.387 to +0.453 | -0.448 to +0.470 | extracted |
+| fine end codes | 8 to 43 | 8 to 41 | extracted |
+| fine step (S) | 0.224 to 0.402 | 0.184 to 0.293 | extracted |
+| fine DAC's DNL (LSB), row dac_dnl_mismatch, limit 0.5 | 0.052 to 0.339 | 0.037 to 0.242 | schematic, dac bench |
+| DC residual after the half step (fine steps), row trim_residual, limit 0.5 | -0.475 to +0.512 (one sample over) | -0.480 to +0.418 | extracted |
 | output common mode at the final code, less vref (mV) | -2.3 to +9.3 | -4.0 to +7.2 | extracted |
-| squarer gain at the final code (dB) | 9.3 to 11.0 | 6.2 to 7.4 | extracted |
-| offset after the search without noise, mean and 3 sigma (% of S) | +2.1, 23 (worst side 25.2%) | +0.1, 20 (worst side 19.9%) | model |
-| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -20.6, 250 (worst side 271%) | +15.2, 204 (worst side 220%) | model |
+| squarer gain at the final code (dB) | 9.3 to 11.0 | 6.2 to 7.3 | extracted |
+| integrator gain G T/C of the sample | 10.6 to 18.3 | 9.2 to 13.7 | schematic |
+| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -9.7, 222 (worst side 232%) | +16.9, 183 (worst side 200%) | model |
 
-The DNL row comes from the dac bench on the same 30 samples (`signoff sim signoff/jured.toml dac
---corner ss` on commit bfe8b66); every sample is monotonic, and the nominal DAC reads 0.009 to
-0.040 LSB at the five corners (row dac_dnl). A DAC with bit 3 drawn at ten units instead of eight
-reads 1.98 LSB and is caught by that row (fault dac_bit3_weight).
+The fine DAC's bits are each one device of m=N mult=N, which draws the same spread as N units
+but other draws than the earlier netlist, so these samples are not those of earlier runs. The
+DNL row comes from the dac bench on the same 30 samples; every sample is monotonic, and the
+nominal DAC reads 0.009 to 0.040 LSB at the five corners (row dac_dnl). A DAC with bit 3 drawn
+at ten units instead of eight reads 1.98 LSB and is caught by that row (fault dac_bit3_weight).
+The residual row is missed by one sample whose search ended 0.0017 step below zero and whose
+half-step unit is 0.513 of a mean step, and it is listed: the window after the half step is
+bounded by the local step, not by half a mean step.
 
-Without noise the model's search ends on the transistors' DC search codes in every sample. With
-the window noise the fine code moves by up to six steps, because most of the noise lies between
-100 kHz and 9 MHz and is common to many of a decision's 63 votes, so offset_trim is not met.
+With the window noise the fine code moves by up to six steps, because most of the noise lies
+between 100 kHz and 9 MHz and is common to many of a decision's 63 votes, so offset_trim is out
+of reach; its three records (doc/attempts, `make offset_trim_records`) give 191% and 147% with
+255 votes and 104% and 108% with the noise halved in the model.
 
-A part trimmed at -40 C and read at 85 C with the same codes moves by 0.044 S/K (sigma over
-the 30 samples, extracted), up to 0.102 S/K. The worst part uses up half a fine step after 1.2 K,
+The drift figures below come from the samples of an earlier trim run (`signoff sim
+signoff/jured.toml trim --corner ss` on commit 6d46ea2, before the DAC's bits were merged); the
+readings at the other temperature and supply now run outside CI (`make trim_drift`). A part
+trimmed at -40 C and read at 85 C with the same codes moves by 0.044 S/K (sigma over the 30
+samples, extracted), up to 0.102 S/K. The worst part uses up half a fine step after 1.2 K,
 so a part that warms must be searched again (recal). The model record of the worst part of an
 earlier trim run (`make records`, on trim samples from before the coarse stage was cascoded,
 with 0.112 S/K) trims it at -40 C, moves its offset by the measured 125 K drift,
@@ -194,9 +201,9 @@ bench), and for a trim sample from that sample's own readings.
 | output pole (ns), from sqgain | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 |
 | integrator gain G T/C, from integ | 12.09 | 10.85 | 13.63 | 12.20 | 11.98 |
 | integrator soft limit (V), from integ | 0.93 | 0.84 | 1.05 | 0.92 | 0.98 |
-| S of the transistors (mV) | 28.67 | 35.13 | 24.42 | 29.87 | 27.29 |
+| S of the transistors, squarer and integrator (mV) | 28.83 | 35.13 | 24.37 | 30.02 | 27.31 |
 | S of the model (mV) | 29.11 | 34.90 | 25.44 | 30.17 | 27.67 |
-| model less transistors (%) | +1.52 | -0.65 | +4.20 | +1.00 | +1.40 |
+| model less transistors (%) | +0.97 | -0.65 | +4.38 | +0.51 | +1.32 |
 
 A 30 mVp pulse integrated by the model agrees with the transistors within the 15% of the
 specification at every corner (row model_agreement). At start-up (`make records`, model, with
@@ -225,6 +232,38 @@ The squarer with its CMFB is drawn by layout/jured_sq.py in common-centroid arra
 Magic DRC, KLayout DRC and netgen LVS (`signoff run signoff/jured_sq.toml`).
 
 ![jured_sq layout](jured_sq_layout.png)
+
+## How it was run
+
+The CI run is `bash .ci/run` on a clean clone with an empty HOME, on a machine of 8 cores
+(commit 867efbf): 29.2 minutes of wall time, 147.5 minutes of user time and 4.9 of system time,
+so 152 core-minutes against the 60 that CI is to take (listed as ci_time in signoff/pending).
+Each sign-off runs its benches on every core, one sign-off after the other. The table gives each
+bench's runs and the time from the first to the last file of each run, summed
+(sweeps/bench_times.py, printed at the end of the CI log). With every core busy a run takes 1.3
+to 1.7 times its CPU time alone on this machine (eight copies of one 600 ns detect transient took
+31 to 45 s each, one alone 22 to 27 s), so the last column is the smaller figure.
+
+| bench | runs | minutes, summed | longest run (min) | one run alone (CPU) |
+|---|---|---|---|---|
+| detect | 9 | 60.3 | 7.0 | 253 s at tt (`make detect`) |
+| trim | 60 | 32.3 | 1.4 | about 25 s a sample at ss |
+| sqoff | 210 | 15.6 | 0.14 | 3 s |
+| startup | 5 | 10.7 | 4.7 | 85 s at tt, 18 s at ss |
+| dac | 70 | 5.6 | 0.12 | 3 to 5 s |
+| model | 5 | 3.9 | 0.8 | |
+| power | 1 | 3.8 | 3.8 | |
+| flow | 1 | 3.7 | 3.7 | |
+| logic | 2 | 2.4 | 1.3 | |
+| sqgain, jured | 5 | 2.4 | 0.6 | 17 s |
+| faults (cmfb, dac, logic) | 5 | 1.9 | 1.3 | |
+| sqgain, jured_sq | 5 | 1.9 | 0.4 | 17 s |
+| integ | 5 | 1.4 | 0.3 | 13 s at ss |
+| every other bench | 44 | 1.6 | | |
+
+The README's main job, `make detect` (one detect transient at tt with its build), took 4.25
+minutes of wall time, 253 s of user and 3 s of system time, on an idle machine (commit 2d27774,
+whose detect bench is this one).
 
 ## Open figures
 

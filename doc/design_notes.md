@@ -86,6 +86,12 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   depended on its state. Kit buffers now sit between the StrongARM and the latch.
 - **Kickback on the threshold gates.** With 53 fF on each threshold gate node one 0.5 mV
   decision came out wrong. The nodes now carry 0.2 pF.
+- **Integrator gain follows its offset (open).** Over the trim samples of commit 2d27774 the
+  sample's own integrator gain G T/C spans 10.6 to 18.3 at -40 C (sigma 2.0) and 9.2 to 13.7 at
+  85 C. The highest, sample 1 at -40 C, integrates a held zero input to -64 mV, and the gain rose
+  with a negative offset in the seeds read by hand (11.0 at +40 mV, 12.9 at -22 mV). The trim
+  bench refers each sample through its own gain, so no row moves, but the detect margins of such
+  a part are not yet read; it is the next thing to look at in the integrator.
 
 ## System benches
 
@@ -101,6 +107,82 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   (S 28.667 against 28.665 mV, both margins within 1 uV) in 4.5 minutes. The power bench read
   frames 8 and 9 of the wait in a 620 ns transient (25 minutes, the controller as transistors);
   frames 3 and 4 give 1.6352 mW as before in 11 minutes.
+
+## CI time
+
+A clean-clone CI of 583b3f4 took 590 core-minutes on one machine, most of it in the trim bench
+(60 runs) and the detect bench (9 runs). On the machine of this section one detect run at tt took
+867 s of CPU and one trim sample 170 s. Every run was made cheaper without touching the rows'
+corners, samples or limits. The figures before and after come from `signoff sim
+signoff/jured.toml BENCH` on 583b3f4 and on the commit that made each change.
+
+- **One device a DAC bit.** The fine DAC's 63 steered units and five reference units were one
+  instance each. A bit is now one device of m=N mult=N, which the kit gives one mismatch draw of
+  sigma over sqrt(N), the same spread as N units (the coarse DAC was drawn so already). The first
+  600 ns of the detect run took 47 s instead of 68 s. The draws of every instance after the DAC
+  in a netlist moved with it, so the mismatch samples of this change are new parts, not the
+  earlier ones.
+- **Newton needs a starting point.** Every operating point of the trim circuit fails Newton from
+  the kit's junction guesses and falls back to gmin stepping, about a thousand iterations and 2 s
+  at ss; a DC sweep fails the same way from the previous point. Within 1.6 mV of the answer it
+  converges in about ten. The trim bench therefore runs one operating point first (start.sp) and
+  gives its node voltages to the sample deck as .nodeset, which ngspice lets go before it
+  converges. The search now reads the sign of the held output current, the sign of Vod, so its
+  operating points start near the held state, and only a state far from it (outputs free at a
+  coarse end code) still steps gmin: once in sample 1 at ss, -40 C, against 46 times without the
+  starting point, with every one of its 56 readings within 1e-4 of that run. KLU solves the
+  operating points in half the time of SPARSE, which the noise analysis still needs.
+- **S once, not in every trim sample.** Each trim sample simulated the whole nominal circuit at
+  tt to find S, 48 s of its 170. S is now the nominal bench's figure, the squarer and integrator
+  integrating one pulse against an empty window: 28.83 mV at tt (TYPICAL_S_V in benches/trim.py,
+  row nominal_s within 0.5%). The whole circuit at coarse code 64 had read 28.67 mV, because its
+  empty window sat 4.6 S off zero on the integrator's bend.
+- **Steps where a figure does not move.** The trim tone runs at a 25 ps step instead of 10 ps
+  (gain 9.288 against 9.315 dB, margin over 6 dB) and the integrator-gain windows at 500 ps
+  instead of 100 ps (within 1e-4). The sqgain bench takes the tone-off output from its operating
+  point instead of a second 60 ns transient; its tone keeps 5 ps, because 10 ps read K 2.3% low
+  (7.92 against 8.02 dB at tt), which would move the model's agreement by more than a tenth of
+  its margin.
+- **Detect and power at reltol 1e-3.** The detect run now uses reltol 1e-3 (the sign-off's
+  1e-4 elsewhere), a 1 ns step limit and KLU: 250 s of CPU at tt against 867 s, with S 28.696
+  against 28.640 mV, the pulse margin 16.622 against 16.563 mV and the empty margin 12.039
+  against 12.043 mV (the forced-offset case at tt: 12.460 against 12.431 and 16.171 against
+  16.145 mV). The power bench reads frame 1 of the wait instead of frames 3 and 4 at the same
+  settings: 1.6338 mW, frame 2 1.6340 mW, against 1.6352 mW before.
+- **Tried and left out.** Device bypass halved the detect run but read S as 62.7 mV and ended
+  the fine search at 7, so a part looked broken. Reltol 3e-3 saved only 9% more and moved S by
+  0.3%. Shorter coarse settling waits in the benches' controller would have saved 40% of a detect
+  run, but the product's waits leave 0.10 to 0.19 coarse step of the gate networks' tail at each
+  decision, inside the fine stage's park at 8 of 36 steps, and halving them leaves up to 1.8
+  coarse steps, which a part whose zero lies near a trial code turns into a wrong coarse code.
+  Every detect run keeps the product's waits.
+- **The drawn squarer's own sign-off on merged units.** signoff/jured_sq.toml simulated Magic's
+  extraction unit by unit (471 devices against 51 merged), about 5 minutes a sqgain run; it now
+  names the merged extraction, as signoff/jured.toml does, and reads the same gains to the last
+  digit (8.02175 dB at tt, 5.79312 dB at ff) in 35 s for all five corners.
+  The first clean-clone CI with it stopped at `make extracted`: `signoff extract` read the
+  configuration, whose merged netlist is what that step makes. The configuration now takes the
+  path from a [vars] entry, which make extracted sets empty.
+- **Start-up at reltol 1e-3.** The start-up transient (79.5 us) took 199 s at tt and now 85 s
+  with reltol 1e-3 and KLU: the common mode at 2 us reads 0.94 against 1.08 mV and Vod at the
+  end of the wait 0.0073 S either way.
+- **Sign-offs one after another.** `make signoff` started both configurations at once, each on
+  every core, so the five sqgain runs of jured_sq took 5 minutes each instead of 17 s.
+
+The clean-clone CI of commit 867efbf (`/usr/bin/time -v bash .ci/run`, empty HOME, 8 cores)
+took 29.2 minutes of wall time and 147.5 + 4.9 core-minutes, against 60; the first, of 2d27774,
+before the last three changes above, took 32.1 minutes and 191 core-minutes. The target is
+missed, and listed as ci_time. What stands in the way is the detect bench: nine whole-circuit
+transients of 97 frames with the product's settling waits, 253 s of CPU each alone at tt and
+about 1.5 times that with every core busy, 40% of the whole; then the 60 trim samples (about 25 s
+each alone, of which 9 s are the model's 893-frame search) and the 210 sqoff samples (3 s each,
+most of it gmin stepping, which a plain deck cannot start elsewhere). With every core busy a run
+takes 1.3 to 1.7 times its CPU time alone on this machine, which the core-minutes carry. The
+longest run took 7.0 minutes (detect), and `make detect` 4.25 minutes on one core.
+- **Out of CI.** The trim bench's search without noise (the model against the transistors' DC
+  codes, a check of the model and no row) is now an attempt of `make trim_attempts`, and the
+  readings of every sample at the other temperature and supply (figures of the retrim rows, no
+  row of their own) are `make trim_drift`.
 
 ## Behavioural model
 
@@ -224,6 +306,7 @@ beyond -1/2.
 | 2 | half-step unit from three w=6 l=16 devices in series, nine times the area | not run: the dac bench read 0.661 of a step at tt, the stack does not scale like one long device |
 | 3 | the same stack at w=4.5 | not run: 0.453 to 0.490 of a step over the five corners (dac bench), worse tracking than the single unit's mismatch |
 | 4 | coarse units cascoded (for the supply drift below), DAC unchanged | -0.448 to +0.470, met |
+| 5 | each fine DAC bit one device of m=N mult=N (for CI time), which draws new mismatch samples | -0.480 to +0.512, missed |
 
 The misses were samples whose search ended one local step below zero where that step is longer
 than the mean (sample 26 at 85 C: -1.039 mean steps before the half step, and a half step of
@@ -234,6 +317,11 @@ each sample's coarse residual, and so where its fine search ends, and the 60 sam
 within -0.448 to +0.470 steps (coarse 42 to 89, fine 8 to 44, common mode -4.0 to +9.3 mV, gain
 6.2 to 11.0 dB). The row is met, but the margin comes from where the samples happen to land, not
 from a bound: a part whose search ends on a long local step can still end beyond half a mean step.
+The new draws of attempt 5 (`make offset_trim_records` on commit 3310e47) show it from the other
+side: sample 21 at -40 C ended its search 0.0017 step below zero, and its half-step unit is 0.513
+of a mean step, so it ends at +0.512. The window after the half step is [h - 1, h) of a local
+step for a half unit h, and both ends stay within half a mean step only if h is exactly one half
+and the local step is the mean, so no sizing bounds the row. It is listed.
 
 ### Drift after trim
 
@@ -416,6 +504,15 @@ on the trim samples of one `signoff sim signoff/jured.toml trim --corner ss` run
 | floor | no noise at all | 0.04 +- 30% (29.7%) | -0.9 +- 22% (20.8%) |
 | 4 | coarse units cascoded (for the supply drift, not aimed at this row), commit 6d46ea2 | -20.6 +- 250% (271%) | 15.2 +- 204% (220%) |
 | floor 4 | the same, no noise | 2.1 +- 23% (25.2%) | 0.06 +- 20% (19.9%) |
+| 5 | fine DAC bits as one device each (new mismatch draws), commit 3310e47 | -9.7 +- 222% (232%) | 16.9 +- 183% (200%) |
+| 5, 255 votes | the same samples, 255 votes a decision (model only) | 28.5 +- 162% (191%) | 8.7 +- 138% (147%) |
+| 5, noise halved | the same samples, noise halved (model only) | 5.7 +- 98% (104%) | 4.2 +- 104% (108%) |
+| floor 5 | the same samples, no noise (`sweeps/trim_attempts.py ... --noise-scale 0`, commit 2d27774) | 1.6 +- 27% (29.0%) | -1.2 +- 17% (17.9%) |
+
+The three records that the lock names for this row (doc/attempts) are the lines marked 5: the
+trim bench's own output at the product's 63 votes, and the model's search on the same samples
+with 255 votes and with the noise halved, all made by `make offset_trim_records` on commit
+3310e47. The outputs of attempts 1 to 3 were not kept, so the records are these reruns.
 
 The noise dominates. At ss the window noise is 1.0 to 2.0 S in the part below half the frame
 rate, and most of it sits between 100 kHz and 9 MHz, so it is common to many of the 63 votes of
