@@ -21,15 +21,23 @@ $(BUILD)/rtl/jured_ctrl_settled: rtl/jured_ctrl.sv Makefile
 # Verilog-A models, and the controller that the model's trim search runs: a 4-frame wait, then
 # the product's votes and settling waits
 .PHONY: model
-model: $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va)) $(BUILD)/rtl/jured_ctrl_model
+model: $(patsubst model/%.va,$(BUILD)/model/%.osdi,$(wildcard model/*.va)) $(BUILD)/model/jured_ctrl_model.so
 
 $(BUILD)/model/%.osdi: model/%.va
 	@mkdir -p $(dir $@)
 	openvaf $< -o $@
 
-$(BUILD)/rtl/jured_ctrl_model: rtl/jured_ctrl.sv Makefile
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=4 -o $@ $<
+# Verilator library for d_cosim: the model's search runs 900 frames, and Icarus's shim spent a
+# third of that run in the kernel. ngspice's vlnggen script takes only a .v file, so it gets a
+# copy. The one width warning is the wait count's deliberate cast to 5 bits.
+VLNG := $(BUILD)/model/vlng
+$(BUILD)/model/jured_ctrl_model.so: rtl/jured_ctrl.sv Makefile
+	rm -rf $(VLNG) && mkdir -p $(VLNG)
+	cp $< $(VLNG)/jured_ctrl_model.v
+	cd $(VLNG) && ngspice -- vlnggen -Wno-WIDTHEXPAND -GSETTLE_FRAMES=4 jured_ctrl_model.v > vlnggen.log 2>&1 \
+	    || { cat vlnggen.log; exit 1; }
+	test -f $(VLNG)/jured_ctrl_model.so || { cat $(VLNG)/vlnggen.log; exit 1; }
+	mv $(VLNG)/jured_ctrl_model.so $@
 
 HD := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 netlist: $(BUILD)/rtl/jured_ctrl_gl.spice

@@ -11,7 +11,7 @@ import stimulus  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_DIR = ROOT / "build" / "model"
-CONTROLLER = ROOT / "build" / "rtl" / "jured_ctrl_model"
+CONTROLLER = ROOT / "build" / "model" / "jured_ctrl_model.so"
 RTL = ROOT / "rtl" / "jured_ctrl.sv"
 MODULES = ("jured_sq_model", "jured_trim_model", "jured_int_model", "jured_cmp_model")
 
@@ -27,7 +27,7 @@ TRIM_WEIGHTS = ("base", "cw0", "cw1", "cw2", "cw3", "cw4", "cw5", "cw6",
 
 COARSE_BITS = 7
 FINE_BITS = 6
-# must match -P jured_ctrl.SETTLE_FRAMES in the Makefile's jured_ctrl_model rule
+# must match -GSETTLE_FRAMES in the Makefile's jured_ctrl_model.so rule
 SETTLE_FRAMES = 4
 
 CLOCK_S = 8e-9
@@ -233,6 +233,18 @@ def noise_points(record):
     return points
 
 
+def cosim_model(controller):
+    """The controller's d_cosim model: a Verilator library (.so) or an Icarus build."""
+    path = Path(controller).resolve()
+    if path.suffix == ".so":
+        return f'.model ctrl d_cosim simulation="{path}" delay=1n'
+    return f'.model ctrl d_cosim simulation="ivlng" sim_args=["{path}"] delay=1n'
+
+
+def controller_loop(vdd, controller):
+    return CONTROLLER_LOOP.format(vdd=number(vdd), half=number(vdd / 2), cosim=cosim_model(controller))
+
+
 CONTROLLER_LOOP = """\
 * 125 MHz clock rising at 8 ns + n*8 ns, reset released at 12 ns
 vcnt cnt 0 0
@@ -244,12 +256,12 @@ vrecal recal 0 0
 aadc [rst_n recal q] [d_rst_n d_recal d_q] adc_in
 .model adc_in adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n
 
-* controller in Icarus behind bridges with stated edges
-* Icarus can't step back. Its outputs follow each clock edge by 1 ns, more than the largest time
-* step, so ngspice never has to cut short a step that Icarus has already run past.
+* controller behind bridges with stated edges
+* The controller can't step back. Its outputs follow each clock edge by 1 ns, more than the
+* largest time step, so ngspice never has to cut short a step that it has already run past.
 actrl [d_clk d_rst_n d_recal d_q] [d_int d_rst d_stb d_cal d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_det d_done d_rail] ctrl
-.model ctrl d_cosim simulation="ivlng" sim_args=["{controller}"] delay=1n
+{cosim}
 adac [d_int d_rst d_stb d_cal d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_det d_done d_rail]
 + [int rst stb cal c6 c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0 h det done rail] dac_out
@@ -278,9 +290,12 @@ def search_deck(params, offset, noise=None, threshold=0.012, vdd=1.8, model_dir=
     read_at = number(frame_start(done) + WINDOW_CYCLES[0] * CLOCK_S)
     lines = ["* Jured model chain, trim search", *load_lines(model_dir), "",
              chain(params, vdd, source, offset, threshold), "",
-             CONTROLLER_LOOP.format(vdd=number(vdd), half=number(vdd / 2), controller=Path(controller).resolve()),
+             controller_loop(vdd, controller),
              "* comparator noise, one value a frame", pwl("vnoise", "noise", noise_points(record)), "",
              ".control", "set num_threads=1",
+             "* ngspice drops trtol from 7 to 1 for any XSPICE device. The model chain has no latch",
+             "* to resolve, and 7 moves no end code (design notes, CI time).",
+             "set xtrtol=7",
              "save o_p o_n q done rail h c6 c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0",
              f"tran 0.1n {number(frame_start(frames))} 0 0.5n",
              "let vout = v(o_p) - v(o_n)",
@@ -560,7 +575,7 @@ def sequence_deck(params, frames, offset, pulses=None, noise=None, recal=(), rea
     for frame in sorted(recal):
         rise = frame_start(frame) + NOISE_STEP_S
         recal_points += [(rise, 0.0), (rise + EDGE_S, vdd), (rise + FRAME_S, vdd), (rise + FRAME_S + EDGE_S, 0.0)]
-    loop = CONTROLLER_LOOP.format(vdd=number(vdd), half=number(vdd / 2), controller=Path(controller).resolve())
+    loop = controller_loop(vdd, controller)
     loop = swap_line(loop, "vrecal recal 0 0", pwl("vrecal", "recal", recal_points))
 
     coarse_sum = " + ".join(f"v(c{bit})*{2 ** bit}" for bit in range(COARSE_BITS - 1, -1, -1))

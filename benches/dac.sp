@@ -13,12 +13,15 @@ ibd vdd vbd 1u
 XMBD vbd vbd 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * code inputs and drivers
-vc5 c5 0 0
-vc4 c4 0 0
-vc3 c3 0 0
-vc2 c2 0 0
-vc1 c1 0 0
-vc0 c0 0 0
+* One source carries the code, and each bit is decoded from it, so that a .dc sweep steps through
+* the codes and starts each from the last one's solution.
+vcode code 0 0
+bc5 c5 0 V = {vdd} * (floor(v(code)/32 + 1e-3) - 2*floor(v(code)/64 + 1e-3))
+bc4 c4 0 V = {vdd} * (floor(v(code)/16 + 1e-3) - 2*floor(v(code)/32 + 1e-3))
+bc3 c3 0 V = {vdd} * (floor(v(code)/8 + 1e-3) - 2*floor(v(code)/16 + 1e-3))
+bc2 c2 0 V = {vdd} * (floor(v(code)/4 + 1e-3) - 2*floor(v(code)/8 + 1e-3))
+bc1 c1 0 V = {vdd} * (floor(v(code)/2 + 1e-3) - 2*floor(v(code)/4 + 1e-3))
+bc0 c0 0 V = {vdd} * (floor(v(code) + 1e-3) - 2*floor(v(code)/2 + 1e-3))
 XI5 c5 0 0 vdd vdd tb5 sky130_fd_sc_hd__inv_2
 XI4 c4 0 0 vdd vdd tb4 sky130_fd_sc_hd__inv_2
 XI3 c3 0 0 vdd vdd tb3 sky130_fd_sc_hd__inv_2
@@ -52,32 +55,13 @@ vmn mn outn 0
 
 .control
 set num_threads=1
-let ip = vector(64)
-let in = vector(64)
-let idd = vector(64)
 let held = vector(2)
 
 * code sweep
-let code = 0
-while code < 64
-  let level = vddc * (floor(code / 32) % 2)
-  alter vc5 dc = $&level
-  let level = vddc * (floor(code / 16) % 2)
-  alter vc4 dc = $&level
-  let level = vddc * (floor(code / 8) % 2)
-  alter vc3 dc = $&level
-  let level = vddc * (floor(code / 4) % 2)
-  alter vc2 dc = $&level
-  let level = vddc * (floor(code / 2) % 2)
-  alter vc1 dc = $&level
-  let level = vddc * (code % 2)
-  alter vc0 dc = $&level
-  op
-  let ip[code] = i(vmp)
-  let in[code] = i(vmn)
-  let idd[code] = i(vmdd)
-  let code = code + 1
-end
+dc vcode 0 63 1
+let ip = i(vmp)
+let in = i(vmn)
+let idd = i(vmdd)
 
 * linearity in steps
 let idiff = in - ip
@@ -115,7 +99,8 @@ echo "p_dac_mw = $&p_dac_mw"
 echo "leak_pa = $&leak_pa"
 set step_a = $&step
 
-* half-step unit in steps, at the last code of the sweep
+* half-step unit in steps, at the last code
+alter vcode dc = 63
 op
 let off_diff = i(vmn) - i(vmp)
 set off_a = $&off_diff
@@ -128,12 +113,7 @@ alter vh dc = 0
 alter vhb dc = $&vddc
 
 * output resistance and capacitance at mid code
-alter vc5 dc = 0
-alter vc4 dc = $&vddc
-alter vc3 dc = $&vddc
-alter vc2 dc = $&vddc
-alter vc1 dc = $&vddc
-alter vc0 dc = $&vddc
+alter vcode dc = 31
 op
 let held[0] = i(vmp)
 alter vhp dc = 1.0

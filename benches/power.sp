@@ -39,7 +39,9 @@ xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d stb_d cal_d
 .control
 set num_threads=1
 save vdd vsup#branch
-tran 50p 120n
+* A 1 ns step limit, as in the detect bench: 1.6407 against 1.6338 mW with the 50 ps that
+* tran takes by default, a twenty-fourth of the margin (design notes, CI time).
+tran 50p 120n 0 1n
 * Frame 1 of the controller's 1400-frame wait after rst_n, in which every block runs its frames
 * as in detection and the search has not started. The controller as transistors is what makes
 * this run slow, so the wait and the search are not run here. The frames repeat: frame 2 read

@@ -180,7 +180,7 @@ def tone_gain(tag):
     reset: the tone's Vod averaged from 20 to 30 ns against the quiet operating point."""
     return ["op", "let vodq = v(out_p) - v(out_n)", f'echo "{tag}_off = $&vodq"',
             f"alter @vsp[sin] = [ 0.9 {TONE_PEAK} 4e9 ]", f"alter @vsn[sin] = [ 0.9 {-TONE_PEAK} 4e9 ]",
-            "tran 10p 30n 0 25p", "let vodt = v(out_p) - v(out_n)",
+            "tran 10p 30n 0 50p", "let vodt = v(out_p) - v(out_n)",
             f"meas tran {tag}_on avg vodt from=20n to=30n",
             "alter @vsp[sin] = [ 0.9 0 4e9 ]", "alter @vsn[sin] = [ 0.9 0 4e9 ]"]
 

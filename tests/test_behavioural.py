@@ -137,8 +137,8 @@ def test_search_frames_of_another_build(tmp_path):
 
 def test_settle_frames_match_the_model_controller_build():
     makefile = (ROOT / "Makefile").read_text()
-    rule = re.search(r"jured_ctrl\.SETTLE_FRAMES=(\d+)(?: -P \S+)* -o \$@ \$<\n\n?", makefile[makefile.index(
-        "$(BUILD)/rtl/jured_ctrl_model:"):])
+    rule = re.search(r"vlnggen [^\n]*-GSETTLE_FRAMES=(\d+) ", makefile[makefile.index(
+        "$(BUILD)/model/jured_ctrl_model.so:"):])
     assert rule and int(rule[1]) == behavioural.SETTLE_FRAMES
 
 
