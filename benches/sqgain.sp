@@ -14,8 +14,8 @@ rref vrs vref 1k
 XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 
 * differential tone from a 100 ohm source
-vsp srcp 0 sin(0.9 {amp} {freq})
-vsn srcn 0 sin(0.9 {-amp} {freq})
+vsp srcp 0 sin(0.9 {amp} {freq}) ac 0
+vsn srcn 0 sin(0.9 {-amp} {freq}) ac 0 180
 rsp srcp in_p 50
 rsn srcn in_n 50
 
@@ -31,7 +31,7 @@ iinj out_n out_p dc 0 ac 1
 
 .control
 set num_threads=1
-save out_p out_n vref vdd_sq vdd_b vsq#branch vbs#branch
+save out_p out_n vref vdd_sq vdd_b vsq#branch vbs#branch srcp srcn in_p in_n
 
 * The quiet operating point is the tone-off state, which a transient would only repeat.
 op
@@ -54,6 +54,16 @@ let rdiff_k = abs(zd[0])/1000
 set tau_ns = $&tau_ns
 set rdiff_k = $&rdiff_k
 
+* capacitance that each 50 ohm source sees at 4 GHz
+alter @iinj[acmag] = 0
+alter @vsp[acmag] = 1
+alter @vsn[acmag] = 1
+ac lin 1 4e9 4e9
+let cin_p = imag((v(srcp)-v(in_p))/50/v(in_p))/(2*pi*frequency)
+let cin_n = imag((v(srcn)-v(in_n))/50/v(in_n))/(2*pi*frequency)
+let cin_pf = 1e12*max(real(cin_p), real(cin_n))
+set cin_pf = $&cin_pf
+
 * tone peak, read from the source before it is switched off
 let a = 2*@vsp[sin][1]
 set tone = $&a
@@ -61,6 +71,22 @@ set tone = $&a
 tran 5p 60n 0 5p
 let vod = v(out_p)-v(out_n)
 meas tran vod_on avg vod from=40n to=60n
+set vod_4g = $&vod_on
+
+* the band edges, for the gain's flatness over the pulse's 3 to 5 GHz
+alterparam freq=3g
+reset
+tran 5p 60n 0 5p
+let vod = v(out_p)-v(out_n)
+meas tran vod_3g avg vod from=40n to=60n
+set vod_3g = $&vod_3g
+alterparam freq=5g
+reset
+tran 5p 60n 0 5p
+let vod = v(out_p)-v(out_n)
+meas tran vod_5g avg vod from=40n to=60n
+set vod_5g = $&vod_5g
+let vod_on = $vod_4g
 
 let a = $tone
 let vod_off = $vod_off
@@ -68,6 +94,8 @@ let vcm_off = $vcm_off
 let dvod = vod_on - vod_off
 let k_per_v = dvod/(a*a)
 let gain_db = 20*log10(dvod/a)
+let flat_3g_db = 20*log10(($vod_3g - vod_off)/dvod)
+let flat_5g_db = 20*log10(($vod_5g - vod_off)/dvod)
 let vod_off_mv = 1000*vod_off
 let vcm_mv = 1000*vcm_off
 let s_mv = 1000*k_per_v*0.03*0.03*1.71/32
@@ -77,6 +105,9 @@ echo "k_per_v = $&k_per_v"
 echo "vod_off_mv = $&vod_off_mv"
 echo "offset_s = $&offset_s"
 echo "vcm_mv = $&vcm_mv"
+echo "flat_3g_db = $&flat_3g_db"
+echo "flat_5g_db = $&flat_5g_db"
+echo "cin_pf = $cin_pf"
 echo "tau_ns = $tau_ns"
 echo "rdiff_kohm = $rdiff_k"
 echo "p_sq_mw = $p_sq"

@@ -40,7 +40,7 @@ XMcp vbpc vbpc scp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 ad=0.725 as=0.725 pd=
 * lost the common mode by 43 mV. Twelve units halve it. They also charge the 16 pF of gate network
 * on each of vgn and vgp quickly after a supply ramp.
 XMrnc vgn vbnc srn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the core cascode
-XMrn srn vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=12 mult=12 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrn srn vgn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=41 mult=41 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ the pair's 1.3 uA/um
 XMrp srp vgp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=12 mult=12 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XMrpc vgp vbpc srp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 m=12 mult=12 ad=0.725 as=0.725 pd=5.58 ps=5.58
 

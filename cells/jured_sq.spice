@@ -10,26 +10,29 @@ Xcmfb vcm vref vc vbn vdd vss jured_sq_cmfb
 .subckt jured_sq_core in_p in_n out_p out_n vcm vc vgn vgp vbnc vbpc gln gpl vdd vss
 
 * input coupling and gate bias
-XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, 20 ohm at 4 GHz
-XCbpp in_p gpp sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCbnn in_n gnn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XCbpn in_n gpn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
-XRbnp vgn gnp vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ 20 kohm, 40 ns with CB
-XRbnn vgn gnn vss sky130_fd_pr__res_high_po_0p35 l=20.5
-XRbpp vgp gpp vss sky130_fd_pr__res_high_po_0p35 l=20.5
-XRbpn vgp gpn vss sky130_fd_pr__res_high_po_0p35 l=20.5
+* Each input network has the RC products of a copy-load network, so that bias noise still reaches
+* both outputs alike. The copy networks themselves stay at 10 kohm and 4 pF plus 4 pF of link,
+* since the coarse trim's step and the controller's settling waits are set by them.
+XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, twice the copy network's capacitance at half its resistance
+XCbpp in_p gpp sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCbnn in_n gnn sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XCbpn in_n gpn sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XRbnp vgn gnp vss sky130_fd_pr__res_high_po_0p35 l=5.125 $ 5 kohm, 40 ns with CB as in the copy networks
+XRbnn vgn gnn vss sky130_fd_pr__res_high_po_0p35 l=5.125
+XRbpp vgp gpp vss sky130_fd_pr__res_high_po_0p35 l=5.125
+XRbpn vgp gpn vss sky130_fd_pr__res_high_po_0p35 l=5.125
 
 * gate links, so each side's RB noise reaches both outputs alike
-XClp gnp gpp sky130_fd_pr__cap_mim_m3_1 w=32 l=32 $ 2 pF, above the RB corner
-XCln gnn gpn sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+XClp gnp gpp sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
+XCln gnn gpn sky130_fd_pr__cap_mim_m3_1 w=64 l=64
 
 * NMOS squaring pair into out_n
-XMn1 dn gnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=18 mult=18 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 4.4 uA/um, gm/ID 15, fT 16 GHz (14.6 at ss)
-XMn2 dn gnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=18 mult=18 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnc out_n vbnc dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the replica cascode, L 0.5 for gm*ro near 60
+XMn1 dn gnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=74 mult=74 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 uA/um, gm/ID 18.7, intrinsic fT 6.3 GHz (5.3 at ss), gate area against 1/f noise
+XMn2 dn gnn vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=74 mult=74 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMnc out_n vbnc dn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=44 mult=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ same density as the replica cascode, L 0.5 for gm*ro near 60
 
 * PMOS squaring pair into out_p
-XMp1 dp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=25 mult=25 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 2.6 uA/um, fT 5.5 GHz (5.2 at fs), gm matches the NMOS pair
+XMp1 dp gpp vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=25 mult=25 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ 2.6 uA/um, fT 5.5 GHz (5.2 at fs)
 XMp2 dp gpn vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=25 mult=25 ad=0.5075 as=0.5075 pd=4.08 ps=4.08
 XMpc out_p vbpc dp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 m=50 mult=50 ad=0.725 as=0.725 pd=5.58 ps=5.58 $ L 0.3, since longer PMOS needs VSG above 1.2 V at ss
 
@@ -38,8 +41,8 @@ XMpc out_p vbpc dp vdd sky130_fd_pr__pfet_01v8 w=2.5 l=0.3 m=50 mult=50 ad=0.725
 * its noise and error into common mode for the CMFB to remove.
 
 * NMOS load on out_p, a copy of the NMOS pair
-XMln dln gln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ both pair devices in one
-XMlnc out_p vbnc dln vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=36 mult=36 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMnc
+XMln dln gln vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=148 mult=148 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ both pair devices in one
+XMlnc out_p vbnc dln vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=44 mult=44 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ as XMnc
 
 * PMOS load on out_n, a copy of the PMOS pair
 XMlp dlp gpl vdd vdd sky130_fd_pr__pfet_01v8 w=1.75 l=0.15 m=50 mult=50 ad=0.5075 as=0.5075 pd=4.08 ps=4.08 $ both pair devices in one
@@ -58,16 +61,16 @@ XCll1 gln gpl sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 XCll2 gln gpl sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 
 * correction slices
-* The PMOS side carries 72 uA more than the NMOS side at each output. Each slice sinks that
-* difference, so it stays in range for replica errors smaller than 72 uA in either direction.
-XMsp ssp vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 72 uA near vc = 0.85 V, long for matching and low 1/f noise
-XMspc out_p vbnc ssp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair cascode density
-XMsn ssn vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsnc out_n vbnc ssn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=16 mult=16 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The PMOS side carries 38 uA more than the NMOS side at each output. Each slice sinks that
+* difference, so it stays in range for replica errors smaller than 38 uA in either direction.
+XMsp ssp vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 38 uA, long for matching and low 1/f noise
+XMspc out_p vbnc ssp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair cascode density
+XMsn ssn vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsnc out_n vbnc ssn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode sense and differential load
-XR1 out_p vcm vss sky130_fd_pr__res_high_po_0p35 l=20.5 $ 20 kohm, sets K and the 3.2 ns output pole
-XR2 vcm out_n vss sky130_fd_pr__res_high_po_0p35 l=20.5
+XR1 out_p vcm vss sky130_fd_pr__res_high_po_0p35 l=14.5 $ 14 kohm, K near 58 and a 2.3 ns output pole
+XR2 vcm out_n vss sky130_fd_pr__res_high_po_0p35 l=14.5
 .ends jured_sq_core
 
 .subckt jured_sq_cmfb vcm vref vc vbn vdd vss
