@@ -10,21 +10,22 @@ Xcmfb vcm vref vc vbn vdd vss jured_sq_cmfb
 .subckt jured_sq_core in_p in_n out_p out_n vcm vc vgn vgp vbnc vbpc gln gpl vdd vss
 
 * input coupling and gate bias
-* Each input network has the RC products of a copy-load network, so that bias noise still reaches
-* both outputs alike. The copy networks themselves stay at 10 kohm and 4 pF plus 4 pF of link,
-* since the coarse trim's step and the controller's settling waits are set by them.
-XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF, twice the copy network's capacitance at half its resistance
-XCbpp in_p gpp sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCbnn in_n gnn sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XCbpn in_n gpn sky130_fd_pr__cap_mim_m3_1 w=64 l=64
-XRbnp vgn gnp vss sky130_fd_pr__res_high_po_0p35 l=5.125 $ 5 kohm, 40 ns with CB as in the copy networks
-XRbnn vgn gnn vss sky130_fd_pr__res_high_po_0p35 l=5.125
-XRbpp vgp gpp vss sky130_fd_pr__res_high_po_0p35 l=5.125
-XRbpn vgp gpn vss sky130_fd_pr__res_high_po_0p35 l=5.125
+* Each input network has the copy networks' 10 kohm, 4 pF and 4 pF of link, so that bias noise
+* still reaches both outputs alike. The copy networks set the coarse trim's step and the
+* controller's settling waits. Larger input capacitors load the source through their bottom
+* plates: with 8 pF each input saw 0.42 pF (extracted) and the gain fell 1 dB at 5 GHz.
+XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+XCbpp in_p gpp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCbnn in_n gnn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XCbpn in_n gpn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
+XRbnp vgn gnp vss sky130_fd_pr__res_high_po_0p35 l=10.25 $ 10 kohm, 40 ns with CB
+XRbnn vgn gnn vss sky130_fd_pr__res_high_po_0p35 l=10.25
+XRbpp vgp gpp vss sky130_fd_pr__res_high_po_0p35 l=10.25
+XRbpn vgp gpn vss sky130_fd_pr__res_high_po_0p35 l=10.25
 
 * gate links, so each side's RB noise reaches both outputs alike
-XClp gnp gpp sky130_fd_pr__cap_mim_m3_1 w=64 l=64 $ 8 pF
-XCln gnn gpn sky130_fd_pr__cap_mim_m3_1 w=64 l=64
+XClp gnp gpp sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+XCln gnn gpn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 
 * NMOS squaring pair into out_n
 XMn1 dn gnp vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 m=74 mult=74 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1.3 uA/um, gm/ID 18.7, intrinsic fT 6.3 GHz (5.3 at ss), gate area against 1/f noise
@@ -63,10 +64,10 @@ XCll2 gln gpl sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 * correction slices
 * The PMOS side carries 38 uA more than the NMOS side at each output. Each slice sinks that
 * difference, so it stays in range for replica errors smaller than 38 uA in either direction.
-XMsp ssp vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 38 uA, long for matching and low 1/f noise
-XMspc out_p vbnc ssp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair cascode density
-XMsn ssn vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMsnc out_n vbnc ssn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=9 mult=9 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsp ssp vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 38 uA, long for matching and low 1/f noise
+XMspc out_p vbnc ssp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ pair cascode density
+XMsn ssn vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMsnc out_n vbnc ssn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode sense and differential load
 XR1 out_p vcm vss sky130_fd_pr__res_high_po_0p35 l=14.5 $ 14 kohm, K near 58 and a 2.3 ns output pole

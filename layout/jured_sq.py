@@ -265,8 +265,12 @@ def build_rows(grid_units, shapes_of, dummy_ends):
 
 
 n_pair = {
-    "ab": ["vss", ("gnp", 0.15), "dn", ("vbnc", 0.5), "out_n", ("vbnc", 0.5), "dn", ("gnn", 0.15), "vss"],
-    "cc": ["vss", ("gln", 0.15), "dln", ("vbnc", 0.5), "out_p", ("vbnc", 0.5), "dln", ("gln", 0.15), "vss"],
+    "ab": ["vss", ("gnp", 0.15), "dn", ("gnn", 0.15), "vss"],
+    "cc": ["vss", ("gln", 0.15), "dln", ("gln", 0.15), "vss"],
+}
+n_cascode = {
+    "x": ["dn", ("vbnc", 0.5), "out_n", ("vbnc", 0.5), "dn"],
+    "y": ["dln", ("vbnc", 0.5), "out_p", ("vbnc", 0.5), "dln"],
 }
 slices = {
     "p": ["vss", ("vcs", 2.0), "ssp", ("vbnc", 0.5), "out_p", ("vbnc", 0.5), "ssp", ("vcs", 2.0), "vss"],
@@ -288,13 +292,16 @@ def dummy(rail, length):
 
 def main():
     out = Path(sys.argv[1] if len(sys.argv) > 1 else "build/gds/jured_sq.gds")
-    # NMOS pairs with their copy and cascodes, stacked: Mn1/Mn2/Mnc against Mln/Mlnc
-    grid_n = point_symmetric(2, 18, [("ab", 18), ("cc", 18)])
-    n_pairs = [("n", 1.0, units, {"vbnc", "out_p"})
+    # NMOS pairs with their copy, and their cascodes
+    grid_n = point_symmetric(4, 37, [("ab", 74), ("cc", 74)])
+    n_pairs = [("n", 1.0, units, {"vss"})
                for units in build_rows(grid_n, n_pair, ([dummy("vss", 0.15)], [dummy("vss", 0.15)]))]
+    grid_nc = point_symmetric(2, 22, [("x", 22), ("y", 22)])
+    n_cascodes = [("n", 1.0, units, {"vbnc", "out_p"})
+                  for units in build_rows(grid_nc, n_cascode, ([dummy("vss", 0.5)], [dummy("vss", 0.5)]))]
 
     # correction slices with their cascodes
-    grid_s = point_symmetric(2, 8, [("p", 8), ("n", 8)])
+    grid_s = point_symmetric(2, 5, [("p", 5), ("n", 5)])
     n_slices = [("n", 1.0, units, {"vbnc", "out_p"})
                 for units in build_rows(grid_s, slices, ([dummy("vss", 2.0)], [dummy("vss", 2.0)]))]
 
@@ -314,17 +321,17 @@ def main():
                   for units in build_rows(grid_c, p_cascode, ([dummy("vdd", 0.3)], [dummy("vdd", 0.3)]))]
 
     # resistors: bias and copy gate networks, R1 against R2 in halves, Rz
-    bias_res = [("vss", "vss", 20.5), ("vgp", "gpp", 20.5), ("vgn", "gnp", 20.5), ("vgn", "gln", 20.5),
-                ("vgp", "gpl", 20.5), ("vgp", "gpl", 20.5), ("vgn", "gln", 20.5), ("vgn", "gnn", 20.5),
-                ("vgp", "gpn", 20.5), ("vss", "vss", 20.5)]
-    sense_res = [("vss", "vss", 10.25), ("out_p", "r1m", 10.25), ("vcm", "r2m", 10.25), ("out_n", "r2m", 10.25),
-                 ("vcm", "r1m", 10.25), ("vss", "vss", 10.25), ("vss", "vss", 1.0), ("vc", "vz", 1.0),
+    bias_res = [("vss", "vss", 20.5), ("vgp", "gpp", 10.25), ("vgn", "gnp", 10.25), ("vgn", "gln", 20.5),
+                ("vgp", "gpl", 20.5), ("vgp", "gpl", 20.5), ("vgn", "gln", 20.5), ("vgn", "gnn", 10.25),
+                ("vgp", "gpn", 10.25), ("vss", "vss", 20.5)]
+    sense_res = [("vss", "vss", 7.25), ("out_p", "r1m", 7.25), ("vcm", "r2m", 7.25), ("out_n", "r2m", 7.25),
+                 ("vcm", "r1m", 7.25), ("vss", "vss", 7.25), ("vss", "vss", 1.0), ("vc", "vz", 1.0),
                  ("vss", "vss", 1.0)]
 
     # Stack from the lower capacitors up. The input pairs and their bias resistors sit right under
     # the input capacitors: the gate nets carry the 4 GHz tone, and each femtofarad they carry to
     # ground costs gain.
-    stack = [sense_res, cmfb_n, *n_slices, cmfb_p, *p_cascodes, *n_pairs, *p_pairs, bias_res]
+    stack = [sense_res, cmfb_n, *n_slices, cmfb_p, *p_cascodes, *n_cascodes, *n_pairs, *p_pairs, bias_res]
     y = 0.0
     lower_connector = y
     y += 10.0
@@ -352,8 +359,8 @@ def main():
     centre_cap = ("Cc", "vz", "vss", 45)
 
     # capacitors: (name, top plate net, bottom plate net, size), mirrored about x = 0
-    upper_caps = [("Clp", "gnp", "gpp", 32), ("Cbnp", "in_p", "gnp", 32), ("Cbpp", "in_p", "gpp", 32)]
-    upper_mirror = [("Cln", "gnn", "gpn", 32), ("Cbnn", "in_n", "gnn", 32), ("Cbpn", "in_n", "gpn", 32)]
+    upper_caps = [("Clp", "gnp", "gpp", 45), ("Cbnp", "in_p", "gnp", 45), ("Cbpp", "in_p", "gpp", 45)]
+    upper_mirror = [("Cln", "gnn", "gpn", 45), ("Cbnn", "in_n", "gnn", 45), ("Cbpn", "in_n", "gpn", 45)]
     lower_caps = [("Cll1", "gln", "gpl", 32), ("Cbpl1", "vss", "gpl", 32), ("Cbln1", "vss", "gln", 32)]
     lower_mirror = [("Cll2", "gln", "gpl", 32), ("Cbpl2", "vss", "gpl", 32), ("Cbln2", "vss", "gln", 32)]
 
