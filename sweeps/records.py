@@ -106,6 +106,42 @@ def window_sigma(freq, psd, gain):
     return gain * math.sqrt(noise.window_variance(freq, psd, WINDOW_S)) / WINDOW_S
 
 
+def binomial_tail_below(count, trials, rate):
+    """P(X <= count) for X binomial over trials at rate, summed in logs so that 3000 trials keep
+    their precision."""
+    if rate <= 0:
+        return 1.0
+    if rate >= 1:
+        return 1.0 if count >= trials else 0.0
+    terms = [math.lgamma(trials + 1) - math.lgamma(k + 1) - math.lgamma(trials - k + 1)
+             + k * math.log(rate) + (trials - k) * math.log1p(-rate) for k in range(count + 1)]
+    top = max(terms)
+    return min(1.0, math.exp(top) * sum(math.exp(term - top) for term in terms))
+
+
+def binomial_interval(count, trials, confidence=0.95):
+    """Exact (Clopper-Pearson) interval of a rate from count events in trials, by bisection."""
+    if not (isinstance(count, int) and isinstance(trials, int)) or not 0 <= count <= trials or trials < 1:
+        raise ValueError(f"{count} events in {trials} trials is not a count")
+    if not 0 < confidence < 1:
+        raise ValueError(f"confidence {confidence} is not between 0 and 1")
+    tail = (1 - confidence) / 2
+
+    def solve(target, low, high, rising):
+        for _ in range(200):
+            middle = (low + high) / 2
+            if (target(middle) > tail) == rising:
+                high = middle
+            else:
+                low = middle
+        return (low + high) / 2
+
+    # the lower bound: P(X >= count) = tail; the upper bound: P(X <= count) = tail
+    lower = 0.0 if count == 0 else solve(lambda p: 1 - binomial_tail_below(count - 1, trials, p), 0.0, 1.0, True)
+    upper = 1.0 if count == trials else solve(lambda p: binomial_tail_below(count, trials, p), 0.0, 1.0, False)
+    return lower, upper
+
+
 def resolution(rate, frames):
     """Whether a count over this many frames resolves the rate."""
     return rate * frames >= RESOLVED_COUNT

@@ -254,3 +254,37 @@ def test_error_figures_against_a_known_estimate():
         records.error_figures(outputs[:1], decisions[:1], {}, 12e-3, 10e-3)
     with pytest.raises(ValueError):
         records.error_figures(outputs, decisions, {1: 0.03}, 12e-3, 0.0)
+
+
+# intervals of counted rates
+
+def test_binomial_interval_known_answers():
+    # no event in 3000: the upper bound is the rule of three's 1e-3 (-ln 0.025 / 3000 = 1.23e-3)
+    lower, upper = records.binomial_interval(0, 3000)
+    assert lower == 0 and upper == pytest.approx(1.2289e-3, rel=2e-3)
+    # 5 in 1000: tables give 0.00162 to 0.01164
+    lower, upper = records.binomial_interval(5, 1000)
+    assert lower == pytest.approx(0.001624, rel=5e-3) and upper == pytest.approx(0.011638, rel=5e-3)
+    # all events: the mirror image of none
+    lower, upper = records.binomial_interval(3000, 3000)
+    assert upper == 1 and lower == pytest.approx(1 - 1.2289e-3, rel=1e-5)
+
+
+def test_binomial_interval_is_ordered_and_mirrors():
+    low_a, high_a = records.binomial_interval(98, 300)
+    low_b, high_b = records.binomial_interval(202, 300)
+    assert low_a < 98 / 300 < high_a
+    assert low_a == pytest.approx(1 - high_b) and high_a == pytest.approx(1 - low_b)
+    assert records.binomial_interval(98, 300, 0.99)[1] > high_a
+
+
+@pytest.mark.parametrize("count, trials", [(-1, 10), (11, 10), (0, 0), (2.5, 10), (1, 10.0)])
+def test_binomial_interval_fails_on_a_garbled_count(count, trials):
+    with pytest.raises(ValueError):
+        records.binomial_interval(count, trials)
+
+
+def test_binomial_tail_below_known_answer():
+    # two fair coins: P(X <= 0) = 1/4, P(X <= 1) = 3/4
+    assert records.binomial_tail_below(0, 2, 0.5) == pytest.approx(0.25)
+    assert records.binomial_tail_below(1, 2, 0.5) == pytest.approx(0.75)

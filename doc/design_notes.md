@@ -137,8 +137,8 @@ signoff/jured.toml BENCH` on 583b3f4 and on the commit that made each change.
   integrating one pulse against an empty window: 28.83 mV at tt (TYPICAL_S_V in benches/trim.py,
   row nominal_s within 0.5%). The whole circuit at coarse code 64 had read 28.67 mV, because its
   empty window sat 4.6 S off zero on the integrator's bend.
-- **Steps where a figure does not move.** The trim tone runs at a 25 ps step instead of 10 ps
-  (gain 9.288 against 9.315 dB, margin over 6 dB) and the integrator-gain windows at 500 ps
+- **Steps where a figure does not move.** The trim tone ran at a 25 ps step instead of 10 ps
+  (gain 9.288 against 9.315 dB, margin over 6 dB; 50 ps in the second attempt below) and the integrator-gain windows at 500 ps
   instead of 100 ps (within 1e-4). The sqgain bench takes the tone-off output from its operating
   point instead of a second 60 ns transient; its tone keeps 5 ps, because 10 ps read K 2.3% low
   (7.92 against 8.02 dB at tt), which would move the model's agreement by more than a tenth of
@@ -177,12 +177,61 @@ transients of 97 frames with the product's settling waits, 253 s of CPU each alo
 about 1.5 times that with every core busy, 40% of the whole; then the 60 trim samples (about 25 s
 each alone, of which 9 s are the model's 893-frame search) and the 210 sqoff samples (3 s each,
 most of it gmin stepping, which a plain deck cannot start elsewhere). With every core busy a run
-takes 1.3 to 1.7 times its CPU time alone on this machine, which the core-minutes carry. The
+took 1.3 to 1.7 times its CPU time alone on that machine, which the core-minutes carry. The
 longest run took 7.0 minutes (detect), and `make detect` 4.25 minutes on one core.
 - **Out of CI.** The trim bench's search without noise (the model against the transistors' DC
   codes, a check of the model and no row) is now an attempt of `make trim_attempts`, and the
   readings of every sample at the other temperature and supply (figures of the retrim rows, no
   row of their own) are `make trim_drift`.
+
+### Second attempt
+
+The same CI on a later machine (clean clone of 4e15770, the benches of 867efbf) took 18.9 minutes
+of wall time and 87.2 + 7.1 core-minutes. The changes below were each checked on one bench at
+the corner that moves most, against the run before the change.
+
+- **The model's search on Verilator.** The trim bench's model search ran the controller in
+  Icarus through d_cosim, 12.6 s of a sample (7.9 s user, 4.9 s system) at ss, -40 C, sample 1.
+  The controller is now compiled by Verilator into a d_cosim library (`make model`), 7.4 s.
+  ngspice drops trtol to 1 for a circuit with XSPICE devices, so the model deck sets xtrtol=7
+  (the model chain has no latch to resolve): 5.7 s, 135,762 time points against 177,020, the
+  same codes (coarse 55, fine 15) and the offset after the search 15.1560 against 15.1564 mV.
+  A 0.2 ns step limit read 15.1534 mV, and 0.7 ns, 0.9 ns or a 2 ns cosim delay moved it by
+  0.3%, so the 0.5 ns limit stays. Over the 60 trim samples at ss offset_trim read -231.533%
+  against -231.537%.
+- **The trim tone at 50 ps.** trim_gain's worst sample read 6.059 dB against 6.174 dB at 25 ps
+  (limit 0 dB), and sample 1's tone output 145.47 against 145.89 mV. The trim bench took 18.6
+  minutes summed over its 60 samples, against 25.7.
+- **Power at a 1 ns step.** 1.6407 mW against 1.6338 mW at 50 ps, a twenty-fourth of the
+  margin, in 108 s instead of 235 s.
+- **The DAC codes in one DC sweep.** The dac bench drives every bit from one code source through
+  a behavioural decode and sweeps it with `dc`, instead of one operating point a code: the same
+  figures at ss (dac_dnl_mismatch worst 0.338769 LSB either way), 3.0 s against 3.9 s a run.
+- **Tried and left out.** xtrtol=7 in the detect run cut it from 180 s to 125 s with S 28.700
+  against 28.694 mV and both margins within 0.02 mV, but the 20 mVp stretch case, at 0.7 mV of
+  overdrive, turned from a flag into a miss. A smooth clock without breakpoints saved 10% of the
+  iterations only, and gear integration cost more (30,696 against 24,981 iterations a
+  microsecond). The sqoff samples as DC sweeps failed to continue even at 0.5 mV steps of the
+  meter and stepped gmin at every point, and KLU in the code sweep moved the offset by about 3 S.
+  gminfactor 30 or 100 and KLU saved 3 to 8% there. The start-up transient with step limits of
+  20 or 150 ns, gear, itl4=30, rshunt=1e12 or SPARSE was never faster than 86 s: most of its
+  85,598 iterations for 4,673 points are the fine DAC's switch nodes ringing at 0.1 ns steps
+  between 2.6 and 3.6 us.
+- **Eight runs at once on this machine.** Eight copies of a 1 us detect transient took 26.4 s of
+  CPU each against 30.8 s alone, so the 1.3 to 1.7 of the earlier machine does not hold here and
+  the summed run times below are close to CPU time.
+
+The clean-clone CI of 85687bd (`env -u HOME /usr/bin/time -v bash .ci/run`, 8 cores) took
+14.4 minutes of wall time and 62.7 + 2.9 core-minutes, against 60. The summed run times were
+detect 21.0 minutes (longest 2.6), sqoff 15.0, trim 14.7 and start-up 6.6, the rest under 3.5
+each. What is left is mostly the
+product's own waits and the kit's operating points. Each of the nine detect runs simulates 97
+frames, 74 of them the controller's settling waits, and shorter waits bias early decisions toward
+a set bit, which the fine park cannot absorb (first attempt). Each sqoff sample is a parse of the
+kit (0.75 s) and five operating points that step gmin (0.5 to 0.7 s each). Each trim sample is
+two ngspice starts, 46 operating points (four of them slow, with the outputs free at a coarse end
+code), the tone, the integrator windows, the noise run and the 5.7 s model search. The row stays
+listed as ci_time.
 
 ## Behavioural model
 
