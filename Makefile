@@ -74,8 +74,9 @@ signoff: all
 
 check: all test signoff budget
 
-# runs the sqgain deck and the squarer's operating point at tt; sizes come from cells/jured_sq.spice
-budget:
+# runs the sqgain deck and the squarer's operating point at tt, sizes from cells/jured_sq.spice, and
+# the noise bench's deck at tt on the extracted squarer
+budget: extracted
 	$(PYTHON) budget/budget.py
 
 # one transient: --at takes the place of every row's own, so the forced-offset case stays out

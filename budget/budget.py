@@ -5,13 +5,13 @@ import csv
 import math
 import os
 import re
-import subprocess
 import sys
 import tempfile
 from pathlib import Path
 
 import numpy as np
 
+import chain_noise
 import netlist
 import noise
 import offset
@@ -37,8 +37,8 @@ CONTROLLER = ROOT / "rtl/jured_ctrl.sv"
 CLOCK_PERIOD = 8e-9
 
 # .noise band; the spectrum is integrated from its first point, with nothing below it
-NOISE_START = 1e3
-NOISE_STOP = 100e9
+NOISE_START = chain_noise.NOISE_START
+NOISE_STOP = chain_noise.NOISE_STOP
 
 ERROR_RATE = 1e-3
 
@@ -145,7 +145,8 @@ def corners_of_lock(path):
                 for corner in tomllib.load(lock)["corner"]]
 
 
-NOISE_DECK = """Jured squarer output noise with the integrator and DAC as load
+# Operating points of the squarer's schematic devices, by name, with its real load
+OP_DECK = """Jured squarer operating point with the integrator and DAC as load
 .lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include {pdk}/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include {root}/cells/jured_bias.spice
@@ -155,53 +156,50 @@ NOISE_DECK = """Jured squarer output noise with the integrator and DAC as load
 vdd vdd 0 1.8
 iref vdd ibias 10u
 vref vref 0 0.9
-vin in_s 0 0.9 ac 1
+vin in_s 0 0.9
 rp in_s in_p 50
 rn in_s in_n 50
 xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
 xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
 xdac vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd out_p out_n vbd vdd 0 jured_dac
 xint out_p out_n 0 vdd vdd 0 vref vbi o_p o_n pcm pcm vdd 0 jured_int
-.control
-set num_threads=1
-set sqrnoise
-noise v(out_p,out_n) vin dec 40 {start:g} {stop:g}
-setplot noise1
-wrdata {out} onoise_spectrum
-.endc
-.end
 """
+
+# The chain's noise runs on the extracted squarer, as in the noise bench, so that both agree at tt.
+EXTRACTED_SQUARER = ROOT / "build/extracted/jured_sq_merged.spice"
+CHAIN_CELLS = ("jured_bias", "jured_cdac", "jured_dac", "jured_int", "jured_cmp")
+CHAIN_FIGURES = ("pulse_out", "empty_out", "cmp_cbd1", "cmp_cbd2", "cmp_cbs5", "cmp_cbd11", "cmp_vgs", "cmp_vth1",
+                 "cmp_vth5")
 
 
 def noise_deck_head():
-    """The noise deck's circuit, without its control block."""
-    return NOISE_DECK.split(".control")[0].format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), root=ROOT)
+    """The operating-point deck's circuit."""
+    return OP_DECK.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"), root=ROOT)
 
 
-def squarer_noise(workdir):
-    """Frequency (Hz) and one-sided density (V^2/Hz) of the squarer's differential output noise,
-    from a .noise run at tt between NOISE_START and NOISE_STOP."""
+def chain_noise_run(workdir, corner):
+    """Every figure of the noise bench's deck at one corner, run by plain ngspice on the
+    extracted squarer (make extracted)."""
+    if not EXTRACTED_SQUARER.exists():
+        raise FileNotFoundError(f"{EXTRACTED_SQUARER} is missing: run make extracted")
+    _, process, vdd, temp = corner
     pdk = os.environ.get("PDK_ROOT", "/opt/pdk")
-    spectrum = Path(workdir) / "onoise.txt"
-    deck = Path(workdir) / "noise.sp"
-    deck.write_text(NOISE_DECK.format(pdk=pdk, root=ROOT, out=spectrum, start=NOISE_START, stop=NOISE_STOP))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, timeout=600)
-    log = done.stdout + done.stderr
-    if done.returncode != 0 or "rror" in log or not spectrum.exists():
-        raise RuntimeError(f"the .noise run failed:\n{log[-2000:]}")
-    return read_spectrum(spectrum)
+    library = Path(pdk) / "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+    cells = [ROOT / f"cells/{cell}.spice" for cell in CHAIN_CELLS] + [EXTRACTED_SQUARER]
+    includes = [f".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice {process}", f".include {library}"]
+    includes += [f".include {path}" for path in cells]
+    includes += [".options reltol=1e-4", f".temp {temp:g}"]
+    text = "\n".join(path.read_text() for path in [library] + cells)
+    deck, devices = chain_noise.deck(includes, vdd, text)
+    values = simulate.printed(simulate.run_ngspice(workdir, "chain_noise", deck), set(CHAIN_FIGURES))
+    return chain_noise.analyse(workdir, devices, values, 273.15 + temp)
 
 
-def read_spectrum(path):
-    """Frequency (Hz) and density (V^2/Hz) of a .noise table written with sqrnoise set; a table
-    that does not span NOISE_START to NOISE_STOP fails."""
-    freq, psd = noise.read_noise_table(path)
-    # sqrnoise makes wrdata write V^2/Hz; read_noise_table squares, so undo it
-    psd = np.sqrt(psd)
-    if not (math.isclose(freq[0], NOISE_START, rel_tol=1e-3) and math.isclose(freq[-1], NOISE_STOP, rel_tol=1e-3)):
-        raise ValueError(f"{path}: the .noise run spans {freq[0]:g} to {freq[-1]:g} Hz, "
-                         f"not {NOISE_START:g} to {NOISE_STOP:g} Hz")
-    return freq, psd
+def squarer_noise(workdir, corner=("tt", "tt", 1.8, 27)):
+    """Frequency (Hz) and one-sided density (V^2/Hz) of the whole chain's noise, referred to the
+    squarer's differential output (the noise bench's deck, extracted squarer)."""
+    result = chain_noise_run(Path(workdir), corner)
+    return result["freq"], result["referred"]
 
 
 def squarer_gain(workdir, corner):
@@ -369,14 +367,22 @@ def print_offset(devices, points, k_per_v, rdiff, monte_carlo, fine_span):
           f"about 13%, so a range cut to the smaller figure would leave parts at a rail.")
 
 
-def print_noise(spectrum, elements, points, k_per_v, rdiff, tau, typical, threshold, step_max, search):
-    freq, psd = spectrum
-    signal_vs = k_per_v * AMPLITUDE**2 * PULSE_AREA_S
-    sigma_s = math.sqrt(noise.window_variance(freq, psd, WINDOW)) / signal_vs
+def print_noise(chain, elements, points, rdiff, tau, typical, threshold, step_max, search):
+    freq, psd = chain["freq"], chain["referred"]
+    signal_vs = chain["s_vs"]
+    sigma_s = chain["sigma"][WINDOW]
     start = f"{NOISE_START / 1e3:g} kHz"
     print()
-    print(f"window-weighted squarer noise (.noise estimate, tt, {start} to {NOISE_STOP / 1e9:g} GHz, nothing "
-          f"below {start}): sigma_n = {sigma_s:.3f} S (target {(threshold - step_max / 2) / 6:.3f} S)")
+    print(f"S at the comparator input: {chain['s_volts'] * 1e3:.3f} mV (transient of one 30 mVp pulse less an empty "
+          f"window, extracted squarer), {signal_vs * 1e12:.2f} mV ns at the squarer output through the integrator's "
+          f"gain of {chain['gain']:.4g} /s")
+    print(f"window-weighted noise of the whole chain at the comparator input (.noise estimate, tt, extracted squarer, "
+          f"{start} to {NOISE_STOP / 1e9:g} GHz, nothing below {start}; comparator by hand estimate): "
+          f"sigma_n = {sigma_s:.3f} S (target {(threshold - step_max / 2) / 6:.3f} S)")
+    print("the same spectrum over shorter windows, in units of the whole pulse's S: "
+          + ", ".join(f"{window * 1e9:g} ns {value:.3f} S" for window, value in chain["sigma"].items()))
+    for name, share in chain_noise.top_contributors(chain["shares"]):
+        print(f"  {share:.1%} of the 32 ns variance: {name}")
 
     temperature = 273.15 + typical[3]
     channel = math.sqrt(thermal_floor(points, rdiff, tau, temperature)) / signal_vs
@@ -389,6 +395,7 @@ def print_noise(spectrum, elements, points, k_per_v, rdiff, tau, typical, thresh
     search_time, votes, frames = search
     corner = 1 / search_time
     frozen, fast = noise.split_window_variance(freq, psd, WINDOW, corner)
+    comparator = (chain["cmp_volts"] / chain["gain"]) ** 2
     print(f"trim search: {frames} frames, {search_time * 1e6:.1f} us, so noise below 1/T_search = "
           f"{corner / 1e3:.1f} kHz is common to every vote")
     print(f"frozen into the trim code ({start} to {corner / 1e3:.1f} kHz): sigma = "
@@ -396,8 +403,8 @@ def print_noise(spectrum, elements, points, k_per_v, rdiff, tau, typical, thresh
     # The part above 1/T_search is taken as independent from window to window and averaged over
     # the votes. This reads low: noise between 1/T_search and one decision's rate is common to
     # that decision's votes, and a majority of signs is about sqrt(pi/2) worse than a mean.
-    print(f"decision noise of the part above {corner / 1e3:.1f} kHz, sigma / sqrt({votes}) (votes as a mean of "
-          f"independent windows): {math.sqrt(fast) / signal_vs / math.sqrt(votes):.3f} S")
+    print(f"decision noise of the part above {corner / 1e3:.1f} kHz and the comparator, sigma / sqrt({votes}) "
+          f"(votes as a mean of independent windows): {math.sqrt(fast + comparator) / signal_vs / math.sqrt(votes):.3f} S")
 
     false_flag, miss = noise.error_rates(1.0, threshold, 0.0, sigma_s)
     print(f"single window at {AMPLITUDE * 1e3:g} mVp, threshold {threshold:.2f} S: false-flag rate "
@@ -431,7 +438,7 @@ def main(argv=None):
         work.mkdir(parents=True, exist_ok=True)
         k_tt, rdiff, tau = squarer_gain(work, typical)
         points = device_points(work, devices)
-        spectrum = None if args.no_noise else squarer_noise(work)
+        chain = None if args.no_noise else chain_noise_run(work, typical)
         elements = None if args.no_noise else gate_networks(work)
 
     design = {}
@@ -440,8 +447,8 @@ def main(argv=None):
         design[key] = {"kind": device["kind"], "w": device["w"] * device["m"], "l": device["l"],
                        "id": points[name]["id"], "count": count}
 
-    print("Jured error budget (model: gm/ID tables, square law, Pelgrom; K, operating points and noise "
-          "from ngspice at tt)")
+    print("Jured error budget (model: gm/ID tables, square law, Pelgrom; K and operating points from ngspice "
+          "at tt on the schematic, noise from the noise bench's deck at tt on the extracted squarer)")
     print()
     print("| device | W um | L um | ID uA | count |")
     print("|---|---|---|---|---|")
@@ -496,8 +503,8 @@ def main(argv=None):
     print()
     print_offset(devices, points, k_tt, rdiff, monte_carlo, 31 * results["tt"]["step"])
 
-    if spectrum is not None:
-        print_noise(spectrum, elements, points, k_tt, rdiff, tau, typical, threshold, step_max,
+    if chain is not None:
+        print_noise(chain, elements, points, rdiff, tau, typical, threshold, step_max,
                     (search_time, votes, search_count))
     return 0
 

@@ -159,19 +159,7 @@ def test_unequal_gate_networks_fail(order):
         budget.gate_link_variance(elements, points, 300)
 
 
-def test_spectrum_table_is_read_as_power_density(tmp_path):
-    table = tmp_path / "onoise.txt"
-    table.write_text(f"{budget.NOISE_START:e} 4e-16\n1e6 1e-18\n{budget.NOISE_STOP:e} 1e-20\n")
-    freq, psd = budget.read_spectrum(table)
-    assert list(psd) == pytest.approx([4e-16, 1e-18, 1e-20], rel=1e-6, abs=0)
-    # a run that started above the stated bound must not pass as one that started at it
-    table.write_text(f"{10 * budget.NOISE_START:e} 4e-16\n{budget.NOISE_STOP:e} 1e-20\n")
-    with pytest.raises(ValueError):
-        budget.read_spectrum(table)
-
-
-def test_noise_deck_runs_from_the_stated_bound():
-    deck = budget.NOISE_DECK.format(pdk="pdk", root="root", out="out", start=budget.NOISE_START,
-                                    stop=budget.NOISE_STOP)
-    line = next(line for line in deck.splitlines() if line.startswith("noise "))
-    assert [float(word) for word in line.split()[-2:]] == [budget.NOISE_START, budget.NOISE_STOP]
+def test_chain_noise_needs_the_extracted_squarer(tmp_path, monkeypatch):
+    monkeypatch.setattr(budget, "EXTRACTED_SQUARER", tmp_path / "none.spice")
+    with pytest.raises(FileNotFoundError):
+        budget.chain_noise_run(tmp_path, ("tt", "tt", 1.8, 27))

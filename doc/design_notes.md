@@ -474,6 +474,49 @@ that freezes into the trim code (0.48 S from 1 kHz to 20 kHz, a lower figure sin
 as a mean), and the amplitude at which both error rates are 1e-3 with the threshold moved to
 suit: 86 mVp. At 30 mVp a single window is missed 32% of the time and an empty one flagged 39%.
 
+### Whole-chain noise (noise bench)
+
+The noise bench (benches/noise_bench.py, the same deck as `make budget` through
+budget/chain_noise.py) runs .noise from 1 kHz to 100 GHz on bias, extracted squarer, both trim
+stages (coarse 64, fine 31, half step off), integrator and comparator, with the output taken
+across the comparator's inputs while the integrator integrates. Because the integrating state
+has no DC operating point of its own, two 1e9 H inductors hold the hold caps at vref at DC, as at
+the start of a window, and are open from 1 kHz up. An .ac run with a test current across the
+squarer outputs gives the integrator's transfer H. We divide the output density by |H|^2 up to
+50 MHz, which removes the leak (a reset integrator never sees it for long), and above that we
+refer it through an ideal integrator G/(2 pi f), which keeps the integrator's own roll-off. G is
+2 pi f |H| between 5 and 50 MHz, flat there within 10% or the run fails. The result is the whole
+chain's density at the squarer's differential output, written to chain_noise.txt in the run
+folder for the model's noise records (budget/chain_noise.py reads it back).
+
+S comes from the same session, a transient of one 30 mVp pulse less an empty window, divided by
+G for the squarer output. The empty window sits about 4 S off zero at these codes, inside the
+integrator's linear range. The comparator's noise cannot come from .noise, because its
+regeneration is clocked. It is a hand estimate of the four input devices integrating their
+channel noise on the sense node while it falls by the latch NMOS threshold, 16 k T gamma over
+(gm/ID Cx Vt) plus the precharge kT/Cx over the integration gain, with gamma taken as 1, gm/ID as
+2 over the input pair's overdrive with the tail on, and Cx as the junction capacitance of the
+node plus its 2 fF wire. It comes to 0.9 to 1.9 mV, about 0.05 S, under 0.2% of the variance.
+
+Every figure is a .noise estimate from 1 kHz on the extracted squarer, in units of each corner's
+own S (`signoff sim signoff/jured.toml noise --corner C`).
+
+| corner | S (mV) | sigma_n 8 ns | 16 ns | 32 ns | amplitude for 1e-3 |
+|---|---|---|---|---|---|
+| tt | 28.70 | 0.426 S | 0.800 S | 1.490 S | 91.0 mVp |
+| ss | 35.11 | 0.319 S | 0.605 S | 1.133 S | 79.4 mVp |
+| ff | 24.43 | 0.524 S | 0.975 S | 1.804 S | 100.2 mVp |
+| sf | 29.89 | 0.421 S | 0.791 S | 1.474 S | 90.5 mVp |
+| fs | 27.38 | 0.431 S | 0.810 S | 1.507 S | 91.6 mVp |
+
+At every corner the largest device is the merged NMOS copy load on gln (xsq.x20, 34 to 38% of the
+32 ns variance), then the two NMOS pair halves on xcore_gnn and xcore_gnp (xsq.x28 and xsq.x71,
+17 to 19% each). The whole chain reads 1.49 S at tt against the 1.33 S of the earlier deck
+(schematic squarer, DAC and integrator in reset). The two decks differ in the squarer's netlist,
+the coarse stage, the integrator's state and the comparator, and we have not split the 12%
+between them. A corner takes about 20 s of CPU, most of it the .noise run with every device's
+density written out.
+
 ### Offset before trim
 
 The transistor Monte Carlo (sqoff, 30 seeds, extracted squarer) gives sigma of the offset at the
