@@ -121,6 +121,13 @@ crossings: all
 records: all
 	$(PYTHON) sweeps/records.py
 
+# counted error rates of the model at tt (3000 empty and 3000 pulse frames a case), kept in doc/records
+.PHONY: rates
+rates: all
+	$(PYTHON) sweeps/records.py --detection-only
+	mkdir -p doc/records
+	cp $(BUILD)/records/records.txt doc/records/detection_rates.txt
+
 # the controller through the stock ORFS flow in build/flow, with its slack and violations
 .PHONY: flow
 flow:

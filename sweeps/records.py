@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "budget"))
 import behavioural  # noqa: E402
 import budget  # noqa: E402
 import noise  # noqa: E402
+import offset_trim_records  # noqa: E402
 import trim  # noqa: E402
 
 OUT = ROOT / "build" / "records"
@@ -178,11 +179,15 @@ def error_figures(outputs, decisions, pulses, threshold, sigma):
     empty = float(np.mean([outputs[frame] for frame in frames if frame not in pulses]))
     signal = float(np.mean([outputs[frame] for frame in frames if frame in pulses])) - empty
     false_flag, miss = noise.error_rates(signal, threshold, empty, sigma)
+    false_low, false_high = binomial_interval(counts["false_flags"], counts["empty"])
+    miss_low, miss_high = binomial_interval(counts["misses"], counts["pulsed"])
     return {"signal_mv": 1000 * signal, "residual_mv": 1000 * empty, "threshold_mv": 1000 * threshold,
             "empty_frames": counts["empty"], "false_flags": counts["false_flags"],
-            "false_flag_rate": counts["false_flags"] / counts["empty"], "false_flag_estimate": false_flag,
+            "false_flag_rate": counts["false_flags"] / counts["empty"], "false_flag_low": false_low,
+            "false_flag_high": false_high, "false_flag_estimate": false_flag,
             "pulse_frames": counts["pulsed"], "misses": counts["misses"],
-            "miss_rate": counts["misses"] / counts["pulsed"], "miss_estimate": miss}
+            "miss_rate": counts["misses"] / counts["pulsed"], "miss_low": miss_low, "miss_high": miss_high,
+            "miss_estimate": miss}
 
 
 def detection(params, s_volts, spectrum, args):
@@ -461,12 +466,19 @@ def rate_text(rate):
     return f"{rate:.0e}".replace("e-0", "e-")
 
 
-def summary(figures, rate, head, runs, start, seed):
-    """The short account that closes the report, one paragraph a record."""
-    lines = [f"Detection (model, tt, threshold {1000 * THRESHOLD_V:g} mV, noise record from the tt .noise spectrum, "
-             f"seed {seed}): {figures['false_flags']:g} false flags in {figures['empty_frames']:g} empty frames and "
-             f"{figures['misses']:g} misses in {figures['pulse_frames']:g} 30 mVp frames, against "
-             f"{figures['false_flag_estimate']:.1%} and {figures['miss_estimate']:.1%} by the Gaussian estimate. "
+def interval_text(figures, kind):
+    """A counted rate with its 95% interval, as "5 in 3000 (0.00054 to 0.0039, 95%, estimate 0.001)"."""
+    counts = {"false_flag": ("false_flags", "empty_frames"), "miss": ("misses", "pulse_frames")}
+    count, frames = (figures[key] for key in counts[kind])
+    return (f"{count:g} in {frames:g} ({figures[f'{kind}_low']:.2g} to {figures[f'{kind}_high']:.2g}, 95%, "
+            f"estimate {figures[f'{kind}_estimate']:.2g})")
+
+
+def detection_summary(figures, rate, seed):
+    """The account of the two detection records."""
+    lines = [f"Detection (model, tt, threshold {1000 * THRESHOLD_V:g} mV, noise record from the whole chain's "
+             f"spectrum at tt, seed {seed}): false flags {interval_text(figures, 'false_flag')} and misses of 30 mVp "
+             f"{interval_text(figures, 'miss')}, each rate with its exact interval beside the Gaussian estimate. "
              f"The 1/f part of the record is one draw, with a mean of {figures['record_slow_mean_mv']:.3g} mV over "
              f"the record against its sigma of {figures['record_slow_sigma_mv']:.3g} mV, so the counts carry it."]
     if rate["resolved"]:
@@ -475,9 +487,14 @@ def summary(figures, rate, head, runs, start, seed):
         verdict = (f"not enough to resolve {rate_text(TARGET_RATE)}, since only about "
                    f"{rate['expected_errors']:.1f} errors of each kind are expected")
     lines.append(f"At {rate['amplitude_mvp']:.1f} mVp and a {rate['threshold_mv']:.1f} mV threshold, where the "
-                 f"estimate puts both rates at {rate_text(TARGET_RATE)}, the model gave {rate['false_flags']:g} false "
-                 f"flags in {rate['empty_frames']:g} empty frames and {rate['misses']:g} misses in "
-                 f"{rate['pulse_frames']:g} pulse frames. That is {verdict}.")
+                 f"estimate puts both rates at {rate_text(TARGET_RATE)}, the model gave false flags "
+                 f"{interval_text(rate, 'false_flag')} and misses {interval_text(rate, 'miss')}. That is {verdict}.")
+    return lines
+
+
+def summary(figures, rate, head, runs, start, seed):
+    """The short account that closes the report, one paragraph a record."""
+    lines = detection_summary(figures, rate, seed)
     noisy, quiet = runs["noisy"], runs["quiet"]
     lines.append(f"Retrim (model, trim sample {head['sample']:g}): the drift of {head['drift_s_per_k']:.4g} S/K allows "
                  f"{head['allowed_dt_k']:.3g} K before the residual moves by half a fine step. The "
@@ -511,7 +528,9 @@ def show(section, figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--frames", type=int, default=300, help="empty and pulse frames each, 30 mVp record")
+    parser.add_argument("--frames", type=int, default=3000, help="empty and pulse frames each, 30 mVp record")
+    parser.add_argument("--detection-only", action="store_true",
+                        help="only the two detection records, which need no trim run")
     parser.add_argument("--rate-frames", type=int, default=3000,
                         help="empty and pulse frames each, at the amplitude for the target rate")
     parser.add_argument("--trim-folder", type=Path, nargs="+",
@@ -525,7 +544,7 @@ def main(argv=None):
     if args.frames < 1 or args.rate_frames < 1 or args.chunk < 2 or args.chunk % 2 or not 1 <= args.workers <= 2:
         parser.error("frame counts must be positive, the chunk even, and one or two workers")
     folders = args.trim_folder or sorted(TRIM_RUN.glob("ss_temp_-40_sample_*"))
-    if not folders:
+    if not folders and not args.detection_only:
         raise FileNotFoundError(f"no trim samples in {TRIM_RUN}: run make trim_drift first")
 
     shutil.rmtree(OUT, ignore_errors=True)
@@ -536,7 +555,8 @@ def main(argv=None):
     model = run_bench("model", OUT / "benches" / "model.log")
     tt = tt_parameters(model)
     s_volts = model["s_transistors_mv"] * 1e-3
-    run_bench("startup", OUT / "benches" / "startup.log")
+    if not args.detection_only:
+        run_bench("startup", OUT / "benches" / "startup.log")
     spectrum = budget.squarer_noise(OUT / "benches")
 
     say("Jured long records (model: the Verilog-A chain with its parameters from the tt block benches)")
@@ -546,6 +566,14 @@ def main(argv=None):
     figures, rate = detection(tt, s_volts, spectrum, args)
     show("detect", figures)
     show("rate", rate)
+    if args.detection_only:
+        say()
+        for line in detection_summary(figures, rate, args.seed):
+            say(line)
+        head = ["Generated by sweeps/records.py --detection-only (make rates).",
+                f"Commit: {offset_trim_records.commit()}", ""]
+        (OUT / "records.txt").write_text("\n".join(head + REPORT) + "\n")
+        return 0
     chosen, head, runs = retrim(tt, folders, args)
     show("retrim", head)
     for tag in ("noisy", "quiet"):

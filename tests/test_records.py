@@ -208,9 +208,12 @@ def test_startup_offset_shifts_the_transient_to_the_reset_release():
 
 def summary_lines(resolved, expected=3.0):
     figures = {"false_flags": 98, "empty_frames": 300, "misses": 107, "pulse_frames": 300,
+               "false_flag_low": 0.2737, "false_flag_high": 0.3824, "miss_low": 0.3024, "miss_high": 0.4130,
                "false_flag_estimate": 0.3845, "miss_estimate": 0.3377, "record_slow_mean_mv": -6.24,
                "record_slow_sigma_mv": 34.3}
     rate = {"amplitude_mvp": 88.36, "threshold_mv": 126.2, "false_flags": 0, "empty_frames": 3000, "misses": 5,
+            "false_flag_low": 0.0, "false_flag_high": 1.229e-3, "miss_low": 5.4e-4, "miss_high": 3.9e-3,
+            "false_flag_estimate": 1e-3, "miss_estimate": 1e-3,
             "pulse_frames": 3000, "expected_errors": expected, "resolved": resolved}
     head = {"sample": 2, "drift_s_per_k": -0.11217, "allowed_dt_k": 1.2767, "temperature_change_k": 125,
             "offset_shift_mv": -35.19, "ramp_us": 5.6}
@@ -226,7 +229,9 @@ def summary_lines(resolved, expected=3.0):
 def test_summary_states_what_the_frames_resolve():
     lines = summary_lines(0)
     assert len(lines) == 4
-    assert "98 false flags in 300 empty frames and 107 misses in 300" in lines[0]
+    assert "false flags 98 in 300 (0.27 to 0.38, 95%, estimate 0.38)" in lines[0]
+    assert "misses of 30 mVp 107 in 300 (0.3 to 0.41, 95%, estimate 0.34)" in lines[0]
+    assert "misses 5 in 3000 (0.00054 to 0.0039, 95%, estimate 0.001)" in lines[1]
     assert "not enough to resolve 1e-3" in lines[1] and "about 3.0 errors" in lines[1]
     assert "enough to resolve 1e-3" in summary_lines(1, 30.0)[1]
     assert "not enough" not in summary_lines(1, 30.0)[1]
@@ -249,6 +254,8 @@ def test_error_figures_against_a_known_estimate():
     assert figures["false_flag_estimate"] == pytest.approx(0.1357, abs=1e-4)
     assert figures["miss_estimate"] == pytest.approx(0.0359, abs=1e-4)
     assert (figures["false_flags"], figures["misses"]) == (1, 1)
+    assert figures["false_flag_low"] < 1 / 3 < figures["false_flag_high"]
+    assert (figures["miss_low"], figures["miss_high"]) == pytest.approx(records.binomial_interval(1, 3))
     assert figures["false_flag_rate"] == pytest.approx(1 / 3) and figures["miss_rate"] == pytest.approx(1 / 3)
     with pytest.raises(ValueError):
         records.error_figures(outputs[:1], decisions[:1], {}, 12e-3, 10e-3)
@@ -288,3 +295,5 @@ def test_binomial_tail_below_known_answer():
     # two fair coins: P(X <= 0) = 1/4, P(X <= 1) = 3/4
     assert records.binomial_tail_below(0, 2, 0.5) == pytest.approx(0.25)
     assert records.binomial_tail_below(1, 2, 0.5) == pytest.approx(0.75)
+
+
