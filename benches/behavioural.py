@@ -391,6 +391,10 @@ RESET_RELEASE_S = 12e-9
 PULSES_A_SOURCE = 2
 # a comparator level further than this from either rail is not a decision
 LEVEL_TOLERANCE = 0.1
+# The comparator model resolves over a 0.1 mV width. A frame whose margin lies inside ten widths
+# can end between the rails and is decided by the sign of that margin; further out, a level
+# between the rails is a fault.
+SOFT_MARGIN_V = 1e-3
 
 
 def frame_peak(frame):
@@ -517,9 +521,10 @@ def frames_deck(params, frames, pulses=None, offset=0.0, codes=(64, 32, 0), nois
     return swap_line("\n".join(lines), "voff off 0 0", offset_line(offset))
 
 
-def frame_readings(values, frames, vdd=1.8):
+def frame_readings(values, frames, vdd=1.8, margins=None):
     """The end-of-window outputs (V) and the decisions (0 or 1) of the given frames. A frame
-    not printed, or a comparator level between the rails, fails."""
+    not printed fails, and so does a comparator level between the rails unless margins
+    ({frame: output plus noise less threshold, V}) puts that frame within SOFT_MARGIN_V."""
     frames = list(frames)
     outputs = need(values, [f"vod_{frame}" for frame in frames])
     levels = need(values, [f"q_{frame}" for frame in frames])
@@ -529,9 +534,19 @@ def frame_readings(values, frames, vdd=1.8):
             decisions.append(0)
         elif abs(level - vdd) <= LEVEL_TOLERANCE * vdd:
             decisions.append(1)
+        elif margins is not None and abs(margins[frame]) <= SOFT_MARGIN_V:
+            decisions.append(int(margins[frame] > 0))
         else:
             raise ValueError(f"frame {frame}: the comparator reads {level:.4g} V, not a decision")
     return outputs, decisions
+
+
+def undecided_frames(values, frames, vdd=1.8):
+    """The frames whose comparator level lies between the rails."""
+    frames = list(frames)
+    levels = need(values, [f"q_{frame}" for frame in frames])
+    return [frame for frame, level in zip(frames, levels)
+            if abs(level) > LEVEL_TOLERANCE * vdd and abs(level - vdd) > LEVEL_TOLERANCE * vdd]
 
 
 def settle_frames(path):

@@ -152,7 +152,11 @@ def frame_chunk(job):
     params, pulses, record, threshold, vdd, folder = job
     deck = behavioural.frames_deck(params, len(record), pulses, noise=record, threshold=threshold, vdd=vdd)
     values = behavioural.run_deck(deck, folder, "frames")
-    return behavioural.frame_readings(values, range(len(record)), vdd)
+    frames = range(len(record))
+    outputs = behavioural.need(values, [f"vod_{frame}" for frame in frames])
+    margins = {frame: outputs[frame] + record[frame] - threshold for frame in frames}
+    outputs, decisions = behavioural.frame_readings(values, frames, vdd, margins)
+    return outputs, decisions, len(behavioural.undecided_frames(values, frames, vdd))
 
 
 def run_frames(params, pulses, record, threshold, folder, chunk, workers, vdd=TT_VDD):
@@ -165,8 +169,9 @@ def run_frames(params, pulses, record, threshold, folder, chunk, workers, vdd=TT
         jobs.append((params, part, list(record[start:stop]), threshold, vdd, Path(folder) / f"chunk_{start:05d}"))
     with ProcessPoolExecutor(workers) as pool:
         results = list(pool.map(frame_chunk, jobs))
-    return [value for outputs, _ in results for value in outputs], [value for _, decisions in results
-                                                                  for value in decisions]
+    outputs = [value for chunk_outputs, _, _ in results for value in chunk_outputs]
+    decisions = [value for _, chunk_decisions, _ in results for value in chunk_decisions]
+    return outputs, decisions, sum(undecided for _, _, undecided in results)
 
 
 def error_figures(outputs, decisions, pulses, threshold, sigma):
@@ -201,12 +206,12 @@ def detection(params, s_volts, spectrum, args):
     slow, fast = noise.window_noise_record(freq, psd, WINDOW_S, behavioural.FRAME_S, frames,
                                            np.random.default_rng(args.seed))
     pulses = alternating(range(frames), PULSE_V)
-    outputs, decisions = run_frames(params, pulses, gain * (slow + fast), THRESHOLD_V, OUT / "detection",
-                                    args.chunk, args.workers)
+    outputs, decisions, undecided = run_frames(params, pulses, gain * (slow + fast), THRESHOLD_V,
+                                               OUT / "detection", args.chunk, args.workers)
     figures = {"noise_sigma_mv": 1000 * sigma, "noise_sigma_s": sigma / s_volts,
                "record_slow_sigma_mv": 1000 * gain * float(np.std(slow)),
                "record_fast_sigma_mv": 1000 * gain * float(np.std(fast)),
-               "record_slow_mean_mv": 1000 * gain * float(np.mean(slow))}
+               "record_slow_mean_mv": 1000 * gain * float(np.mean(slow)), "by_margin": undecided}
     figures |= error_figures(outputs, decisions, pulses, THRESHOLD_V, sigma)
 
     # amplitude and threshold for TARGET_RATE, by the estimate
@@ -216,9 +221,10 @@ def detection(params, s_volts, spectrum, args):
     slow, fast = noise.window_noise_record(freq, psd, WINDOW_S, behavioural.FRAME_S, frames,
                                            np.random.default_rng(args.seed + 1))
     pulses = alternating(range(frames), amplitude)
-    outputs, decisions = run_frames(params, pulses, gain * (slow + fast), threshold, OUT / "rate", args.chunk,
-                                    args.workers)
-    rate = {"amplitude_mvp": 1000 * amplitude} | error_figures(outputs, decisions, pulses, threshold, sigma)
+    outputs, decisions, undecided = run_frames(params, pulses, gain * (slow + fast), threshold, OUT / "rate",
+                                               args.chunk, args.workers)
+    rate = ({"amplitude_mvp": 1000 * amplitude, "by_margin": undecided}
+            | error_figures(outputs, decisions, pulses, threshold, sigma))
     counted = min(rate["empty_frames"], rate["pulse_frames"])
     rate |= {"expected_errors": TARGET_RATE * counted, "resolved": int(resolution(TARGET_RATE, counted))}
     return figures, rate
@@ -478,7 +484,9 @@ def detection_summary(figures, rate, seed):
     """The account of the two detection records."""
     lines = [f"Detection (model, tt, threshold {1000 * THRESHOLD_V:g} mV, noise record from the whole chain's "
              f"spectrum at tt, seed {seed}): false flags {interval_text(figures, 'false_flag')} and misses of 30 mVp "
-             f"{interval_text(figures, 'miss')}, each rate with its exact interval beside the Gaussian estimate. "
+             f"{interval_text(figures, 'miss')}, each rate with its exact interval beside the Gaussian estimate; "
+             f"{figures['by_margin']:g} frames within the comparator model's 1 mV soft band were decided by the sign "
+             f"of their margin. "
              f"The 1/f part of the record is one draw, with a mean of {figures['record_slow_mean_mv']:.3g} mV over "
              f"the record against its sigma of {figures['record_slow_sigma_mv']:.3g} mV, so the counts carry it."]
     if rate["resolved"]:
@@ -488,7 +496,8 @@ def detection_summary(figures, rate, seed):
                    f"{rate['expected_errors']:.1f} errors of each kind are expected")
     lines.append(f"At {rate['amplitude_mvp']:.1f} mVp and a {rate['threshold_mv']:.1f} mV threshold, where the "
                  f"estimate puts both rates at {rate_text(TARGET_RATE)}, the model gave false flags "
-                 f"{interval_text(rate, 'false_flag')} and misses {interval_text(rate, 'miss')}. That is {verdict}.")
+                 f"{interval_text(rate, 'false_flag')} and misses {interval_text(rate, 'miss')} ({rate['by_margin']:g} "
+                 f"decided by the sign of their margin). That is {verdict}.")
     return lines
 
 

@@ -360,6 +360,19 @@ def test_frame_readings_turn_levels_into_decisions():
         behavioural.frame_readings(values, [3])
 
 
+def test_frame_readings_decide_a_soft_level_by_its_margin_only_near_zero():
+    values = {"vod_0": 1e-3, "q_0": 0.01, "vod_1": 12.02e-3, "q_1": 1.1, "vod_2": 11.97e-3, "q_2": 0.7}
+    margins = {0: -11e-3, 1: 0.02e-3, 2: -0.03e-3}
+    assert behavioural.frame_readings(values, [0, 1, 2], margins=margins)[1] == [0, 1, 0]
+    assert behavioural.undecided_frames(values, [0, 1, 2]) == [1, 2]
+    # the sign decides, not the level: a level below mid-rail with a positive margin is a flag
+    assert behavioural.frame_readings(values, [2], margins={2: 0.03e-3})[1] == [1]
+    with pytest.raises(ValueError):
+        behavioural.frame_readings(values, [1], margins={1: 5e-3})
+    with pytest.raises(ValueError):
+        behavioural.frame_readings(values, [1])
+
+
 def test_settle_frames_and_search_starts(tmp_path):
     assert behavioural.settle_frames(behavioural.RTL) == 1400
     rtl = tmp_path / "ctrl.sv"

@@ -67,11 +67,11 @@ def test_run_frames_keeps_each_frame_in_place_across_chunks(tmp_path):
     # pulses in frames 1 and 4 and a +1 V noise value in frame 2 land in three different chunks
     params = {"squarer": {"k": 60.0, "tau": 2e-9}, "integrator": {"gain": 12.0}}
     pulses = {1: 0.03, 4: 0.03}
-    outputs, decisions = records.run_frames(params, pulses, [0.0, 0.0, 1.0, 0.0, 0.0, 0.0], 0.012, tmp_path,
-                                            chunk=2, workers=1)
+    outputs, decisions, undecided = records.run_frames(params, pulses, [0.0, 0.0, 1.0, 0.0, 0.0, 0.0], 0.012,
+                                                       tmp_path, chunk=2, workers=1)
     signal = 12 * 60 * 0.03 ** 2 * 0.966e-9 * math.sqrt(math.pi) / 32e-9
     assert outputs == pytest.approx([0, signal, 0, 0, signal, 0], rel=0.01, abs=1e-6)
-    assert decisions == [0, 1, 1, 0, 1, 0]
+    assert decisions == [0, 1, 1, 0, 1, 0] and undecided == 0
 
 
 def test_window_sigma_of_white_noise():
@@ -210,11 +210,11 @@ def summary_lines(resolved, expected=3.0):
     figures = {"false_flags": 98, "empty_frames": 300, "misses": 107, "pulse_frames": 300,
                "false_flag_low": 0.2737, "false_flag_high": 0.3824, "miss_low": 0.3024, "miss_high": 0.4130,
                "false_flag_estimate": 0.3845, "miss_estimate": 0.3377, "record_slow_mean_mv": -6.24,
-               "record_slow_sigma_mv": 34.3}
+               "record_slow_sigma_mv": 34.3, "by_margin": 3}
     rate = {"amplitude_mvp": 88.36, "threshold_mv": 126.2, "false_flags": 0, "empty_frames": 3000, "misses": 5,
             "false_flag_low": 0.0, "false_flag_high": 1.229e-3, "miss_low": 5.4e-4, "miss_high": 3.9e-3,
             "false_flag_estimate": 1e-3, "miss_estimate": 1e-3,
-            "pulse_frames": 3000, "expected_errors": expected, "resolved": resolved}
+            "pulse_frames": 3000, "expected_errors": expected, "resolved": resolved, "by_margin": 0}
     head = {"sample": 2, "drift_s_per_k": -0.11217, "allowed_dt_k": 1.2767, "temperature_change_k": 125,
             "offset_shift_mv": -35.19, "ramp_us": 5.6}
     runs = {"quiet": {"before_resid_s": 0.036, "after_resid_s": -13.19, "retrimmed_resid_steps": 0.195},
