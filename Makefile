@@ -74,8 +74,9 @@ signoff: all
 
 check: all test signoff budget
 
-# runs the sqgain deck and the squarer's operating point at tt; sizes come from cells/jured_sq.spice
-budget:
+# runs the sqgain deck and the squarer's operating point at tt, sizes from cells/jured_sq.spice, and
+# the noise bench's deck at tt on the extracted squarer
+budget: extracted
 	$(PYTHON) budget/budget.py
 
 # one transient: --at takes the place of every row's own, so the forced-offset case stays out
@@ -119,6 +120,13 @@ crossings: all
 .PHONY: records
 records: all
 	$(PYTHON) sweeps/records.py
+
+# counted error rates of the model at tt (3000 empty and 3000 pulse frames a case), kept in doc/records
+.PHONY: rates
+rates: all
+	$(PYTHON) sweeps/records.py --detection-only
+	mkdir -p doc/records
+	cp $(BUILD)/records/records.txt doc/records/detection_rates.txt
 
 # the controller through the stock ORFS flow in build/flow, with its slack and violations
 .PHONY: flow

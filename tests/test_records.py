@@ -67,11 +67,11 @@ def test_run_frames_keeps_each_frame_in_place_across_chunks(tmp_path):
     # pulses in frames 1 and 4 and a +1 V noise value in frame 2 land in three different chunks
     params = {"squarer": {"k": 60.0, "tau": 2e-9}, "integrator": {"gain": 12.0}}
     pulses = {1: 0.03, 4: 0.03}
-    outputs, decisions = records.run_frames(params, pulses, [0.0, 0.0, 1.0, 0.0, 0.0, 0.0], 0.012, tmp_path,
-                                            chunk=2, workers=1)
+    outputs, decisions, undecided = records.run_frames(params, pulses, [0.0, 0.0, 1.0, 0.0, 0.0, 0.0], 0.012,
+                                                       tmp_path, chunk=2, workers=1)
     signal = 12 * 60 * 0.03 ** 2 * 0.966e-9 * math.sqrt(math.pi) / 32e-9
     assert outputs == pytest.approx([0, signal, 0, 0, signal, 0], rel=0.01, abs=1e-6)
-    assert decisions == [0, 1, 1, 0, 1, 0]
+    assert decisions == [0, 1, 1, 0, 1, 0] and undecided == 0
 
 
 def test_window_sigma_of_white_noise():
@@ -208,10 +208,13 @@ def test_startup_offset_shifts_the_transient_to_the_reset_release():
 
 def summary_lines(resolved, expected=3.0):
     figures = {"false_flags": 98, "empty_frames": 300, "misses": 107, "pulse_frames": 300,
+               "false_flag_low": 0.2737, "false_flag_high": 0.3824, "miss_low": 0.3024, "miss_high": 0.4130,
                "false_flag_estimate": 0.3845, "miss_estimate": 0.3377, "record_slow_mean_mv": -6.24,
-               "record_slow_sigma_mv": 34.3}
+               "record_slow_sigma_mv": 34.3, "by_margin": 3}
     rate = {"amplitude_mvp": 88.36, "threshold_mv": 126.2, "false_flags": 0, "empty_frames": 3000, "misses": 5,
-            "pulse_frames": 3000, "expected_errors": expected, "resolved": resolved}
+            "false_flag_low": 0.0, "false_flag_high": 1.229e-3, "miss_low": 5.4e-4, "miss_high": 3.9e-3,
+            "false_flag_estimate": 1e-3, "miss_estimate": 1e-3,
+            "pulse_frames": 3000, "expected_errors": expected, "resolved": resolved, "by_margin": 0}
     head = {"sample": 2, "drift_s_per_k": -0.11217, "allowed_dt_k": 1.2767, "temperature_change_k": 125,
             "offset_shift_mv": -35.19, "ramp_us": 5.6}
     runs = {"quiet": {"before_resid_s": 0.036, "after_resid_s": -13.19, "retrimmed_resid_steps": 0.195},
@@ -226,7 +229,9 @@ def summary_lines(resolved, expected=3.0):
 def test_summary_states_what_the_frames_resolve():
     lines = summary_lines(0)
     assert len(lines) == 4
-    assert "98 false flags in 300 empty frames and 107 misses in 300" in lines[0]
+    assert "false flags 98 in 300 (0.27 to 0.38, 95%, estimate 0.38)" in lines[0]
+    assert "misses of 30 mVp 107 in 300 (0.3 to 0.41, 95%, estimate 0.34)" in lines[0]
+    assert "misses 5 in 3000 (0.00054 to 0.0039, 95%, estimate 0.001)" in lines[1]
     assert "not enough to resolve 1e-3" in lines[1] and "about 3.0 errors" in lines[1]
     assert "enough to resolve 1e-3" in summary_lines(1, 30.0)[1]
     assert "not enough" not in summary_lines(1, 30.0)[1]
@@ -249,8 +254,46 @@ def test_error_figures_against_a_known_estimate():
     assert figures["false_flag_estimate"] == pytest.approx(0.1357, abs=1e-4)
     assert figures["miss_estimate"] == pytest.approx(0.0359, abs=1e-4)
     assert (figures["false_flags"], figures["misses"]) == (1, 1)
+    assert figures["false_flag_low"] < 1 / 3 < figures["false_flag_high"]
+    assert (figures["miss_low"], figures["miss_high"]) == pytest.approx(records.binomial_interval(1, 3))
     assert figures["false_flag_rate"] == pytest.approx(1 / 3) and figures["miss_rate"] == pytest.approx(1 / 3)
     with pytest.raises(ValueError):
         records.error_figures(outputs[:1], decisions[:1], {}, 12e-3, 10e-3)
     with pytest.raises(ValueError):
         records.error_figures(outputs, decisions, {1: 0.03}, 12e-3, 0.0)
+
+
+# intervals of counted rates
+
+def test_binomial_interval_known_answers():
+    # no event in 3000: the upper bound is the rule of three's 1e-3 (-ln 0.025 / 3000 = 1.23e-3)
+    lower, upper = records.binomial_interval(0, 3000)
+    assert lower == 0 and upper == pytest.approx(1.2289e-3, rel=2e-3)
+    # 5 in 1000: tables give 0.00162 to 0.01164
+    lower, upper = records.binomial_interval(5, 1000)
+    assert lower == pytest.approx(0.001624, rel=5e-3) and upper == pytest.approx(0.011638, rel=5e-3)
+    # all events: the mirror image of none
+    lower, upper = records.binomial_interval(3000, 3000)
+    assert upper == 1 and lower == pytest.approx(1 - 1.2289e-3, rel=1e-5)
+
+
+def test_binomial_interval_is_ordered_and_mirrors():
+    low_a, high_a = records.binomial_interval(98, 300)
+    low_b, high_b = records.binomial_interval(202, 300)
+    assert low_a < 98 / 300 < high_a
+    assert low_a == pytest.approx(1 - high_b) and high_a == pytest.approx(1 - low_b)
+    assert records.binomial_interval(98, 300, 0.99)[1] > high_a
+
+
+@pytest.mark.parametrize("count, trials", [(-1, 10), (11, 10), (0, 0), (2.5, 10), (1, 10.0)])
+def test_binomial_interval_fails_on_a_garbled_count(count, trials):
+    with pytest.raises(ValueError):
+        records.binomial_interval(count, trials)
+
+
+def test_binomial_tail_below_known_answer():
+    # two fair coins: P(X <= 0) = 1/4, P(X <= 1) = 3/4
+    assert records.binomial_tail_below(0, 2, 0.5) == pytest.approx(0.25)
+    assert records.binomial_tail_below(1, 2, 0.5) == pytest.approx(0.75)
+
+
