@@ -2,7 +2,7 @@
 * The outputs meet at vo through 0 V meters, so the offset cannot clip however large it is, and
 * the CMFB still sets the common mode of vo. The DC differential resistance is read at Vod = 1 mV
 * from the same operating point. Figures are referred to the squarer output: the open-circuit Vod
-* over 2.534 mV, the static Vod that integrates to S at tt (K = 52.7 V^-1, 30 mVp, 1.71 ns of
+* over 2.511 mV, the static Vod that integrates to S at tt (K = 52.2 V^-1, extracted, 30 mVp, 1.71 ns of
 * squared envelope in 32 ns). offset_reach is the offset over the coarse trim's reach on the side
 * that must cancel it, so a sample can be trimmed when it lies within +-1.
 
@@ -103,7 +103,7 @@ reset
 op
 let isc_high = (vmp#branch - vmn#branch)/2
 
-let scale = 1000*$rdiff/2.534
+let scale = 1000*$rdiff/2.511
 let zero = ($isc63 + $isc64)/2
 let offset_s = zero*scale
 let reach_low_s = ($isc_low - zero)*scale

@@ -58,8 +58,8 @@ alter @vsup[pwl] = [ 0 $vdd_full 1 $vdd_full ]
 alter @iref[pwl] = [ 0 10e-6 1 10e-6 ]
 op
 let vod_settled = v(sq_p) - v(sq_n)
-let vod_wait_err_s = ($vod_w - vod_settled)*1000/2.534
-let vod_settled_s = vod_settled*1000/2.534
+let vod_wait_err_s = ($vod_w - vod_settled)*1000/2.511
+let vod_settled_s = vod_settled*1000/2.511
 echo "vod_wait_err_s = $&vod_wait_err_s"
 echo "vod_settled_s = $&vod_settled_s"
 .endc

@@ -31,7 +31,7 @@ WINDOW_NS = 32.0
 LINEAR_S = 8.0
 # S, the typical integrated 30 mVp signal: the nominal part at tt integrating one pulse against an
 # empty window (nominal_deck). The nominal bench checks it in every sign-off run (row nominal_s).
-TYPICAL_S_V = 28.83e-3
+TYPICAL_S_V = 30.13e-3
 PULSE_AT = 12.0025e-9
 OTHER_TEMP = {-40.0: 85.0}
 OTHER_SUPPLY = {1.62: 1.98}

@@ -14,7 +14,7 @@ Xcmfb vcm vref vc vbn vdd vss jured_sq_cmfb
 * still reaches both outputs alike. The copy networks set the coarse trim's step and the
 * controller's settling waits. Larger input capacitors load the source through their bottom
 * plates: with 8 pF each input saw 0.42 pF (extracted) and the gain fell 1 dB at 5 GHz.
-XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF
+XCbnp in_p gnp sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF; each input sees 0.33 pF at 4 GHz extracted (sqgain, bound 0.5 pF)
 XCbpp in_p gpp sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XCbnn in_n gnn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
 XCbpn in_n gpn sky130_fd_pr__cap_mim_m3_1 w=45 l=45
@@ -70,7 +70,7 @@ XMsn ssn vc vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 m=10 mult=10 ad=0.29 as=0.29
 XMsnc out_n vbnc ssn vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 m=10 mult=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * common-mode sense and differential load
-XR1 out_p vcm vss sky130_fd_pr__res_high_po_0p35 l=14.5 $ 14 kohm, K near 58 and a 2.3 ns output pole
+XR1 out_p vcm vss sky130_fd_pr__res_high_po_0p35 l=14.5 $ 14 kohm: K 52 V^-1 and tau 3.0 ns at tt extracted (sqgain), against 1.5 ns for an 8 ns window; gain within 0.7 dB of 4 GHz at 3 and 5 GHz
 XR2 vcm out_n vss sky130_fd_pr__res_high_po_0p35 l=14.5
 .ends jured_sq_core
 

@@ -1,4 +1,5 @@
 import math
+import re
 
 import pytest
 
@@ -99,7 +100,10 @@ def test_squarer_netlist_holds_every_device_of_the_estimate():
 def test_unmatched_halves_fail(tmp_path):
     text = offset.SQUARER.read_text()
     original = next(line for line in text.splitlines() if line.startswith("XMn2 "))
+    units = int(re.search(r" m=(\d+) ", original).group(1))
+    halved = original.replace(f"m={units} mult={units}", f"m={units // 2} mult={units // 2}")
+    assert halved != original
     changed = tmp_path / "sq.spice"
-    changed.write_text(text.replace(original, original.replace("m=18 mult=18", "m=9 mult=9")))
+    changed.write_text(text.replace(original, halved))
     with pytest.raises(ValueError, match="XMn1 and XMn2"):
         offset.read_squarer(changed)

@@ -186,7 +186,7 @@ def test_read_wave(tmp_path):
 
 def test_startup_constants_of_the_deck():
     release, scale = records.startup_constants(records.STARTUP_DECK.read_text())
-    assert release == pytest.approx(1e-6) and scale == pytest.approx(2.534e-3)
+    assert release == pytest.approx(1e-6) and scale == pytest.approx(2.511e-3)
     with pytest.raises(ValueError):
         records.startup_constants("* no supply\n")
 
