@@ -171,6 +171,11 @@ trim_attempts: model
 offset_trim_records: all
 	$(PYTHON) sweeps/offset_trim_records.py
 
+# offset_trim's fourth attempt: the trim bench alone on the quieter squarer (make offset_trim_record4)
+.PHONY: offset_trim_record4
+offset_trim_record4: all
+	$(PYTHON) sweeps/offset_trim_records.py --bench-only offset_trim_quieter_squarer.txt
+
 # the trim samples' final codes read at the other temperature and supply (drift), outside CI
 .PHONY: trim_drift
 trim_drift: all

@@ -63,6 +63,8 @@ def main(argv=None):
     parser.add_argument("--out", type=Path, default=ROOT / "build/records/offset_trim")
     parser.add_argument("--records", type=Path, default=ROOT / "doc/attempts")
     parser.add_argument("--workers", type=int, default=4)
+    parser.add_argument("--bench-only", metavar="NAME",
+                        help="write only the trim bench's own record, under this name, and skip the model's attempts")
     args = parser.parse_args(argv)
     made_on = commit()
     run = args.out / "run"
@@ -73,9 +75,11 @@ def main(argv=None):
     done = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     trim_run = run / "spec" / "trim"
     results = {temp: bench_residuals(trim_run, temp) for temp in TEMPS}
-    (args.records / "offset_trim_votes63.txt").write_text(record(
+    (args.records / (args.bench_only or "offset_trim_votes63.txt")).write_text(record(
         "63 votes a decision, the product's search (the trim bench's own output)", " ".join(command), made_on,
         results, 63, 1.0, extra=done.stdout))
+    if args.bench_only:
+        return 0
 
     for name, title, votes, scale in (("offset_trim_votes255.txt", "255 votes a decision", 255, 1.0),
                                       ("offset_trim_noise_halved.txt", "window noise halved in the model", 63, 0.5)):
