@@ -39,3 +39,11 @@ def test_record_lists_each_sample_and_both_summaries():
     assert "votes 255, noise x1, -40 C, 3 samples: mean 10.0%, sigma 20.0%, mean-3sigma -50.0%, mean+3sigma 70.0% (model)" in lines
     with pytest.raises(ValueError):
         offset_trim_records.record("t", "c", "x", {"-40": [1.0, 2.0], "85": [1.0]}, 63, 1.0)
+
+
+def test_record_names_the_make_target_that_made_it():
+    default = offset_trim_records.record("t", "c", "x", {"-40": [1.0, 2.0], "85": [1.0, 3.0]}, 63, 1.0)
+    fourth = offset_trim_records.record("t", "c", "x", {"-40": [1.0, 2.0], "85": [1.0, 3.0]}, 63, 1.0,
+                                        target="offset_trim_record4")
+    assert "(make offset_trim_records)." in default.splitlines()[1]
+    assert "(make offset_trim_record4)." in fourth.splitlines()[1]

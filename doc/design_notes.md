@@ -50,6 +50,30 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   (-613 mV). Three replica units per pair, the tail on vbn from pref and the compensation
   capacitor to vss (2 kohm zero resistor) made start-up pass at every corner.
 
+- **A quieter squarer.** The window noise was 1.49 S at tt over 32 ns (noise bench, below), about
+  70% of it in the NMOS pair and its copy load at 4.4 uA/um. The NMOS pair now has 74
+  units a half at L = 0.15 um instead of 18 (1.3 uA/um, gm/ID 18.7, intrinsic fT 6.3 GHz, 5.3 GHz
+  at ss), its copy load 148 units, the NMOS cascodes 44 units at the replica cascode's density,
+  and the bias replica XMrn 41 units at the pair's density. R1 and R2 fell from 20 to 14 kohm:
+  K is 52.2 V^-1 at tt and the output time constant 3.0 ns instead of 4.1 (extracted). The PMOS side now carries 38 uA more than the NMOS side at each output instead of
+  72 uA, so the correction slices fell from 16 to 10 units. The window noise fell to 0.90 S at tt
+  (attempt 4 of the noise, below), the offset sigma before trim from 93 S to 51 S, and each input
+  sees 0.33 pF at 4 GHz. Runs: `signoff sim signoff/jured.toml BENCH --corner C` on the branch
+  that landed as bdf711d, extracted squarer.
+
+  The first cut also gave the input gate networks 5 kohm and 8 pF (twice the capacitance, half
+  the resistance) to push their corner down: each input then saw 0.42 pF (extracted) through the
+  larger capacitors' bottom plates, and the gain fell 1 dB at 5 GHz. They are back at 10 kohm and
+  4 pF, where the gain stays within 0.59 dB at 3 GHz and 0.69 dB at 5 GHz of its 4 GHz value at
+  tt (rows sq_flat_3g and sq_flat_5g, limit 1 dB, and sq_input_cap, 0.5 pF).
+
+  The common mode at 2 us after the ramp (row startup, +-40 mV) now reads -30.2 mV at tt, +21.2
+  at ff, -23.4 at fs, +4.3 at ss and -0.3 at sf, against 0.9 to 4.5 mV before. It overshoots to
+  1.63 V at the end of the ramp and comes back between 1.8 and 2.2 us, while the CMFB's output
+  vc rises from 0.66 V at 1 us to its settled 0.83 V only at 2 us (tt, a 10 us copy of the
+  start-up deck). Ten slice units sink less than sixteen at a given vc, which is the likely cause;
+  it was not tested. The row holds at every corner, with 10 mV left at tt.
+
 ## Trim DAC
 
 - **Unit current 15% low.** The ten-device series stack from vbd gives 84.6 nA, not 100 nA.
@@ -107,6 +131,25 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   (S 28.667 against 28.665 mV, both margins within 1 uV) in 4.5 minutes. The power bench read
   frames 8 and 9 of the wait in a 620 ns transient (25 minutes, the controller as transistors);
   frames 3 and 4 give 1.6352 mW as before in 11 minutes.
+
+- **The detect bench decided its first coarse bit on a transient.** The bench's controller
+  waited 4 frames and then voted on the coarse MSB, on the assumption that the operating point
+  was the settled state. It is not: the controller's outputs take their reset values (coarse 64,
+  fine 8) only at the first clock edge, so the operating point holds both codes at zero and the
+  gate networks then settle toward code 64 with 135 ns and a slow tail. At frame 4 the squarer's
+  Vod was still 0.21 V low, so the MSB was kept whatever the part's offset. With the quieter
+  squarer two of the three tt mismatch seeds need a coarse code below 64: both ended at coarse
+  64 with the fine code on its rail at 0, and detect_mismatch failed (sample 1 read 642 mV in an
+  empty window). The earlier seeds needed 64 or more, and the forced-offset case is placed at
+  code 64, so they had passed. The bench's controller now waits 20 frames (1.1 us, leaving under
+  2 mV of Vod, inside the fine code's 8 codes below its park), and all three seeds end where
+  they should (coarse 61, 74 and 63) with pulse margins of 14.9 to 21.2 mV and empty margins of
+  9.5 to 15.5 mV (`signoff sim signoff/jured.toml detect --corner tt`, bdf711d). Each detect
+  run is 16 frames longer. The product waits 1400 frames after reset and is not affected. The
+  model's decks keep a 4-frame wait: their trim model has the same 135 ns lag, and the pytest
+  case that searches a part needing coarse 60 on the Icarus 4-frame build
+  (test_sequence_deck_retrims_after_recal) ends on it, so the first decision there is not
+  misled; why the two decks differ at their start was not traced.
 
 ## CI time
 
