@@ -69,6 +69,14 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the sqoff bench's starting guess, benches/sqoff_nodeset.spice, from sample 1 at ss (signoff sim
+# takes two samples or more); remade when
+# the circuit changes (a stale guess costs time and moves no figure)
+.PHONY: sqoff_nodeset
+sqoff_nodeset: all
+	signoff sim signoff/jured.toml sqoff --corner ss --samples 2 --out $(BUILD)/sqoff_nodeset
+	$(PYTHON) benches/sqoff_nodeset.py $(BUILD)/sqoff_nodeset/spec/sqoff/ss_sample_1
+
 # every configuration in signoff/, whole and one after another, since each takes every core;
 # the pending list is printed whatever the verdict
 signoff: all

@@ -73,19 +73,25 @@ let vod = v(out_p)-v(out_n)
 meas tran vod_on avg vod from=40n to=60n
 set vod_4g = $&vod_on
 
-* the band edges, for the gain's flatness over the pulse's 3 to 5 GHz
-alterparam freq=3g
-reset
-tran 5p 60n 0 5p
-let vod = v(out_p)-v(out_n)
-meas tran vod_3g avg vod from=40n to=60n
-set vod_3g = $&vod_3g
-alterparam freq=5g
-reset
-tran 5p 60n 0 5p
-let vod = v(out_p)-v(out_n)
-meas tran vod_5g avg vod from=40n to=60n
-set vod_5g = $&vod_5g
+* the band edges, for the gain's flatness over the pulse's 3 to 5 GHz; the drawn squarer's own
+* sign-off (signoff/jured_sq.toml) reads the gain only and sets sqgain_gain_only, since
+* signoff/jured.toml runs this whole deck on the same extracted netlist
+if $?sqgain_gain_only
+  echo "band edges not run: sqgain_gain_only is set"
+else
+  alterparam freq=3g
+  reset
+  tran 5p 60n 0 5p
+  let vod = v(out_p)-v(out_n)
+  meas tran vod_3g avg vod from=40n to=60n
+  set vod_3g = $&vod_3g
+  alterparam freq=5g
+  reset
+  tran 5p 60n 0 5p
+  let vod = v(out_p)-v(out_n)
+  meas tran vod_5g avg vod from=40n to=60n
+  set vod_5g = $&vod_5g
+end
 let vod_on = $vod_4g
 
 let a = $tone
@@ -94,8 +100,6 @@ let vcm_off = $vcm_off
 let dvod = vod_on - vod_off
 let k_per_v = dvod/(a*a)
 let gain_db = 20*log10(dvod/a)
-let flat_3g_db = 20*log10(($vod_3g - vod_off)/dvod)
-let flat_5g_db = 20*log10(($vod_5g - vod_off)/dvod)
 let vod_off_mv = 1000*vod_off
 let vcm_mv = 1000*vcm_off
 let s_mv = 1000*k_per_v*0.03*0.03*1.71/32
@@ -105,8 +109,13 @@ echo "k_per_v = $&k_per_v"
 echo "vod_off_mv = $&vod_off_mv"
 echo "offset_s = $&offset_s"
 echo "vcm_mv = $&vcm_mv"
-echo "flat_3g_db = $&flat_3g_db"
-echo "flat_5g_db = $&flat_5g_db"
+if $?sqgain_gain_only
+else
+  let flat_3g_db = 20*log10(($vod_3g - vod_off)/dvod)
+  let flat_5g_db = 20*log10(($vod_5g - vod_off)/dvod)
+  echo "flat_3g_db = $&flat_3g_db"
+  echo "flat_5g_db = $&flat_5g_db"
+end
 echo "cin_pf = $cin_pf"
 echo "tau_ns = $tau_ns"
 echo "rdiff_kohm = $rdiff_k"

@@ -64,9 +64,11 @@ Xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 0 vdd_l out_p out_n vbd vdd_l 0 j
 vmp out_p vo dc 0
 vmn out_n vo dc 0
 
-* Newton from the kit's starting guesses fails at every operating point of this circuit, so go
-* to gmin stepping at once.
-.option noopiter
+* Newton from the kit's starting guesses fails at every operating point of this circuit and
+* fell back to gmin stepping, 0.5 to 0.7 s a point. The include holds the node voltages of one
+* solved sample as .nodeset lines (make sqoff_nodeset), from which Newton converges at every
+* corner; ngspice lets the nodes go before it converges, so no figure depends on them.
+.include sqoff_nodeset.spice
 
 .control
 set num_threads=1

@@ -593,6 +593,8 @@ node plus its 2 fF wire. It comes to 0.9 to 1.9 mV, about 0.05 S, under 0.2% of 
 Every figure is a .noise estimate from 1 kHz on the extracted squarer, in units of each corner's
 own S (`signoff sim signoff/jured.toml noise --corner C`).
 
+Before the quieter squarer (commit 2f83afb):
+
 | corner | S (mV) | sigma_n 8 ns | 16 ns | 32 ns | amplitude for 1e-3 |
 |---|---|---|---|---|---|
 | tt | 28.70 | 0.426 S | 0.800 S | 1.490 S | 91.0 mVp |
@@ -601,9 +603,41 @@ own S (`signoff sim signoff/jured.toml noise --corner C`).
 | sf | 29.89 | 0.421 S | 0.791 S | 1.474 S | 90.5 mVp |
 | fs | 27.38 | 0.431 S | 0.810 S | 1.507 S | 91.6 mVp |
 
-At every corner the largest device is the merged NMOS copy load on gln (xsq.x20, 34 to 38% of the
-32 ns variance), then the two NMOS pair halves on xcore_gnn and xcore_gnp (xsq.x28 and xsq.x71,
-17 to 19% each). The whole chain reads 1.49 S at tt against the 1.33 S of the earlier deck
+There the largest device was the merged NMOS copy load on gln (34 to 38% of the 32 ns variance
+at every corner), then the two NMOS pair halves (17 to 19% each).
+
+With the quieter squarer (bdf711d, the same command):
+
+| corner | S (mV) | sigma_n 8 ns | 16 ns | 32 ns | amplitude for 1e-3 |
+|---|---|---|---|---|---|
+| tt | 30.01 | 0.270 S | 0.493 S | 0.902 S | 70.8 mVp |
+| ss | 33.20 | 0.213 S | 0.393 S | 0.725 S | 63.5 mVp |
+| ff | 24.91 | 0.348 S | 0.626 S | 1.138 S | 79.6 mVp |
+| sf | 31.35 | 0.268 S | 0.488 S | 0.894 S | 70.5 mVp |
+| fs | 28.69 | 0.272 S | 0.496 S | 0.907 S | 71.0 mVp |
+
+At tt the NMOS copy load (xsq.x9) still holds 26.7% of the 32 ns variance and each NMOS pair
+half 13.5%; the two 20 kohm resistors of the copy's gate network (vgn to gln) hold 7.1% each,
+the input networks' NMOS resistors 3.8% each, the PMOS copy load 3.2% and its resistors 3.0%
+each, the coarse stage's largest NMOS unit 2.0%, and the comparator 0.3%.
+
+The target of row noise_sigma is 0.6 S at 32 ns, tt:
+
+| attempt | what changed | sigma_n 32 ns, tt |
+|---|---|---|
+| 1 to 3 | the budget-deck attempts above (product 1.33 S there, attempt 3 at 0.666 S on a private copy, not drawn) | 1.490 S whole chain for the product |
+| 4 | NMOS pair 74 units a half at 1.3 uA/um, copy 148, R1 and R2 14 kohm, slices 10 units, drawn again (bdf711d) | 0.902 S |
+
+What is left is split between the 1/f noise of the NMOS pair and its copy (54%) and the gate
+networks' resistors (about 27%). More gate area at this current lowers the pair's fT (5.3 GHz
+at ss) and raises the input capacitance; the copy load could be a longer device, but then its
+current no longer follows the pair's over process and temperature, and the slices and the
+coarse trim would absorb the difference. The copy networks' resistor noise reaches the window
+as about kT/C of their 8 pF, so halving it needs twice the capacitance at the same time
+constant, half the resistance and twice the coarse stage's unit current. Neither was tried, and
+the row stays listed with 0.902 S.
+
+Before the quieter squarer the whole chain read 1.49 S at tt against the 1.33 S of the earlier deck
 (schematic squarer, DAC and integrator in reset). The two decks differ in the squarer's netlist,
 the coarse stage, the integrator's state and the comparator, and we have not split the 12%
 between them. A corner takes about 20 s of CPU, most of it the .noise run with every device's
@@ -643,6 +677,12 @@ on the trim samples of one `signoff sim signoff/jured.toml trim --corner ss` run
 | 5, 255 votes | the same samples, 255 votes a decision (model only) | 28.5 +- 162% (191%) | 8.7 +- 138% (147%) |
 | 5, noise halved | the same samples, noise halved (model only) | 5.7 +- 98% (104%) | 4.2 +- 104% (108%) |
 | floor 5 | the same samples, no noise (`sweeps/trim_attempts.py ... --noise-scale 0`, commit 2d27774) | 1.6 +- 27% (29.0%) | -1.2 +- 17% (17.9%) |
+| 6 | the quieter squarer (window noise 0.90 S instead of 1.49 S at tt), new mismatch draws, `make offset_trim_record4` | -1.8 +- 113% (114.2%) | -5.8 +- 93% (98.5%) |
+
+Attempt 6 is the trim bench's own output on the quieter squarer, kept as a fourth record,
+doc/attempts/offset_trim_quieter_squarer.txt. The figure fell by about the ratio of the window
+noise, as attempt 5 with the noise halved in the model foretold, and is the best of the product
+so far; it is still more than four times the limit.
 
 The three records that the lock names for this row (doc/attempts) are the lines marked 5: the
 trim bench's own output at the product's 63 votes, and the model's search on the same samples
