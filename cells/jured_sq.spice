@@ -81,9 +81,9 @@ XMe1 ed vcm et vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=1
 XMe2 vc vref et vss sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XMe3 ed ed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58 $ 3 um^2, the mirror's offset counts in full
 XMe4 vc ed vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.6 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMet et vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=2 mult=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 8.9 uA
+XMet et vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 m=4 mult=4 ad=1.16 as=1.16 pd=8.58 ps=8.58 $ 18 uA: vc slews 4.4 V/us into Cc, so the loop rings out of its start-up by 1.8 us
 
 * compensation
-XRz vc vz vss sky130_fd_pr__res_high_po_0p35 l=1 $ 2 kohm, zero near 20 MHz, below the 50 to 60 MHz crossover
+XRz vc vz vss sky130_fd_pr__res_high_po_0p35 l=1 $ 2 kohm, zero near 20 MHz, near the 14 to 22 MHz crossover (cmfb bench, extracted)
 XCc vz vss sky130_fd_pr__cap_mim_m3_1 w=45 l=45 $ 4 pF, dominant pole at the slice gates
 .ends jured_sq_cmfb

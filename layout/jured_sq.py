@@ -306,7 +306,7 @@ def main():
                 for units in build_rows(grid_s, slices, ([dummy("vss", 2.0)], [dummy("vss", 2.0)]))]
 
     # CMFB input pair ABBA, its tail beside it, and its PMOS load ABBA
-    tail = ["vss", ("vbn", 1.0), "et", ("vbn", 1.0), "vss"]
+    tail = ["vss", ("vbn", 1.0), "et", ("vbn", 1.0), "vss", ("vbn", 1.0), "et", ("vbn", 1.0), "vss"]
     pair = ["ed", ("vcm", 1.0), "et", ("vref", 1.0), "vc", ("vref", 1.0), "et", ("vcm", 1.0), "ed"]
     cmfb_n = ("n", 4.0, [dummy("vss", 1.0), tail, dummy("vss", 1.0), pair, dummy("vss", 1.0)], {"ed", "vc"})
     load = ["ed", ("ed", 0.6), "vdd", ("ed", 0.6), "vc", ("ed", 0.6), "vdd", ("ed", 0.6), "ed"]

@@ -67,12 +67,19 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   4 pF, where the gain stays within 0.59 dB at 3 GHz and 0.69 dB at 5 GHz of its 4 GHz value at
   tt (rows sq_flat_3g and sq_flat_5g, limit 1 dB, and sq_input_cap, 0.5 pF).
 
-  The common mode at 2 us after the ramp (row startup, +-40 mV) now reads -30.2 mV at tt, +21.2
-  at ff, -23.4 at fs, +4.3 at ss and -0.3 at sf, against 0.9 to 4.5 mV before. It overshoots to
-  1.63 V at the end of the ramp and comes back between 1.8 and 2.2 us, while the CMFB's output
-  vc rises from 0.66 V at 1 us to its settled 0.83 V only at 2 us (tt, a 10 us copy of the
-  start-up deck). Ten slice units sink less than sixteen at a given vc, which is the likely cause;
-  it was not tested. The row holds at every corner, with 10 mV left at tt.
+  With these sizes the common mode at 2 us after the ramp (row startup, +-40 mV) read -30.2 mV
+  at tt, +21.2 at ff and -23.4 at fs (0.9 to 4.5 mV before), and it moved to -53 mV or +1.2 mV
+  when the trapezoidal integration was damped (xmu 0.45 or 0.4), a sign that the reading sat on
+  a moving edge. The common mode rang from rail to rail after the ramp (1.63 V at 1.0 us, 0.35 V
+  at 1.2 us, 1.56 V at 1.5 us) and came within 5 mV only at 2.1 us, with the CMFB's output vc
+  swinging between 0.48 and 0.90 V: the error amplifier's 8.9 uA tail slewed vc at 2.2 V/us into
+  its 4 pF, too slowly for the outputs, which now swing faster. On a copy of the extracted
+  netlist, a twice larger tail, sixteen slice units or half the compensation capacitance each
+  brought the common mode within 5 mV by 1.77 to 1.83 us. The tail is now four units instead of
+  two (18 uA, +16 uW): start-up reads 2.1, 5.1, -1.4, 1.9 and 2.8 mV at tt, ss, ff, sf and fs,
+  and the loop's phase margin rose from 65 to 86 degrees at tt (77 to 94 over the corners,
+  crossover 8.8 to 15.8 MHz at tt), since the error amplifier's output pole moved up with its
+  current (`signoff sim signoff/jured.toml startup|cmfb --corner C`, extracted).
 
 ## Trim DAC
 
