@@ -84,7 +84,8 @@ def main():
     vdd = float(os.environ["SIGNOFF_VDD"])
 
     # block benches at this corner
-    sqgain = trim.readings(trim.run(folder, "sqgain", block_deck("sqgain", header, netlist)))
+    # K and tau come from the 4 GHz tone; the band-edge tones are the sqgain bench's own rows
+    sqgain = trim.readings(trim.run(folder, "sqgain", trim.gain_only(block_deck("sqgain", header, netlist))))
     integ_text = block_deck("integ", header, netlist)
     integ = trim.readings(trim.run(folder, "integ", integ_text))
     params = parameters(sqgain, integ, *integ_pulse(integ_text))

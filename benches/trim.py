@@ -343,6 +343,17 @@ def run(folder, name, text):
     return log
 
 
+def gain_only(deck_text):
+    """The sqgain deck with sqgain_gain_only set in its .control block, so that it skips the band-edge
+    tones that only the flatness rows read. The deck must hold exactly one .control line."""
+    lines = deck_text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} .control lines, expected one")
+    lines.insert(found[0] + 1, "set sqgain_gain_only")
+    return "\n".join(lines)
+
+
 def readings(log):
     """Every "name = number" line of a log. A name printed twice reads as None, so that using it
     fails, and so does a number that is not finite."""

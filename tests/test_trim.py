@@ -260,3 +260,12 @@ def test_nodeset_fails_on_a_garbled_or_short_operating_point(log):
 def test_driven_nodes_are_the_grounded_sources():
     text = "vsup vdd 0 1.8\nvmp out_p mp 0\nBc0 c0 0 V = 1\nrsp srcp in_p 50\nvref vrs 0 0.9\n"
     assert trim.driven_nodes(text) == {"vdd", "c0", "vrs"}
+
+
+def test_gain_only_sets_the_flag_inside_the_control_block():
+    deck = "* t\nv1 a 0 1\n.control\nop\n.endc\n.end"
+    assert trim.gain_only(deck).split("\n")[3:5] == ["set sqgain_gain_only", "op"]
+    with pytest.raises(ValueError):
+        trim.gain_only("* no control\n.end")
+    with pytest.raises(ValueError):
+        trim.gain_only(deck + "\n.control\n.endc")
