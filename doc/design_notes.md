@@ -684,12 +684,13 @@ on the trim samples of one `signoff sim signoff/jured.toml trim --corner ss` run
 | 5, 255 votes | the same samples, 255 votes a decision (model only) | 28.5 +- 162% (191%) | 8.7 +- 138% (147%) |
 | 5, noise halved | the same samples, noise halved (model only) | 5.7 +- 98% (104%) | 4.2 +- 104% (108%) |
 | floor 5 | the same samples, no noise (`sweeps/trim_attempts.py ... --noise-scale 0`, commit 2d27774) | 1.6 +- 27% (29.0%) | -1.2 +- 17% (17.9%) |
-| 6 | the quieter squarer (window noise 0.90 S instead of 1.49 S at tt), new mismatch draws, `make offset_trim_record4` | -1.8 +- 113% (114.2%) | -5.8 +- 93% (98.5%) |
+| 6 | the quieter squarer (window noise 0.90 S instead of 1.49 S at tt), new mismatch draws, `make offset_trim_record4` on beb7492 | -1.6 +- 104% (105.7%) | -2.0 +- 105% (107.4%) |
 
 Attempt 6 is the trim bench's own output on the quieter squarer, kept as a fourth record,
-doc/attempts/offset_trim_quieter_squarer.txt. The figure fell by about the ratio of the window
-noise, as attempt 5 with the noise halved in the model foretold, and is the best of the product
-so far; it is still more than four times the limit.
+doc/attempts/offset_trim_quieter_squarer.txt. The window noise at ss fell from 1.133 S to
+0.725 S (noise bench), and the figure fell by a little more than that ratio, on new mismatch
+draws; attempt 5 with the noise halved in the model read 104% and 108%. It is the best of the
+product so far and still more than four times the limit.
 
 The three records that the lock names for this row (doc/attempts) are the lines marked 5: the
 trim bench's own output at the product's 63 votes, and the model's search on the same samples
