@@ -283,6 +283,35 @@ two ngspice starts, 46 operating points (four of them slow, with the outputs fre
 code), the tone, the integrator windows, the noise run and the 5.7 s model search. The row stays
 listed as ci_time.
 
+### Third attempt
+
+The quieter squarer added runs: the detect bench's 16 frames of start (above, System benches),
+the noise bench at five corners (about 20 s of CPU each), and two band-edge tones in every sqgain
+run (30 s at tt instead of 14 s). Each change below was checked on one bench at one corner
+against the run before it.
+
+- **A starting guess for sqoff.** Each sqoff sample stepped gmin at each of its five operating
+  points. The deck now includes benches/sqoff_nodeset.spice, the node voltages of one solved
+  sample at ss rounded to 10 mV (`make sqoff_nodeset`, benches/sqoff_nodeset.py), and no longer
+  skips Newton. In a first test with every node, a sample alone took 1.1 to 1.7 s instead of
+  2.2 to 2.7 s at tt, ff and ss, with the same figures to the printed digit; with the nodes
+  below, the 90 ss samples took 167 s of CPU instead of 301 s,
+  with sq_offset_sigma 54.54998 against 54.55003 S and both reach rows equal to 1e-7. About a
+  quarter of the operating points still step gmin. Nodes below a device of the extracted
+  squarer are left out: signoff renames xsq.x118.x0.rb to
+  xsq.x118_x0_rb, which does not exist, and ngspice ignores such a .nodeset with a warning.
+- **The gain alone where only the gain is read.** signoff/jured_sq.toml and the model bench run
+  the sqgain deck for K, tau and the gain only; they set sqgain_gain_only, and the deck skips
+  the band-edge tones (14 s at tt instead of 29 s). signoff/jured.toml still runs them.
+- **make detect once.** .ci/run ran `make detect` before `make check`, and the detect bench in
+  signoff then ran the same transient at tt again. The main job is now timed on its own (README).
+- **Tried and left out.** In the start-up transient at tt (84 s, most of it while the fine DAC's
+  reference starts between 2.6 and 3.6 us), gmin 1e-9 took 6 s, gmin 1e-10 53 s and abstol 1e-10
+  63 s, all within 0.5 mV and 0.0003 S of the row's figures. A conductance of 1 nS at every
+  junction could carry the tens of nA on which the coarse stage's start-up sense decides, and so
+  hide a start-up fault in the one bench meant to find it; the bench keeps the kit's gmin.
+  Damped trapezoidal integration (xmu 0.45, 0.4) was slower.
+
 ## Behavioural model
 
 The Verilog-A model (model/, compiled by OpenVAF) takes its squarer and integrator parameters from
