@@ -14,6 +14,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "budget"))
 import behavioural  # noqa: E402
 import noise  # noqa: E402
+from simulate import gain_only  # noqa: E402,F401
 import stimulus  # noqa: E402
 
 COARSE_BITS = 7
@@ -341,17 +342,6 @@ def run(folder, name, text):
     if done.returncode != 0 or bad:
         raise RuntimeError(f"the {name} run failed (exit {done.returncode}): {'; '.join(bad[:3]) or 'no message'}")
     return log
-
-
-def gain_only(deck_text):
-    """The sqgain deck with sqgain_gain_only set in its .control block, so that it skips the band-edge
-    tones that only the flatness rows read. The deck must hold exactly one .control line."""
-    lines = deck_text.split("\n")
-    found = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
-    if len(found) != 1:
-        raise ValueError(f"the deck holds {len(found)} .control lines, expected one")
-    lines.insert(found[0] + 1, "set sqgain_gain_only")
-    return "\n".join(lines)
 
 
 def readings(log):

@@ -205,7 +205,8 @@ def squarer_noise(workdir, corner=("tt", "tt", 1.8, 27)):
 def squarer_gain(workdir, corner):
     """K (V^-1), the differential output resistance (ohm) and the output time constant (s) from
     a run of the sqgain deck."""
-    deck = simulate.bench_deck(ROOT / "benches/sqgain.sp", corner, CONFIG, ROOT)
+    # K, rdiff and tau come from the 4 GHz tone; the band-edge tones are the sqgain bench's own rows
+    deck = simulate.gain_only(simulate.bench_deck(ROOT / "benches/sqgain.sp", corner, CONFIG, ROOT))
     log = simulate.run_ngspice(workdir, "sqgain", deck)
     figures = simulate.printed(log, {"k_per_v", "rdiff_kohm", "tau_ns"})
     if min(figures.values()) <= 0:

@@ -58,3 +58,14 @@ def bench_deck(bench, corner, config, root):
         lines.append(f".options {options}")
     lines += [f".temp {temp:g}", f".param vdd={vdd:g}", body]
     return "\n".join(lines)
+
+
+def gain_only(deck_text):
+    """The sqgain deck with sqgain_gain_only set in its .control block, so that it skips the band-edge
+    tones that only the flatness rows read. The deck must hold exactly one .control line."""
+    lines = deck_text.split("\n")
+    found = [index for index, line in enumerate(lines) if line.strip().lower() == ".control"]
+    if len(found) != 1:
+        raise ValueError(f"the deck holds {len(found)} .control lines, expected one")
+    lines.insert(found[0] + 1, "set sqgain_gain_only")
+    return "\n".join(lines)

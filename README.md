@@ -144,19 +144,22 @@ The main job, one whole-circuit detect transient at the typical corner, search i
 
     make detect
 
-The tests: Python packages, the main job on the fresh clone, build, pytest, the error budget,
-`signoff run` on every configuration in `signoff/`, the pending list, and the run time of every
-bench with the CPU time of the whole:
+The tests: Python packages, build, pytest, the error budget, `signoff run` on every
+configuration in `signoff/` (its detect bench runs the main job's transient at tt among its
+runs), the pending list, and the run time of every bench with the CPU time of the whole:
 
     bash .ci/run
 
-Besides ngspice, Icarus and Yosys, the build and the benches use OpenVAF (the model), OpenROAD
-with OpenROAD-flow-scripts under `FLOW_HOME` and KLayout (the flow), and Magic and netgen (the
-drawn squarer). Outside CI, `make trim_drift` reads every trim sample at the other temperature
-and supply as well, `make records` then runs the model's long records (detection rates, retrim
-over temperature with recal, start-up after a supply ramp), `make trim_attempts` reruns the
-model's trim search with more votes, less noise or none on a finished trim run,
-`make offset_trim_records` remakes the three records of offset_trim in `doc/attempts`,
+Besides ngspice, Icarus and Yosys, the build and the benches use OpenVAF and Verilator (the
+model and the controller that its search runs), OpenROAD with OpenROAD-flow-scripts under
+`FLOW_HOME` and KLayout (the flow), and Magic and netgen (the drawn squarer). Outside CI,
+`make rates` counts the model's error rates at tt into `doc/records/detection_rates.txt`,
+`make trim_drift` reads every trim sample at the other temperature and supply as well,
+`make records` then runs the model's long records (detection rates, retrim over temperature with
+recal, start-up after a supply ramp), `make trim_attempts` reruns the model's trim search with
+more votes, less noise or none on a finished trim run, `make offset_trim_records` remakes the
+three records of offset_trim in `doc/attempts` and `make offset_trim_record4` the fourth,
+`make sqoff_nodeset` remakes the sqoff bench's starting guess after a change of the circuit,
 `make logic` and `make flow` run those benches alone, and `make plots` draws the datasheet's
 plots from a whole sign-off run.
 
