@@ -23,9 +23,12 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - blocker
      - NMOS and PMOS gates of each side linked by a MIM, so the baseband noise is common at both
        outputs and the CMFB removes it. The loads copy the pairs on the same gate biases, so
-       bias noise is common too. The budget still finds 1.33 S (1/f of pairs and loads): open.
-     - ``budget/budget.py`` (.noise of bias, squarer and loaded integrator, weighted by
-       abs(T sinc(fT))^2); hand case in ``tests/test_noise.py``
+       bias noise is common too. The quieter squarer (NMOS pair at 1.3 uA/um, four times the gate
+       area) brought the whole chain from 1.49 S to 0.90 S at tt, mostly 1/f of the NMOS pair and
+       its copy: open (rows noise_sigma, noise_budget).
+     - Noise bench (``benches/noise_bench.py``: .noise of the whole chain on the extracted
+       squarer at five corners, weighted by each window); ``budget/budget.py`` on the same deck;
+       hand case in ``tests/test_noise.py``
    * - R2
      - A CMFB that drives the pairs' gates through RB and CB has a pole near 4 MHz inside the loop
        and about 1 to 5 degrees of phase margin.
@@ -95,16 +98,18 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - With sigma of the offset before trim at 16 to 30 S and a +-9 S DAC range, most parts end
        the search at a rail.
      - blocker
-     - Confirmed: sigma = 93 to 101 S by transistor Monte Carlo (extracted), 99 S by the budget.
-       A seven-bit coarse stage ahead of the DAC reaches about -550 to +460 S.
+     - Confirmed: sigma = 93 to 101 S by transistor Monte Carlo (extracted), 99 S by the budget;
+       44 to 54 S with the quieter squarer (CI run of dd0d786). A seven-bit coarse stage ahead of
+       the DAC reaches -429 to -550 S and +352 to +453 S at tt.
      - ``sqoff`` bench, rows sq_offset_sigma and sq_offset_reach; ``trim`` bench
    * - C2
      - The gate links cannot share noise slower than their own RC, and channel noise of the four
        squaring devices is missing from the budget.
      - major
-     - The budget's .noise run includes every device, so channel noise is carried, and it
-       prints sigma_n and the false-flag rate: 1.33 S and 39%, a listed miss.
-     - ``budget/budget.py``
+     - The budget's .noise run and the noise bench include every device of the whole chain, so
+       channel noise is carried: sigma_n 0.90 S at tt over 32 ns, false flags 34% by estimate and
+       28.3% counted in the model, a listed miss.
+     - ``budget/budget.py``, noise bench, ``make rates``
    * - C3
      - A part trimmed at one temperature drifts after warming, and nothing asks for a new search.
      - major
@@ -186,8 +191,11 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - major
      - S is measured for each window and lead, noise and margins are quoted against it, and the
        8 ns window is offered only with tau at most 1.5 ns.
-     - No run covers it yet. A transient bench at tt will print S for 8, 16 and 32 ns windows at
-       leads of 1, 2 and 4 ns, and the squarer bench will print tau.
+     - The first half is run: the sqgain bench prints tau at every corner (row sq_tau_8ns,
+       stretch, at most 1.5 ns), 3.03 ns at tt and 2.68 to 3.27 ns over the corners in the CI run
+       of commit dd0d786 (extracted squarer), so the 8 ns window cannot be offered yet. No run
+       covers the second half: a transient bench at tt will print S for 8, 16 and 32 ns windows at
+       leads of 1, 2 and 4 ns.
    * - D2
      - The 32 ns search nulls the comparator's offset together with the squarer's, so a shorter
        window keeps V_cmp (1 - T/32 ns), sigma about 0.09 S at 8 ns.
@@ -226,10 +234,11 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - At most 60 core-minutes for the whole of CI and no run over 10 minutes, with every row's
        corners and samples kept. Each run is made cheaper instead (see the design notes,
        "CI time").
-     - The clean-clone ``bash .ci/run`` of commit 867efbf timed with ``/usr/bin/time -v``:
-       29.2 minutes, 152 core-minutes, longest run 7.0 minutes, so the 60 core-minutes are missed
-       and listed (ci_time); the CI log prints each bench's summed run time and the CPU time of
-       the whole (datasheet, "How it was run").
+     - The clean-clone ``bash .ci/run`` of commit dd0d786 timed with ``/usr/bin/time -v`` on 8
+       cores, empty HOME: 9.3 minutes, 55.6 core-minutes (3201.0 s user, 135.5 s system),
+       longest run 2.4 minutes, so the 60 core-minutes are met on this machine; ``make detect``
+       took 2.2 minutes on one core. The CI log prints each bench's summed run time and the CPU
+       time of the whole (datasheet, "How it was run").
    * - D7
      - int and rst are decoded from the frame counter through gates, so a skew between the
        counter's flops can pulse rst during integration.

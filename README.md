@@ -4,7 +4,7 @@ Jured is the energy-detection baseband of a non-coherent impulse-radio UWB recei
 in SKY130 for 1.62 to 1.98 V and -40 to 85 C. It squares the 3 to 5 GHz differential pulse from
 the LNA in a complementary squarer, integrates the result over a 32 ns window and decides pulse
 or no pulse with a StrongARM comparator. Mismatch leaves the squarer with an offset of about
-100 S (S is the integrated 30 mVp signal), so the output is trimmed in two stages: a 7-bit
+50 S (S is the integrated 30 mVp signal), so the output is trimmed in two stages: a 7-bit
 coarse stage shifts the gate voltages of the squarer's copy loads, and a 6-bit current-steering
 DAC at the outputs finishes the job. A small SystemVerilog controller searches both codes over
 empty windows after power-up or recal, then switches on a half-step unit that centres the
@@ -51,86 +51,99 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 ## Results
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
-figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a
-clean clone (run: `bash .ci/run` on commit 867efbf), unless another run is named. The squarer is simulated from its
-extracted layout (Magic, capacitance, parallel units merged) and every other block from its
-schematic with junction areas and estimated wire loads; the figures are marked "extracted
-squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff (1.98 V, 85 C, low R
-and C), sf and fs (1.8 V, 27 C).
+figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a clean
+clone (run: `bash .ci/run` on commit dd0d786, "the CI run"), unless another run is named. The
+squarer is simulated from its extracted layout (Magic, capacitance, parallel units merged) and
+every other block from its schematic with junction areas and estimated wire loads; the figures
+are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff
+(1.98 V, 85 C, low R and C), sf and fs (1.8 V, 27 C).
 
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | detect (30 mVp flagged, empty windows quiet, search in the loop) | 1 | 1 | 1 | 1 | 1 | 1 |
-| S, integrated 30 mVp pulse (mV) | | 28.7 | 34.6 | 24.9 | 29.8 | 27.4 |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 20.0 | 16.0 |
-| empty-window margin (mV) | > 0 | 12.0 | 11.9 | 14.1 | 9.7 | 11.4 |
-| end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 16 | 64 / 14 | 64 / 18 | 64 / 15 | 64 / 17 |
-| detect_20mv (stretch) | 1 | 1 | 1 | 0 | 1 | 0 |
-| sq_gain (dB) | >= 0 | 8.02 | 10.57 | 5.79 | 8.25 | 7.66 |
-| sq_gain_6db (stretch) | >= 6 | met | met | 5.79, missed | met | met |
-| cmfb_pm (deg) | >= 45 | 84.8 | 86.4 | 76.5 | 85.5 | 83.8 |
-| cmfb_vcm (mV) | +-40 | 1.16 | 4.55 | -1.91 | 1.45 | 0.90 |
+| S, integrated 30 mVp pulse (mV) | | 29.9 | 32.7 | 25.3 | 31.1 | 28.6 |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 15.1 | 26.1 | 11.1 | 20.2 | 18.8 |
+| empty-window margin (mV) | > 0 | 14.8 | 6.4 | 14.2 | 10.9 | 9.8 |
+| end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 12 | 64 / 12 | 64 / 15 | 64 / 11 | 64 / 14 |
+| detect_20mv (stretch) | 1 | 0 | 1 | 0 | 1 | 1 |
+| sq_gain (dB) | >= 0 | 8.34 | 10.04 | 5.94 | 8.59 | 8.00 |
+| sq_gain_6db (stretch) | >= 6 | met | met | 5.94, missed | met | met |
+| sq_input_cap, each input at 4 GHz (pF) | <= 0.5 | 0.327 | 0.330 | 0.325 | 0.326 | 0.327 |
+| sq_flat_3g / sq_flat_5g, gain against 4 GHz (dB) | +-1 | +0.59 / -0.70 | +0.58 / -0.67 | +0.72 / -0.71 | +0.59 / -0.68 | +0.60 / -0.67 |
+| sq_tau_8ns, squarer output time constant (ns, stretch) | <= 1.5 | 3.03 | 3.27 | 2.68 | 2.99 | 3.01 |
+| cmfb_pm (deg) | >= 45 | 86.3 | 94.1 | 76.9 | 86.6 | 85.6 |
+| cmfb_vcm (mV) | +-40 | 1.56 | 5.03 | -1.57 | 1.90 | 1.28 |
 | int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
-| startup, common mode 2 us after the ramp starts (mV) | +-40 | 0.94 | 4.52 | -1.90 | 1.41 | 0.88 |
-| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 |
+| startup, common mode 2 us after the ramp starts (mV) | +-40 | 2.15 | 5.08 | -1.41 | 1.92 | 2.76 |
+| startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 |
 | int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
-| cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 |
+| cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
 | cmp_decide, decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
-| power (mW) | <= 1.8 | 1.63 | | | | |
-| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.97 | 0.65 | 4.38 | 0.51 | 1.32 |
-| nominal_s, S of the nominal squarer and integrator against the trim bench's unit of 28.83 mV (%) | +-0.5 | -0.009 | | | | |
-| logic_bench, failed checks (1481 searches, 10182 checks) | 0 | 0 | | | | |
+| power (mW) | <= 1.8 | 1.66 | | | | |
+| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.74 | 0.39 | 4.42 | 0.24 | 1.10 |
+| nominal_s, S of the nominal squarer and integrator against the trim bench's unit of 30.13 mV (%) | +-0.5 | -0.087 | | | | |
+| noise_sigma, whole-chain window noise over 32 ns (S, .noise estimate from 1 kHz) | <= 0.6 | 0.903, missed | 0.726 | 1.139 | 0.895 | 0.908 |
+| window noise over 16 ns / 8 ns (S, same estimate) | | 0.493 / 0.270 | 0.394 / 0.213 | 0.627 / 0.349 | 0.488 / 0.268 | 0.496 / 0.272 |
+| amplitude at which both error rates are 1e-3 over 32 ns (mVp, Gaussian, same estimate) | | 70.9 | 63.5 | 79.6 | 70.5 | 71.1 |
+| logic_bench, failed checks | 0 | 0 | | | | |
 | logic_reset, unknown outputs after reset (RTL and gate level) | 0 | 0 | | | | |
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-That CI run took 29.2 minutes on 8 cores and 153 core-minutes of user and system time
-(`/usr/bin/time -v`, empty HOME), against the 60 that CI is to take, so the bound is listed as
-ci_time; 40% of it is the nine detect transients. No run took more than 7.1 minutes. The main
-job, `make detect`, took 4.25 minutes on one core (commit 2d27774, the same detect bench). The
-datasheet gives the time of every bench.
+That CI run took 9.3 minutes of wall time on 8 cores and 3201.0 s of user and 135.5 s of system
+time (`/usr/bin/time -v`, empty HOME), 55.6 core-minutes against the 60 that CI is to take; no
+run took more than 2.4 minutes, and the nine detect transients are 35% of the summed run time.
+The main job, `make detect`, took 2.2 minutes on one core (129.7 s user, 1.7 s system, `taskset
+-c 0`, clean clone of dd0d786). The datasheet gives the time of every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
-referred to the squarer output, is 92.9 S at tt, 101 S at ss, 81.8 S at ff, 95.6 S at sf and
-89.7 S at fs (row sq_offset_sigma), and sigma of each sample's offset over the coarse stage's
-reach on its side is 0.19 to 0.20 at every corner and at 1.62 V, ss, -40 and 85 C (rows
-sq_offset_reach and sq_offset_reach_low_supply, limit 0.25). The coarse stage reaches about -550
-to +460 S at tt. The error budget (`make budget`, model) gives 99 S by Pelgrom.
+referred to the squarer output, is 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and
+49.2 S at fs (row sq_offset_sigma, limit 116 S), and sigma of each sample's offset over the
+coarse stage's reach on its side is 0.113 to 0.115 at every corner and at 1.62 V, ss, -40 and
+85 C (rows sq_offset_reach and sq_offset_reach_low_supply, limit 0.25). The coarse stage reaches
+-550 to -429 S and +352 to +453 S at tt.
 
-After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C, in the CI run
-named above): every sample ends off both rails of both stages (coarse 42 to 89, fine 8 to 43),
-with the output common mode within -4.0 to +9.3 mV and the gain at the final code from 6.2 to
-11.0 dB. The DC residual after the half step is -0.480 to +0.512 fine steps, so one sample (21 at
--40 C, whose search ended 0.0017 step below zero and whose half-step unit is 0.513 of a mean
-step) misses row trim_residual; it is listed, with the analysis that no sizing bounds the row.
-These samples are new draws: the fine DAC's bits became one device each (m=N mult=N, the same
-spread) to cut CI time, which moved the mismatch draws of the blocks after it. The fine DAC's DNL
-over the same samples is 0.052 to 0.339 LSB at -40 C and 0.037 to 0.242 LSB at 85 C, every
-sample monotonic (row dac_dnl_mismatch, limit 0.5, schematic). Detection with mismatch holds on
-the three tt seeds (row detect_mismatch: pulse margins 14.4 to 16.9 mV, empty margins 11.7 to
-14.3 mV) and with the coarse search forced 0.9 of a coarse step below zero at ss (row
-detect_deep_residual: 20.6 and 13.9 mV). The row offset_trim comes from the Verilog-A model,
-which runs the controller's search in d_cosim over each sample's offset, measured steps and a
-noise record from the same sample's .noise run: mean and three sigma of the offset after trim is
-232% of S at -40 C and 200% at 85 C against a limit of 25%. It is out of reach by analysis, and
-signoff reports it so with its three records in `doc/attempts` (255 votes: 191% and 147%; the
-noise halved: 104% and 108%).
+After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C): every sample
+ends off both rails of both stages (coarse 51 to 79, fine 8 to 49), with the output common mode
+within -4.1 to +11.0 mV and the gain at the final code from 6.1 to 10.4 dB. The DC residual after
+the half step is -0.507 to +0.476 fine steps, so one sample (1 at -40 C, whose search ended more
+than one mean fine step below zero) misses row trim_residual; it is listed. The fine DAC's DNL
+over the same samples is 0.037 to 0.339 LSB, every sample monotonic (row dac_dnl_mismatch, limit
+0.5, schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch: coarse
+61, 74 and 63, pulse margins 14.7 to 20.6 mV, empty margins 9.9 to 15.1 mV) and with the coarse
+search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual: 17.2 and 15.4 mV).
+The row offset_trim comes from the Verilog-A model, which runs the controller's search in
+d_cosim over each sample's offset, measured steps and a noise record from the same sample's
+.noise run: mean and three sigma of the offset after trim is 105.7% of S at -40 C and 107.4% at
+85 C against a limit of 25% (232% and 200% before the quieter squarer). It is out of reach by
+analysis, and signoff reports it so with the three records that the lock names; the fourth,
+on this squarer, is doc/attempts/offset_trim_quieter_squarer.txt.
+
+Noise and sensitivity. The noise bench runs .noise on the whole chain (bias, extracted squarer,
+both trim stages, integrator, with the comparator's input noise by hand estimate) and weights
+it by each window; the figures above are .noise estimates from 1 kHz. The noise is 0.90 S at tt
+over 32 ns against the 0.6 S of row noise_sigma (1.49 S before the quieter squarer); it is
+listed, with four attempts in doc/design_notes.md. The largest parts at tt are the NMOS copy
+load (27%) and each half of the NMOS pair (13%). ngspice's transient devices are silent, so
+every detect row above is noiseless. The model counts the error rates with a seeded noise record
+drawn from the whole chain's spectrum at tt (white and 1/f parts, frames as long as the
+product's; `make rates`, doc/records/detection_rates.txt, model figures on commit beb7492, whose
+circuit is the CI run's): at 30 mVp and the 12 mV threshold, 849 false flags in 3000 empty
+frames (28.3%, 26.7 to 29.9% at 95%, Gaussian estimate 33%) and 835 misses in 3000 pulse frames
+(27.8%, 26.2 to 29.5%, estimate 25%); at 70.2 mVp with an 83.1 mV threshold, where the Gaussian
+estimate puts both at 1e-3, 3 false flags (0.02 to 0.29%) and 4 misses (0.04 to 0.34%) in 3000
+each, which is consistent with 1e-3 but does not resolve it.
 
 A part trimmed at -40 C drifts by 0.044 S/K (sigma) and reads up to 13 S off at 85 C, so it needs
 a new search (recal) after 1.2 K for the worst sample; read at 1.98 V, the same parts move by
 -5.9 to +1.4 S/V, so recal must also follow a supply change of more than 23 mV (listed as
 retrim_temperature and retrim_supply). These figures come from the trim samples of commit
-6d46ea2 (`signoff sim signoff/jured.toml trim --corner ss`); the readings at the other
-temperature and supply now run outside CI (`make trim_drift`).
-
-The error budget (`make budget`, model, .noise estimate at tt from 1 kHz) puts the
-window-weighted noise at 1.33 S against a 0.03 S target: a false flag in about 39% of empty
-windows, and error rates of 1e-3 only at 86 mVp (88 mVp in `make records`, whose model record
-counts 98 false flags in 300 empty frames and 107 misses in 300 frames of 30 mVp). It is listed in `signoff/pending` with three
-recorded attempts. Crossings of the ranges (passives against transistors, ff at 1.62 V) are in
-`doc/design_notes.md`; every row held there.
+6d46ea2, before the quieter squarer (`signoff sim signoff/jured.toml trim --corner ss`); the
+readings at the other temperature and supply run outside CI (`make trim_drift`) and were not
+rerun on this squarer. Crossings of the ranges (passives against transistors, ff at 1.62 V) are
+in `doc/design_notes.md`; they were run before the quieter squarer and not since.
 
 ## Running it
 

@@ -63,36 +63,42 @@ det stays low and the comparator runs in cal (threshold zero).
 | figure | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | detect: 30 mVp flagged, empty windows quiet, search in the loop | 1 | 1 | 1 | 1 | 1 | 1 | extracted |
-| S, integrated 30 mVp pulse (mV) |  | 28.7 | 34.6 | 24.9 | 29.8 | 27.4 | extracted |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 16.6 | 22.6 | 10.8 | 20.0 | 16.0 | extracted |
-| empty-window margin (mV) | > 0 | 12.0 | 11.9 | 14.1 | 9.7 | 11.4 | extracted |
-| fine end code of the search | 1 to 62 | 16 | 14 | 18 | 15 | 17 | extracted |
-| detect_20mv, stretch | 1 | 1 | 1 | 0 | 1 | 0 | extracted |
-| squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.02 | 10.57 | 5.79 | 8.25 | 7.66 | extracted |
-| squarer conversion K (1/V) |  | 50.4 | 67.5 | 39.0 | 51.7 | 48.3 | extracted |
-| squarer output time constant (ns) |  | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 | extracted |
-| CMFB phase margin (deg) | >= 45 | 84.8 | 86.4 | 76.5 | 85.5 | 83.8 | extracted |
-| output common mode less vref (mV) | +-40 | 1.16 | 4.55 | -1.91 | 1.45 | 0.90 | extracted |
+| S, integrated 30 mVp pulse (mV) |  | 29.9 | 32.7 | 25.3 | 31.1 | 28.6 | extracted |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 15.1 | 26.1 | 11.1 | 20.2 | 18.8 | extracted |
+| empty-window margin (mV) | > 0 | 14.8 | 6.4 | 14.2 | 10.9 | 9.8 | extracted |
+| fine end code of the search | 1 to 62 | 12 | 12 | 15 | 11 | 14 | extracted |
+| detect_20mv, stretch | 1 | 0 | 1 | 0 | 1 | 1 | extracted |
+| squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.34 | 10.04 | 5.94 | 8.59 | 8.00 | extracted |
+| squarer gain at 3 GHz less at 4 GHz (dB) | +-1 | +0.59 | +0.58 | +0.72 | +0.59 | +0.60 | extracted |
+| squarer gain at 5 GHz less at 4 GHz (dB) | +-1 | -0.70 | -0.67 | -0.71 | -0.68 | -0.67 | extracted |
+| capacitance each input presents at 4 GHz (pF) | <= 0.5 | 0.327 | 0.330 | 0.325 | 0.326 | 0.327 | extracted |
+| squarer conversion K (1/V) |  | 52.3 | 63.5 | 39.6 | 53.8 | 50.2 | extracted |
+| squarer output time constant (ns), stretch row for the 8 ns window | <= 1.5 | 3.03 | 3.27 | 2.68 | 2.99 | 3.01 | extracted |
+| CMFB phase margin (deg) | >= 45 | 86.3 | 94.1 | 76.9 | 86.6 | 85.6 | extracted |
+| CMFB crossover (MHz) |  | 15.8 | 21.5 | 13.6 | 15.8 | 15.6 | extracted |
+| output common mode less vref (mV) | +-40 | 1.56 | 5.03 | -1.57 | 1.90 | 1.28 | extracted |
 | integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
 | integrator: error against linear up to 8 S (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
 | integrator: reset residue after 10 ns (mV) | <= 3 | 0.0001 | 0.0180 | 0.0001 | 0.0001 | 0.0001 | schematic |
-| start-up: common mode 2 us after the ramp (mV) | +-40 | 0.94 | 4.52 | -1.90 | 1.41 | 0.88 | extracted |
-| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.007 | 0.010 | 0.002 | 0.009 | 0.006 | extracted |
-| coarse trim voltage drift (ppm/K) | +-100 | -16.9 | -0.5 | -18.5 | -14.0 | -16.4 | schematic |
+| start-up: common mode 2 us after the ramp (mV) | +-40 | 2.15 | 5.08 | -1.41 | 1.92 | 2.76 | extracted |
+| start-up: Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 | extracted |
+| coarse trim voltage drift (ppm/K) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 | schematic |
 | fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
-| model against transistors, 30 mVp pulse (%) | <= 15 | 0.97 | 0.65 | 4.38 | 0.51 | 1.32 | model and extracted |
+| model against transistors, 30 mVp pulse (%) | <= 15 | 0.74 | 0.39 | 4.42 | 0.24 | 1.10 | model and extracted |
 | comparator: decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
 
 The comparator's inputs come through 10 kohm and 1 pF, as the held integrator presents them; its
 clk-to-q delay is printed by the cmp bench and gates nothing.
 
-Power is 1.63 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
-controller as kit transistors, averaged over frame 1 of the wait). The squarer takes 0.85 mW, its bias 0.24 mW and the integrator
-0.33 mW (sqgain and integ benches, tt).
+Power is 1.66 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
+controller as kit transistors, averaged over frame 1 of the wait). The squarer takes 0.86 mW,
+its bias 0.24 mW and the integrator 0.33 mW (sqgain and integ benches, tt).
 
-The squarer gain at tt rises with the tone amplitude as a square law should, crossing 0 dB near
-20 mVp, and is flat within 0.6 dB from 3 to 5 GHz at 50 mVp (`make plots`, extracted).
+The squarer gain at tt rises with the tone amplitude as a square law should, crossing 0 dB just
+under 20 mVp, and stays within
+0.72 dB of its 4 GHz value at 3 and 5 GHz at 50 mVp at every corner (rows sq_flat_3g and
+sq_flat_5g; `make plots` draws the sweeps, extracted).
 
 ![squarer gain](squarer_gain.png)
 
@@ -109,39 +115,42 @@ The plots are made by doc/plots.py (`make plots`) from the bench logs of the CI 
 
 ## Trim
 
-Mismatch leaves the squarer with an offset of sigma 92.9 S at tt before trim (sqoff, 30
-samples, extracted), which the 7-bit coarse stage reaches to about -550 and +460 S. The 6-bit fine
-DAC and the half-step unit then leave a DC residual within about half a fine step. The trim
-bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted squarer, CI run):
+Mismatch leaves the squarer with an offset of sigma 51.2 S at tt before trim (sqoff, 30
+samples, extracted), which the 7-bit coarse stage reaches to -429 to -550 S and +352 to +453 S.
+The 6-bit fine DAC and the half-step unit then leave a DC residual within about half a fine step.
+The trim bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted
+squarer, CI run):
 
 | figure | -40 C | 85 C | source |
 |---|---|---|---|
-| coarse end codes | 42 to 88 | 42 to 89 | extracted |
-| fine end codes | 8 to 43 | 8 to 41 | extracted |
-| fine step (S) | 0.224 to 0.402 | 0.184 to 0.293 | extracted |
+| coarse end codes | 51 to 78 | 52 to 79 | extracted |
+| fine end codes | 9 to 45 | 8 to 49 | extracted |
+| fine step (S) | 0.158 to 0.281 | 0.132 to 0.209 | extracted |
 | fine DAC's DNL (LSB), row dac_dnl_mismatch, limit 0.5 | 0.052 to 0.339 | 0.037 to 0.242 | schematic, dac bench |
-| DC residual after the half step (fine steps), row trim_residual, limit 0.5 | -0.475 to +0.512 (one sample over) | -0.480 to +0.418 | extracted |
-| output common mode at the final code, less vref (mV) | -2.3 to +9.3 | -4.0 to +7.2 | extracted |
-| squarer gain at the final code (dB) | 9.3 to 11.0 | 6.2 to 7.3 | extracted |
-| integrator gain G T/C of the sample | 10.6 to 18.3 | 9.2 to 13.7 | schematic |
-| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -9.7, 222 (worst side 232%) | +16.9, 183 (worst side 200%) | model |
+| DC residual after the half step (fine steps), row trim_residual, limit 0.5 | -0.507 to +0.476 (one sample over) | -0.487 to +0.463 | extracted |
+| output common mode at the final code, less vref (mV) | -2.4 to +11.0 | -4.1 to +9.4 | extracted |
+| squarer gain at the final code (dB) | 8.1 to 10.4 | 6.1 to 7.9 | extracted |
+| integrator gain G T/C of the sample | 10.6 to 18.0 | 9.3 to 13.5 | schematic |
+| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -1.6, 104 (worst side 105.7%) | -2.0, 105 (worst side 107.4%) | model |
 
-The fine DAC's bits are each one device of m=N mult=N, which draws the same spread as N units
-but other draws than the earlier netlist, so these samples are not those of earlier runs. The
-DNL row comes from the dac bench on the same 30 samples; every sample is monotonic, and the
+The fine DAC's bits are each one device of m=N mult=N, which draws the same spread as N units.
+The DNL row comes from the dac bench on the same 30 samples; every sample is monotonic, and the
 nominal DAC reads 0.009 to 0.040 LSB at the five corners (row dac_dnl). A DAC with bit 3 drawn
 at ten units instead of eight reads 1.98 LSB and is caught by that row (fault dac_bit3_weight).
-The residual row is missed by one sample whose search ended 0.0017 step below zero and whose
-half-step unit is 0.513 of a mean step, and it is listed: the window after the half step is
-bounded by the local step, not by half a mean step.
+The residual row is missed by one sample whose search ended more than one mean fine step below
+zero, where the step at its end code is larger than the mean, and it is listed: the window after
+the half step is bounded by the local step, not by half a mean step.
 
-With the window noise the fine code moves by up to six steps, because most of the noise lies
+With the window noise the fine code moves by several steps, because most of the noise lies
 between 100 kHz and 9 MHz and is common to many of a decision's 63 votes, so offset_trim is out
-of reach; its three records (doc/attempts, `make offset_trim_records`) give 191% and 147% with
-255 votes and 104% and 108% with the noise halved in the model.
+of reach. Its three records on the earlier squarer (doc/attempts, `make offset_trim_records`)
+give 232% and 200% at 63 votes, 191% and 147% with 255 votes and 104% and 108% with the noise
+halved in the model; the fourth, on this squarer (doc/attempts/offset_trim_quieter_squarer.txt,
+`make offset_trim_record4`), is the trim bench's own output above.
 
 The drift figures below come from the samples of an earlier trim run (`signoff sim
-signoff/jured.toml trim --corner ss` on commit 6d46ea2, before the DAC's bits were merged); the
+signoff/jured.toml trim --corner ss` on commit 6d46ea2, before the DAC's bits were merged and
+before the quieter squarer; they were not rerun since); the
 readings at the other temperature and supply now run outside CI (`make trim_drift`). A part
 trimmed at -40 C and read at 85 C with the same codes moves by 0.044 S/K (sigma over the 30
 samples, extracted), up to 0.102 S/K. The worst part uses up half a fine step after 1.2 K,
@@ -167,25 +176,46 @@ the temperature.
 
 ## Noise and sensitivity
 
-The squarer noise is an estimate from a .noise run of bias, squarer and loaded integrator at tt,
-weighted by the window's |T sinc(fT)|^2 from 1 kHz (nothing below 1 kHz is counted) to 100 GHz
-(`make budget`, model): sigma = 1.33 S a window, about 69% of it the 1/f noise of the NMOS pair
-and its copy. ngspice has no periodic noise analysis, so the switching of the integrator is not
-in it.
+The noise bench (benches/noise_bench.py, row noise_sigma and its print rows) runs .noise on the
+whole chain at each corner: bias, extracted squarer, both trim stages at mid code, integrator
+and the comparator, with the output across the comparator's inputs while the integrator
+integrates, referred back to the squarer's output through the integrator's measured transfer.
+The comparator's own noise, which .noise cannot give because its regeneration is clocked, is a
+hand estimate from its input devices (about 1.4 mV rms at tt, under 0.3% of the variance). The
+density is weighted by each window's |T sinc(fT)|^2 from 1 kHz (nothing below 1 kHz is counted)
+to 100 GHz, and divided by S from a transient of the same circuit. ngspice has no periodic noise
+analysis, so the integrator's switching is not in it, and its transient devices are silent: every
+detect figure above is noiseless.
 
-| figure | value | source |
-|---|---|---|
-| window noise sigma, tt | 1.33 S | model (.noise estimate from 1 kHz) |
-| false flags of an empty window at the 12 mV threshold | 38% (estimate), 98 of 300 frames | model |
-| misses of a 30 mVp pulse at the 12 mV threshold | 34% (estimate), 107 of 300 frames | model |
-| sensitivity: amplitude at which both rates are 1e-3 (threshold 126 mV) | 88 mVp | model (.noise estimate) |
-| at 88 mVp: false flags, misses | 0 of 3000, 5 of 3000 frames | model |
+| figure | limit | tt | ss | ff | sf | fs | source |
+|---|---|---|---|---|---|---|---|
+| window noise over 32 ns (S) | <= 0.6 at tt | 0.903, missed | 0.726 | 1.139 | 0.895 | 0.908 | model (.noise estimate from 1 kHz, extracted squarer) |
+| window noise over 16 ns (S) |  | 0.493 | 0.394 | 0.627 | 0.488 | 0.496 | the same |
+| window noise over 8 ns (S) |  | 0.270 | 0.213 | 0.349 | 0.268 | 0.272 | the same |
+| largest device's share over 32 ns (NMOS copy load, %) |  | 26.7 | 30.0 | 24.7 | 26.7 | 26.8 | the same |
+| second and third (the NMOS pair's halves, % each) |  | 13.5 | 15.2 | 12.5 | 13.5 | 13.5 | the same |
+| amplitude at which both error rates are 1e-3 over 32 ns, threshold placed to suit (mVp) |  | 70.9 | 63.5 | 79.6 | 70.5 | 71.1 | the same, Gaussian |
 
-The counted rates come from `make records`: the model chain at tt with a seeded per-frame noise
-record sized from the same .noise spectrum (correlated below half the frame rate). 3000 frames
-do not resolve a rate of 1e-3 (about three errors of each kind are expected). The 30 mVp pulse
-of the specification is detected at every corner in the noiseless transistor benches, but with
-this noise a single window decides it about two times in three.
+The quieter squarer brought the tt figure from 1.49 S to 0.90 S; the target of 0.6 S is missed
+and listed (noise_sigma, four attempts in doc/design_notes.md).
+
+Counted rates (model, tt, `make rates`, doc/records/detection_rates.txt, commit beb7492, whose
+circuit is the CI run's): the model chain with its parameters from the tt block benches, and a
+seeded per-frame noise record drawn from the whole chain's .noise spectrum at tt (white and 1/f
+parts, the 1/f part correlated over the record, frames as long as the product's, seed 1).
+
+| case | frames | errors | rate, 95% interval | Gaussian estimate |
+|---|---|---|---|---|
+| empty window at the 12 mV threshold: false flags | 3000 | 849 | 28.3%, 26.7 to 29.9% | 32.8% |
+| 30 mVp at the 12 mV threshold: misses | 3000 | 835 | 27.8%, 26.2 to 29.5% | 24.8% |
+| empty window at 83.1 mV: false flags | 3000 | 3 | 0.10%, 0.021 to 0.29% | 0.10% |
+| 70.2 mVp at 83.1 mV: misses | 3000 | 4 | 0.13%, 0.036 to 0.34% | 0.12% |
+
+The counted rates at 30 mVp lie off their estimates in opposite directions, because the record's
+1/f part is one draw whose mean over the record is -2.93 mV against its 24.2 mV sigma. At 70.2
+mVp both counts are consistent with 1e-3, and 3000 frames cannot resolve it (about three errors
+of each kind are expected). So the part detects a single 30 mVp pulse only without noise: with
+it, a window is decided right about 72% of the time, and 1e-3 needs about 70 mVp.
 
 ## Model
 
@@ -197,16 +227,17 @@ bench), and for a trim sample from that sample's own readings.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| K (1/V), from sqgain | 50.4 | 67.5 | 39.0 | 51.7 | 48.3 |
-| output pole (ns), from sqgain | 4.11 | 4.46 | 3.62 | 4.06 | 4.08 |
+| K (1/V), from sqgain | 52.3 | 63.5 | 39.6 | 53.8 | 50.2 |
+| output pole (ns), from sqgain | 3.03 | 3.27 | 2.68 | 2.99 | 3.01 |
 | integrator gain G T/C, from integ | 12.09 | 10.85 | 13.63 | 12.20 | 11.98 |
 | integrator soft limit (V), from integ | 0.93 | 0.84 | 1.05 | 0.92 | 0.98 |
-| S of the transistors, squarer and integrator (mV) | 28.83 | 35.13 | 24.37 | 30.02 | 27.31 |
-| S of the model (mV) | 29.11 | 34.90 | 25.44 | 30.17 | 27.67 |
-| model less transistors (%) | +0.97 | -0.65 | +4.38 | +0.51 | +1.32 |
+| S of the transistors, squarer and integrator (mV) | 30.10 | 33.17 | 24.83 | 31.40 | 28.57 |
+| S of the model (mV) | 30.33 | 33.04 | 25.92 | 31.48 | 28.88 |
+| model less transistors (%) | +0.74 | -0.39 | +4.42 | +0.24 | +1.10 |
 
 A 30 mVp pulse integrated by the model agrees with the transistors within the 15% of the
-specification at every corner (row model_agreement). At start-up (`make records`, model, with
+specification at every corner (row model_agreement). At start-up (`make records` before the
+quieter squarer, not rerun since; model, with
 the transistors' Vod after a 1 us supply ramp fed to the offset input and the product's
 1400-frame wait) the search ends at coarse 79, fine 9 with the half step on, no rail, and a
 residual of 0.043 S; the empty frame after it is quiet and the 30 mVp frame is flagged.
@@ -229,46 +260,54 @@ over both corners, and no routing, DRC or antenna violation.
 ## Layout
 
 The squarer with its CMFB is drawn by layout/jured_sq.py in common-centroid arrays and passes
-Magic DRC, KLayout DRC and netgen LVS (`signoff run signoff/jured_sq.toml`).
+Magic DRC, KLayout DRC and netgen LVS (`signoff run signoff/jured_sq.toml`, SIGNOFF PASS in the
+CI run). It covers 77,427 um^2, most of it the MIM capacitors of the gate networks; the NMOS pair
+(74 units a half) and its copy (148 units) share one point-symmetric array, with their cascodes
+in rows of their own. Extracted wiring adds 3.27 pF over all nets.
 
 ![jured_sq layout](jured_sq_layout.png)
 
 ## How it was run
 
-The CI run is `bash .ci/run` on a clean clone with an empty HOME, on a machine of 8 cores
-(commit 867efbf): 29.2 minutes of wall time, 147.5 minutes of user time and 4.9 of system time,
-so 152 core-minutes against the 60 that CI is to take (listed as ci_time in signoff/pending).
-Each sign-off runs its benches on every core, one sign-off after the other. The table gives each
-bench's runs and the time from the first to the last file of each run, summed
-(sweeps/bench_times.py, printed at the end of the CI log). With every core busy a run takes 1.3
-to 1.7 times its CPU time alone on this machine (eight copies of one 600 ns detect transient took
-31 to 45 s each, one alone 22 to 27 s), so the last column is the smaller figure.
+The CI run is `bash .ci/run` on a clean clone of commit dd0d786 with an empty HOME, on a machine
+of 8 cores: 9.3 minutes of wall time, 3201.0 s of user time and 135.5 s of system time
+(`/usr/bin/time -v`), so 55.6 core-minutes against the 60 that CI is to take, and no run over
+2.4 minutes. Each sign-off runs its benches on every core, one sign-off after the other. The
+table gives each bench's runs and the time from the first to the last file of each run, summed
+(sweeps/bench_times.py, printed at the end of the CI log); on this machine eight runs at once
+take about their CPU time alone, so the sums are close to CPU time. The last column is one run
+alone, measured with `signoff sim signoff/jured.toml BENCH --corner C` on the same circuit.
 
 | bench | runs | minutes, summed | longest run (min) | one run alone (CPU) |
 |---|---|---|---|---|
-| detect | 9 | 60.3 | 7.0 | 253 s at tt (`make detect`) |
-| trim | 60 | 32.3 | 1.4 | about 25 s a sample at ss |
-| sqoff | 210 | 15.6 | 0.14 | 3 s |
-| startup | 5 | 10.7 | 4.7 | 85 s at tt, 18 s at ss |
-| dac | 70 | 5.6 | 0.12 | 3 to 5 s |
-| model | 5 | 3.9 | 0.8 | |
-| power | 1 | 3.8 | 3.8 | |
-| flow | 1 | 3.7 | 3.7 | |
-| logic | 2 | 2.4 | 1.3 | |
-| sqgain, jured | 5 | 2.4 | 0.6 | 17 s |
-| faults (cmfb, dac, logic) | 5 | 1.9 | 1.3 | |
-| sqgain, jured_sq | 5 | 1.9 | 0.4 | 17 s |
-| integ | 5 | 1.4 | 0.3 | 13 s at ss |
-| every other bench | 44 | 1.6 | | |
+| detect | 9 | 19.4 | 2.38 | 130 to 142 s at tt |
+| trim | 60 | 12.3 | 0.39 | about 12 s a sample at ss |
+| sqoff | 210 | 5.3 | 0.05 | 1 to 2 s |
+| startup | 5 | 4.5 | 1.88 | 84 s at tt, 8 s at ss |
+| sqgain, jured | 5 | 2.3 | 0.55 | 29 s at tt |
+| model | 5 | 1.9 | 0.39 | 28 s at tt |
+| flow | 1 | 1.7 | 1.67 | |
+| dac | 70 | 1.4 | 0.04 | |
+| noise | 5 | 1.2 | 0.25 | about 20 s |
+| logic | 2 | 1.0 | 0.49 | |
+| power | 1 | 0.9 | 0.95 | |
+| faults (cmfb, dac, logic) | 5 | 0.8 | 0.50 | |
+| integ | 5 | 0.7 | 0.18 | |
+| sqgain, jured_sq (gain only) | 5 | 0.7 | 0.16 | 14 s at tt |
+| every other bench | 33 | 0.7 | | |
+| all runs | 421 | 54.8 | | |
 
-The README's main job, `make detect` (one detect transient at tt with its build), took 4.25
-minutes of wall time, 253 s of user and 3 s of system time, on an idle machine (commit 2d27774,
-whose detect bench is this one).
+The README's main job, `make detect` (one detect transient at tt with its build), took 2.2
+minutes of wall time, 129.7 s of user and 1.7 s of system time, on one core (`taskset -c 0
+/usr/bin/time -v make detect` on a clean clone of dd0d786). CI does not run it apart: the
+detect bench in the sign-off runs the same transient.
 
 ## Open figures
 
 Rows that are not met are listed with their reasons in signoff/pending, and their attempts in
-doc/design_notes.md: the offset after trim (offset_trim), the window noise against its target,
-the drift of a trimmed part with temperature and with supply, and the move of the model's trim
-figure by the DAC bit-weight fault. The stretch rows missed are the 6 dB gain at ff and the
-20 mVp detection at ff and fs.
+doc/design_notes.md: the offset after trim (offset_trim, out of reach), one sample's DC residual
+(trim_residual), the whole chain's window noise against 0.6 S (noise_sigma) and against the
+budget's 0.03 S (noise_budget), the drift of a trimmed part with temperature and with supply,
+the move of the model's trim figure by the DAC bit-weight fault, and the time of CI. The
+stretch rows missed are the 6 dB gain at ff, the 20 mVp detection at tt and ff, and the 1.5 ns
+output time constant that an 8 ns window needs, at every corner.
