@@ -70,8 +70,8 @@ test:
 	$(PYTHON) -m pytest -q tests
 
 # the sqoff bench's starting guess, benches/sqoff_nodeset.spice, from sample 1 at ss (signoff sim
-# takes two samples or more); remade when
-# the circuit changes (a stale guess costs time and moves no figure)
+# takes two samples or more); remade when the circuit changes, since a stale guess costs time
+# and moves no figure
 .PHONY: sqoff_nodeset
 sqoff_nodeset: all
 	signoff sim signoff/jured.toml sqoff --corner ss --samples 2 --out $(BUILD)/sqoff_nodeset

@@ -26,25 +26,28 @@ def test_dump_deck_needs_exactly_one_control_block():
         sqoff_nodeset.dump_deck(DECK + DECK)
 
 
-def test_node_voltages_reads_nodes_and_skips_other_lines():
-    log = "Note: something\nvgn = 6.912e-01\nxsq.xcore_gnp = 0.69\nvmp#branch = 1e-6\nNo. of Data Rows : 1\n"
-    assert sqoff_nodeset.node_voltages(log) == {"vgn": pytest.approx(0.6912), "xsq.xcore_gnp": pytest.approx(0.69)}
+LOG = "Note: something\n" + "".join(f"n{k} = {0.01 * k:.4e}\n" for k in range(20)) + (
+    "xsq.xcore_gnp = 6.9e-01\nxsq.x118.x0.rb = 9.8e-01\nvmp#branch = 1e-6\nNo. of Data Rows : 1\n")
 
 
-@pytest.mark.parametrize("log", ["", "vgn = abc\n", "vgn = nan\n", "vgn = 0.5\nvgn = 0.6\n"])
-def test_node_voltages_fails_on_garbled_logs(log):
+def test_nodeset_cards_keep_each_value_and_leave_out_renamed_nodes():
+    cards = " ".join(sqoff_nodeset.nodeset_cards(LOG))
+    assert "v(n3)=0.03" in cards and "v(n19)=0.19" in cards and "v(xsq.xcore_gnp)=0.69" in cards
+    assert "x118" not in cards and "branch" not in cards
+    assert all(card.startswith(".nodeset ") for card in sqoff_nodeset.nodeset_cards(LOG))
+
+
+@pytest.mark.parametrize("log", ["", LOG.replace("n5 = 5.0000e-02", "n5 = nan"), "vgn = 0.5\n"])
+def test_nodeset_cards_fail_on_garbled_or_short_logs(log):
     with pytest.raises(ValueError):
-        sqoff_nodeset.node_voltages(log)
+        sqoff_nodeset.nodeset_cards(log)
 
 
-def test_nodeset_text_rounds_each_node_and_keeps_signs():
-    text = sqoff_nodeset.nodeset_text({"b": 0.6949, "a": -0.0151, "c": 1.62}, "sample 1")
-    lines = [line for line in text.splitlines() if line.startswith(".nodeset")]
-    assert lines == [".nodeset v(a)=-0.02", ".nodeset v(b)=0.69", ".nodeset v(c)=1.62"]
-    assert "sample 1" in text
-    assert sqoff_nodeset.nodeset_text({"a": 0.6949}, "s", step=0.05).splitlines()[-1] == ".nodeset v(a)=0.70"
-    with pytest.raises(ValueError):
-        sqoff_nodeset.nodeset_text({"a": 1.0}, "s", step=0)
+def test_nodeset_text_names_its_source_above_the_cards():
+    text = sqoff_nodeset.nodeset_text([".nodeset v(a)=0.5"], "sample 1")
+    lines = text.splitlines()
+    assert "sample 1" in lines[1] and lines[-1] == ".nodeset v(a)=0.5"
+    assert all(line.startswith("*") for line in lines[:-1])
 
 
 def test_nodes_below_a_device_of_the_extracted_squarer_are_left_out():

@@ -292,7 +292,8 @@ against the run before it.
 
 - **A starting guess for sqoff.** Each sqoff sample stepped gmin at each of its five operating
   points. The deck now includes benches/sqoff_nodeset.spice, the node voltages of one solved
-  sample at ss rounded to 10 mV (`make sqoff_nodeset`, benches/sqoff_nodeset.py), and no longer
+  sample at ss (`make sqoff_nodeset`, benches/sqoff_nodeset.py, with the trim bench's own
+  .nodeset writer), and no longer
   skips Newton. In a first test with every node, a sample alone took 1.1 to 1.7 s instead of
   2.2 to 2.7 s at tt, ff and ss, with the same figures to the printed digit; with the nodes
   below, the 90 ss samples took 167 s of CPU instead of 301 s,
