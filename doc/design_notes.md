@@ -292,15 +292,15 @@ against the run before it.
 
 - **A starting guess for sqoff.** Each sqoff sample stepped gmin at each of its five operating
   points. The deck now includes benches/sqoff_nodeset.spice, the node voltages of one solved
-  sample at ss (`make sqoff_nodeset`, benches/sqoff_nodeset.py, with the trim bench's own
-  .nodeset writer), and no longer
-  skips Newton. In a first test with every node, a sample alone took 1.1 to 1.7 s instead of
-  2.2 to 2.7 s at tt, ff and ss, with the same figures to the printed digit; with the nodes
-  below, the 90 ss samples took 167 s of CPU instead of 301 s,
-  with sq_offset_sigma 54.54998 against 54.55003 S and both reach rows equal to 1e-7. About a
-  quarter of the operating points still step gmin. Nodes below a device of the extracted
-  squarer are left out: signoff renames xsq.x118.x0.rb to
-  xsq.x118_x0_rb, which does not exist, and ngspice ignores such a .nodeset with a warning.
+  sample at ss written as .nodeset cards by the trim bench's own writer (`make sqoff_nodeset`,
+  benches/sqoff_nodeset.py), and no longer skips Newton. In a first test with every node, a
+  sample alone took 1.1 to 1.7 s instead of 2.2 to 2.7 s at tt, ff and ss, with the same figures
+  to the printed digit. The 90 ss samples took 167 s of CPU instead of 301 s with values rounded
+  to 10 mV, and 162 s with the exact values that the file now holds (made on 4cb10ff),
+  with sq_offset_sigma 54.37645 S against 54.37644 S in the CI run and both reach rows equal to
+  1e-7. About a quarter of the operating points still step gmin. Nodes below a device of the
+  extracted squarer are left out: signoff renames xsq.x118.x0.rb to xsq.x118_x0_rb, which does
+  not exist, and ngspice ignores such a .nodeset with a warning.
 - **The gain alone where only the gain is read.** signoff/jured_sq.toml and the model bench run
   the sqgain deck for K, tau and the gain only; they set sqgain_gain_only, and the deck skips
   the band-edge tones (14 s at tt instead of 29 s). signoff/jured.toml still runs them.
