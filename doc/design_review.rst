@@ -99,7 +99,7 @@ row is not met and stands in ``signoff/pending`` with its reason.
        the search at a rail.
      - blocker
      - Confirmed: sigma = 93 to 101 S by transistor Monte Carlo (extracted), 99 S by the budget;
-       44 to 54 S with the quieter squarer (CI run of dd0d786). A seven-bit coarse stage ahead of
+       44 to 54 S with the quieter squarer (CI run of e609da5). A seven-bit coarse stage ahead of
        the DAC reaches -429 to -550 S and +352 to +453 S at tt.
      - ``sqoff`` bench, rows sq_offset_sigma and sq_offset_reach; ``trim`` bench
    * - C2
@@ -193,7 +193,7 @@ row is not met and stands in ``signoff/pending`` with its reason.
        8 ns window is offered only with tau at most 1.5 ns.
      - The first half is run: the sqgain bench prints tau at every corner (row sq_tau_8ns,
        stretch, at most 1.5 ns), 3.03 ns at tt and 2.68 to 3.27 ns over the corners in the CI run
-       of commit dd0d786 (extracted squarer), so the 8 ns window cannot be offered yet. No run
+       of commit e609da5 (extracted squarer), so the 8 ns window cannot be offered yet. No run
        covers the second half: a transient bench at tt will print S for 8, 16 and 32 ns windows at
        leads of 1, 2 and 4 ns.
    * - D2
@@ -234,10 +234,11 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - At most 60 core-minutes for the whole of CI and no run over 10 minutes, with every row's
        corners and samples kept. Each run is made cheaper instead (see the design notes,
        "CI time").
-     - The clean-clone ``bash .ci/run`` of commit dd0d786 timed with ``/usr/bin/time -v`` on 8
-       cores, empty HOME: 9.3 minutes, 55.6 core-minutes (3201.0 s user, 135.5 s system),
-       longest run 2.4 minutes, so the 60 core-minutes are met on this machine; ``make detect``
-       took 2.2 minutes on one core. The CI log prints each bench's summed run time and the CPU
+     - The clean-clone ``bash .ci/run`` of commit e609da5 timed with ``/usr/bin/time -v`` on 8
+       cores, empty HOME: 11.8 minutes, 68.8 core-minutes (3961.9 s user, 167.8 s system),
+       longest run 3.2 minutes, so the 60 core-minutes are missed and listed (ci_time); the
+       same runs on dd0d786 took 55.6 core-minutes earlier the same morning. ``make detect`` took 2.2
+       minutes on one core. The CI log prints each bench's summed run time and the CPU
        time of the whole (datasheet, "How it was run").
    * - D7
      - int and rst are decoded from the frame counter through gates, so a skew between the

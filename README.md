@@ -52,7 +52,7 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
 figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a clean
-clone (run: `bash .ci/run` on commit dd0d786, "the CI run"), unless another run is named. The
+clone (run: `bash .ci/run` on commit e609da5, "the CI run"), unless another run is named. The
 squarer is simulated from its extracted layout (Magic, capacitance, parallel units merged) and
 every other block from its schematic with junction areas and estimated wire loads; the figures
 are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff
@@ -92,11 +92,15 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-That CI run took 9.3 minutes of wall time on 8 cores and 3201.0 s of user and 135.5 s of system
-time (`/usr/bin/time -v`, empty HOME), 55.6 core-minutes against the 60 that CI is to take; no
-run took more than 2.4 minutes, and the nine detect transients are 35% of the summed run time.
-The main job, `make detect`, took 2.2 minutes on one core (129.7 s user, 1.7 s system, `taskset
--c 0`, clean clone of dd0d786). The datasheet gives the time of every bench.
+That CI run took 11.8 minutes of wall time on 8 cores and 3961.9 s of user and 167.8 s of
+system time (`/usr/bin/time -v`, empty HOME), 68.8 core-minutes against the 60 that CI is to
+take, so ci_time is listed again. The same runs on commit dd0d786, earlier the same morning on the same
+machine, took 9.3 minutes and 55.6 core-minutes (3201.0 s user, 135.5 s system); every bench
+took about 20% longer in the later run, so the machine's speed varies by that much. No run took
+more than 3.2 minutes, and the nine detect transients are 36% of the summed run time. The main
+job, `make detect`, took 2.2 minutes on one core (129.7 s user, 1.7 s system, `taskset -c 0`,
+clean clone of dd0d786, whose circuit and detect bench are the CI run's). The datasheet gives
+the time of every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
 referred to the squarer output, is 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and

@@ -269,10 +269,12 @@ in rows of their own. Extracted wiring adds 3.27 pF over all nets.
 
 ## How it was run
 
-The CI run is `bash .ci/run` on a clean clone of commit dd0d786 with an empty HOME, on a machine
-of 8 cores: 9.3 minutes of wall time, 3201.0 s of user time and 135.5 s of system time
-(`/usr/bin/time -v`), so 55.6 core-minutes against the 60 that CI is to take, and no run over
-2.4 minutes. Each sign-off runs its benches on every core, one sign-off after the other. The
+The CI run is `bash .ci/run` on a clean clone of commit e609da5 with an empty HOME, on a machine
+of 8 cores: 11.8 minutes of wall time, 3961.9 s of user time and 167.8 s of system time
+(`/usr/bin/time -v`), so 68.8 core-minutes against the 60 that CI is to take (listed as ci_time),
+and no run over 3.2 minutes. The same runs on commit dd0d786 earlier the same morning took 9.3 minutes
+and 55.6 core-minutes (3201.0 s user, 135.5 s system): on this machine the figure moves by about
+20% from run to run. Each sign-off runs its benches on every core, one sign-off after the other. The
 table gives each bench's runs and the time from the first to the last file of each run, summed
 (sweeps/bench_times.py, printed at the end of the CI log); on this machine eight runs at once
 take about their CPU time alone, so the sums are close to CPU time. The last column is one run
@@ -280,26 +282,26 @@ alone, measured with `signoff sim signoff/jured.toml BENCH --corner C` on the sa
 
 | bench | runs | minutes, summed | longest run (min) | one run alone (CPU) |
 |---|---|---|---|---|
-| detect | 9 | 19.4 | 2.38 | 130 to 142 s at tt |
-| trim | 60 | 12.3 | 0.39 | about 12 s a sample at ss |
-| sqoff | 210 | 5.3 | 0.05 | 1 to 2 s |
-| startup | 5 | 4.5 | 1.88 | 84 s at tt, 8 s at ss |
-| sqgain, jured | 5 | 2.3 | 0.55 | 29 s at tt |
-| model | 5 | 1.9 | 0.39 | 28 s at tt |
-| flow | 1 | 1.7 | 1.67 | |
-| dac | 70 | 1.4 | 0.04 | |
-| noise | 5 | 1.2 | 0.25 | about 20 s |
-| logic | 2 | 1.0 | 0.49 | |
-| power | 1 | 0.9 | 0.95 | |
-| faults (cmfb, dac, logic) | 5 | 0.8 | 0.50 | |
-| integ | 5 | 0.7 | 0.18 | |
-| sqgain, jured_sq (gain only) | 5 | 0.7 | 0.16 | 14 s at tt |
-| every other bench | 33 | 0.7 | | |
-| all runs | 421 | 54.8 | | |
+| detect | 9 | 24.3 | 3.14 | 130 to 142 s at tt |
+| trim | 60 | 14.2 | 0.49 | about 12 s a sample at ss |
+| sqoff | 210 | 7.0 | 0.07 | 1 to 2 s |
+| startup | 5 | 5.4 | 2.43 | 84 s at tt, 8 s at ss |
+| sqgain, jured | 5 | 2.6 | 0.62 | 29 s at tt |
+| model | 5 | 2.4 | 0.57 | 28 s at tt |
+| flow | 1 | 2.2 | 2.24 | |
+| dac | 70 | 1.9 | 0.07 | |
+| noise | 5 | 1.6 | 0.34 | about 20 s |
+| power | 1 | 1.3 | 1.27 | |
+| logic | 2 | 1.2 | 0.60 | |
+| faults (cmfb, dac, logic) | 5 | 0.9 | 0.58 | |
+| sqgain, jured_sq (gain only) | 5 | 0.9 | 0.18 | 14 s at tt |
+| integ | 5 | 0.8 | 0.18 | |
+| every other bench | 33 | 1.2 | | |
+| all runs | 421 | 67.8 | | |
 
 The README's main job, `make detect` (one detect transient at tt with its build), took 2.2
 minutes of wall time, 129.7 s of user and 1.7 s of system time, on one core (`taskset -c 0
-/usr/bin/time -v make detect` on a clean clone of dd0d786). CI does not run it apart: the
+/usr/bin/time -v make detect` on a clean clone of dd0d786, whose detect bench is the CI run's). CI does not run it apart: the
 detect bench in the sign-off runs the same transient.
 
 ## Open figures

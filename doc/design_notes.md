@@ -318,10 +318,12 @@ longer applied to the four-unit tail, after 59.9 core-minutes. With the patch re
 clean-clone CI of dd0d786 (`env -u HOME /usr/bin/time -v bash .ci/run`, 8 cores) took 9.3
 minutes of wall time and 53.35 + 2.26 = 55.6 core-minutes, against 60: detect 19.4 minutes
 summed (longest run 2.4), trim 12.3, sqoff 5.3 (15.0 before), start-up 4.5, the rest under 2.5
-each. The target is met on this machine, with 4.4 core-minutes to spare, and ci_time has left
-the pending list. The first run did less work (no CMFB fault run, the budget's whole sqgain
-deck) and still took 4.3 core-minutes more, so the figure moves by several minutes from run to
-run here, and a slower machine may miss the target again.
+each. The first run did less work (no CMFB fault run, the budget's whole sqgain deck) and still
+took 4.3 core-minutes more. The clean-clone CI of e609da5, whose runs are those of dd0d786 (only
+the sqoff starting guess is written differently, with the same figures), took 11.8 minutes and
+3961.9 + 167.8 s = 68.8 core-minutes, with every bench about 20% slower (detect 24.3, trim 14.2,
+sqoff 7.0). The machine's speed moves by that much between runs, so the target is met in one run
+and missed in the next, and ci_time stays listed with both figures.
 
 ## Behavioural model
 
@@ -696,7 +698,7 @@ The transistor Monte Carlo (sqoff, 30 seeds, extracted squarer) gave sigma of th
 squarer output of 92.7 S at tt, 101 S at ss, 95.2 S at ss and 85 C, 81.7 S at ff, 95.4 S at sf
 and 89.6 S at fs before the quieter squarer, with extremes from -214 to +173 S; the budget's
 Pelgrom estimate was 99 S at tt. With the quieter squarer (four times the NMOS gate area) the CI
-run of dd0d786 reads 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and 49.2 S at fs,
+run of e609da5 reads 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and 49.2 S at fs,
 with extremes from -109 to +96 S, in units of the squarer-output S at K = 52.2 V^-1. The coarse
 stage reaches -429 to -550 S and +352 to +453 S at tt, and sigma of each sample's offset over
 the reach on its side is 0.113 to 0.115 at every corner, so the reach covers more than 8 sigma.
