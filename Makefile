@@ -6,23 +6,17 @@ BUILD := build
 
 all: rtl netlist stimulus layout extracted model
 
-rtl: $(BUILD)/rtl/jured_ctrl $(BUILD)/rtl/jured_ctrl_settled $(BUILD)/rtl/jured_ctrl_detect
+rtl: $(BUILD)/rtl/jured_ctrl $(BUILD)/rtl/jured_ctrl_settled
 
 $(BUILD)/rtl/jured_ctrl: rtl/jured_ctrl.sv Makefile
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $<
 
-# Benches that start from a settled operating point skip most of the wait for the biases, and
-# decide each search bit on one frame.
+# Benches that start from a settled operating point (the detect bench solves it at the reset
+# codes) skip most of the wait for the biases, and decide each search bit on one frame.
 $(BUILD)/rtl/jured_ctrl_settled: rtl/jured_ctrl.sv Makefile
 	@mkdir -p $(dir $@)
 	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=4 -P jured_ctrl.VOTES=1 -o $@ $<
-
-# The detect bench's build: its operating point holds the codes at zero until the first clock
-# edge, so it waits 20 frames for the step to the reset codes to settle (benches/detect.sp).
-$(BUILD)/rtl/jured_ctrl_detect: rtl/jured_ctrl.sv Makefile
-	@mkdir -p $(dir $@)
-	iverilog -g2012 -P jured_ctrl.SETTLE_FRAMES=20 -P jured_ctrl.VOTES=1 -o $@ $<
 
 # Verilog-A models, and the controller that the model's trim search runs: a 4-frame wait, then
 # the product's votes and settling waits
@@ -54,14 +48,14 @@ $(BUILD)/rtl/jured_ctrl_gl.spice: rtl/jured_ctrl.sv flow/synth.ys flow/gl_spice.
 	TMPDIR=/tmp yosys -q -l $(BUILD)/rtl/synth.log -s flow/synth.ys
 	$(PYTHON) flow/gl_spice.py $(BUILD)/rtl/jured_ctrl_gl.json $(HD)/spice/sky130_fd_sc_hd.spice --out $@
 
-# Pulse peaks 10 ns into the windows of frames 109 (30 mVp) and 111 (20 mVp): frame n starts at
+# Pulse peaks 10 ns into the windows of frames 93 (30 mVp) and 95 (20 mVp): frame n starts at
 # 8 ns + n*56 ns and its window opens 16 ns later. benches/detect.sp reads the same frames.
-# Each peak sits 2.5 ps off the 5 ps grid, so that no point of the PWL falls on a clock edge: a
-# shared breakpoint there stopped the transient with a time step too small.
+# Each peak sits 2.5 ps off the 5 ps grid, so that no corner of the step guard falls on a clock
+# edge: a shared breakpoint there stopped the transient with a time step too small.
 stimulus: $(BUILD)/stim/detect_pulses.spice
 
 $(BUILD)/stim/detect_pulses.spice: benches/stimulus.py Makefile
-	$(PYTHON) benches/stimulus.py --pulse 0.030@6138.0025e-9 --pulse 0.020@6250.0025e-9 --out $@
+	$(PYTHON) benches/stimulus.py --pulse 0.030@5242.0025e-9 --pulse 0.020@5354.0025e-9 --out $@
 
 tables:
 	$(PYTHON) budget/sweep_tables.py --out tables

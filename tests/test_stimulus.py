@@ -45,3 +45,46 @@ def test_garbled_pulse_fails(text):
 def test_overlapping_pulses_fail():
     with pytest.raises(ValueError):
         stimulus.points([(0.03, 100e-9), (0.03, 102e-9)])
+
+
+def evaluate(text, time):
+    """An ngspice expression of time, evaluated with Python's math."""
+    return eval(text.replace("time", repr(time)), {"cos": math.cos, "exp": math.exp})
+
+
+@pytest.mark.parametrize("offset", [0.0, 62.5e-12, 125e-12, 4 * 250e-12, -0.7e-9, 3e-9])
+def test_expression_is_the_same_sum_as_the_samples(offset):
+    pulses = [(0.020, 300e-9), (0.030, 100e-9)]
+    for centre in (100e-9, 300e-9):
+        time = centre + offset
+        total = sum(evaluate(term, time) for term in stimulus.terms(pulses))
+        assert total == pytest.approx(stimulus.differential(time, pulses), rel=1e-6, abs=1e-12)
+
+
+def test_expression_source_halves_are_opposite_about_the_common_mode():
+    pulses = [(0.030, 100e-9)]
+    plus = stimulus.expression_source("bgen_p", "src_p", 1, pulses)
+    minus = stimulus.expression_source("bgen_n", "src_n", -1, pulses)
+    assert plus.startswith("bgen_p src_p 0 v = 0.9 + 0.5*(")
+    assert minus.startswith("bgen_n src_n 0 v = 0.9 - 0.5*(")
+    body = plus.split("(\n+ ", 1)[1][:-1]
+    assert evaluate(body, 100e-9) == pytest.approx(0.030, rel=1e-6)
+
+
+def test_step_guard_spans_each_pulse_at_its_step():
+    pulses = [(0.030, 100e-9), (0.020, 300e-9)]
+    times = stimulus.grid(pulses, 25e-12)
+    assert times[0] == 0.0
+    first = [time for time in times[1:] if time < 200e-9]
+    # 5 sigma is 4.83 ns, 193 steps of 25 ps either side of the peak
+    assert len(first) == 2 * 193 + 1
+    assert first[0] == pytest.approx(100e-9 - 193 * 25e-12)
+    assert all(later - earlier == pytest.approx(25e-12) for earlier, later in zip(first, first[1:]))
+    text = stimulus.step_guard(pulses)
+    assert text.startswith("vguard guard 0 pwl(") and text.endswith("rguard guard 0 1meg")
+    assert text.count(" 0") >= len(times)
+
+
+def test_step_guard_of_overlapping_pulses_fails():
+    with pytest.raises(ValueError):
+        stimulus.step_guard([(0.03, 100e-9), (0.03, 102e-9)])
