@@ -26,9 +26,12 @@ rsrc_n src in_n 50
 xdut in_p in_n ibias vref thr_p thr_n 0 0 vdd 0 vdd
 + vdd 0 0 0 0 0 0 0 0 vdd 0 0 0 0 q sq_p sq_n vdd 0 jured_top
 
-* reltol 1e-3 and KLU: 85 s instead of 199 s at tt, every figure within 0.15 mV or 0.001 S
-* (design notes, CI time)
-.option reltol=1e-3 klu
+* reltol 1e-3 and KLU: 85 s instead of 199 s at tt, every figure within 0.15 mV or 0.001 S.
+* vntol 1e-4 V: while the coarse DAC's reference starts (2.5 to 3.6 us) the unit-to-cascode nodes
+* pass through 0 V, where the default 1 uV held Newton to 24 iterations a time point; 1e-4 V is
+* what reltol already allows a node at 0.1 V. 6 s instead of 69 s at tt, every figure within
+* 0.44 mV or 0.0001 S (design notes, CI time, fourth attempt).
+.option reltol=1e-3 klu vntol=1e-4
 
 .control
 set num_threads=1
