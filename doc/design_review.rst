@@ -234,12 +234,12 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - At most 60 core-minutes for the whole of CI and no run over 10 minutes, with every row's
        corners and samples kept. Each run is made cheaper instead (see the design notes,
        "CI time").
-     - The clean-clone ``bash .ci/run`` of commit e609da5 timed with ``/usr/bin/time -v`` on 8
-       cores, empty HOME: 11.8 minutes, 68.8 core-minutes (3961.9 s user, 167.8 s system),
-       longest run 3.2 minutes, so the 60 core-minutes are missed and listed (ci_time); the
-       same runs on dd0d786 took 55.6 core-minutes earlier the same morning. ``make detect`` took 2.2
-       minutes on one core. The CI log prints each bench's summed run time and the CPU
-       time of the whole (datasheet, "How it was run").
+     - The clean-clone ``bash .ci/run`` of commit d81aa27 timed with ``/usr/bin/time -v`` on 8
+       cores, empty HOME: 10.3 minutes, 60.8 core-minutes (3484.3 s user, 166.4 s system),
+       longest run 2.6 minutes, so the 60 core-minutes are missed by 0.8 and listed (ci_time);
+       earlier runs took 68.8 (e609da5) and 55.6 (dd0d786) core-minutes on the same machine at
+       other speeds. ``make detect`` is timed on one core (README). The CI log prints each
+       bench's summed run time and the CPU time of the whole (datasheet, "How it was run").
    * - D7
      - int and rst are decoded from the frame counter through gates, so a skew between the
        counter's flops can pulse rst during integration.

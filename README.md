@@ -52,7 +52,7 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
 figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a clean
-clone (run: `bash .ci/run` on commit e609da5, "the CI run"), unless another run is named. The
+clone (run: `bash .ci/run` on commit d81aa27, "the CI run"), unless another run is named. The
 squarer is simulated from its extracted layout (Magic, capacitance, parallel units merged) and
 every other block from its schematic with junction areas and estimated wire loads; the figures
 are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff
@@ -62,8 +62,8 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 |---|---|---|---|---|---|---|
 | detect (30 mVp flagged, empty windows quiet, search in the loop) | 1 | 1 | 1 | 1 | 1 | 1 |
 | S, integrated 30 mVp pulse (mV) | | 29.9 | 32.7 | 25.3 | 31.1 | 28.6 |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 15.1 | 26.1 | 11.1 | 20.2 | 18.8 |
-| empty-window margin (mV) | > 0 | 14.8 | 6.4 | 14.2 | 10.9 | 9.8 |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 15.3 | 26.2 | 11.6 | 20.2 | 19.0 |
+| empty-window margin (mV) | > 0 | 14.6 | 6.3 | 13.7 | 10.9 | 9.6 |
 | end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 12 | 64 / 12 | 64 / 15 | 64 / 11 | 64 / 14 |
 | detect_20mv (stretch) | 1 | 0 | 1 | 0 | 1 | 1 |
 | sq_gain (dB) | >= 0 | 8.34 | 10.04 | 5.94 | 8.59 | 8.00 |
@@ -74,7 +74,7 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 | cmfb_pm (deg) | >= 45 | 86.3 | 94.1 | 76.9 | 86.6 | 85.6 |
 | cmfb_vcm (mV) | +-40 | 1.56 | 5.03 | -1.57 | 1.90 | 1.28 |
 | int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
-| startup, common mode 2 us after the ramp starts (mV) | +-40 | 2.15 | 5.08 | -1.41 | 1.92 | 2.76 |
+| startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.71 | 5.04 | -1.24 | 1.82 | 1.96 |
 | startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 |
 | int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
@@ -92,14 +92,15 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-That CI run took 11.8 minutes of wall time on 8 cores and 3961.9 s of user and 167.8 s of
-system time (`/usr/bin/time -v`, empty HOME), 68.8 core-minutes against the 60 that CI is to
-take, so ci_time is listed again. The same runs on commit dd0d786, earlier the same morning on the same
-machine, took 9.3 minutes and 55.6 core-minutes (3201.0 s user, 135.5 s system); every bench
-took about 20% longer in the later run, so the machine's speed varies by that much. No run took
-more than 3.2 minutes, and the nine detect transients are 36% of the summed run time. The main
-job, `make detect`, took 2.2 minutes on one core (129.7 s user, 1.7 s system, `taskset -c 0`,
-clean clone of dd0d786, whose circuit and detect bench are the CI run's). The datasheet gives
+That CI run took 10.3 minutes of wall time on 8 cores and 3484.3 s of user and 166.4 s of
+system time (`/usr/bin/time -v`, empty HOME), 60.8 core-minutes against the 60 that CI is to
+take, so ci_time stays listed. The detect bench's pulse source and starting point and the
+start-up bench's vntol (design notes, CI time, fourth attempt) cut those runs to about 0.63 and
+0.1 of their time in runs alone, but this machine ran slower than in the earlier CI runs: the
+trim bench, which did not change, took 15.5 minutes summed against 14.2 (e609da5, 68.8
+core-minutes in all) and 12.3 (dd0d786, 55.6). No run took more than 2.6 minutes. The main
+job, `make detect` with its build, took 2:11.7 minutes of wall time on one core on the same clean
+clone after that CI (129.4 s user, 2.0 s system, `taskset -c 0 /usr/bin/time -v`). The datasheet gives
 the time of every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,

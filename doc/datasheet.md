@@ -64,8 +64,8 @@ det stays low and the comparator runs in cal (threshold zero).
 |---|---|---|---|---|---|---|---|
 | detect: 30 mVp flagged, empty windows quiet, search in the loop | 1 | 1 | 1 | 1 | 1 | 1 | extracted |
 | S, integrated 30 mVp pulse (mV) |  | 29.9 | 32.7 | 25.3 | 31.1 | 28.6 | extracted |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 15.1 | 26.1 | 11.1 | 20.2 | 18.8 | extracted |
-| empty-window margin (mV) | > 0 | 14.8 | 6.4 | 14.2 | 10.9 | 9.8 | extracted |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 15.3 | 26.2 | 11.6 | 20.2 | 19.0 | extracted |
+| empty-window margin (mV) | > 0 | 14.6 | 6.3 | 13.7 | 10.9 | 9.6 | extracted |
 | fine end code of the search | 1 to 62 | 12 | 12 | 15 | 11 | 14 | extracted |
 | detect_20mv, stretch | 1 | 0 | 1 | 0 | 1 | 1 | extracted |
 | squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.34 | 10.04 | 5.94 | 8.59 | 8.00 | extracted |
@@ -80,7 +80,7 @@ det stays low and the comparator runs in cal (threshold zero).
 | integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
 | integrator: error against linear up to 8 S (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
 | integrator: reset residue after 10 ns (mV) | <= 3 | 0.0001 | 0.0180 | 0.0001 | 0.0001 | 0.0001 | schematic |
-| start-up: common mode 2 us after the ramp (mV) | +-40 | 2.15 | 5.08 | -1.41 | 1.92 | 2.76 | extracted |
+| start-up: common mode 2 us after the ramp (mV) | +-40 | 1.71 | 5.04 | -1.24 | 1.82 | 1.96 | extracted |
 | start-up: Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 | extracted |
 | coarse trim voltage drift (ppm/K) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 | schematic |
 | fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
@@ -111,7 +111,8 @@ sq_flat_5g; `make plots` draws the sweeps, extracted).
 The CMFB loop's phase dips to about -170 degrees near 1 MHz, where its gain is still about
 40 dB, and recovers before the crossing, so the loop is stable with the margins in the table.
 The plots are made by doc/plots.py (`make plots`) from the bench logs of the CI run and from
-`signoff sim` sweeps of the sqgain bench at tt.
+`signoff sim` sweeps of the sqgain bench at tt (made on dd0d786, whose squarer and sqgain bench
+are the CI run's).
 
 ## Trim
 
@@ -269,39 +270,40 @@ in rows of their own. Extracted wiring adds 3.27 pF over all nets.
 
 ## How it was run
 
-The CI run is `bash .ci/run` on a clean clone of commit e609da5 with an empty HOME, on a machine
-of 8 cores: 11.8 minutes of wall time, 3961.9 s of user time and 167.8 s of system time
-(`/usr/bin/time -v`), so 68.8 core-minutes against the 60 that CI is to take (listed as ci_time),
-and no run over 3.2 minutes. The same runs on commit dd0d786 earlier the same morning took 9.3 minutes
-and 55.6 core-minutes (3201.0 s user, 135.5 s system): on this machine the figure moves by about
-20% from run to run. Each sign-off runs its benches on every core, one sign-off after the other. The
-table gives each bench's runs and the time from the first to the last file of each run, summed
-(sweeps/bench_times.py, printed at the end of the CI log); on this machine eight runs at once
-take about their CPU time alone, so the sums are close to CPU time. The last column is one run
-alone, measured with `signoff sim signoff/jured.toml BENCH --corner C` on the same circuit.
+The CI run is `bash .ci/run` on a clean clone of commit d81aa27 with an empty HOME, on a machine
+of 8 cores: 10.3 minutes of wall time, 3484.3 s of user time and 166.4 s of system time
+(`/usr/bin/time -v`), so 60.8 core-minutes against the 60 that CI is to take (listed as ci_time),
+and no run over 2.6 minutes. The earlier runs of e609da5 and dd0d786 took 68.8 and 55.6
+core-minutes; the trim bench, unchanged since, took 15.5 minutes summed in this run against 14.2
+and 12.3 there, so the machine ran slower than in either. Each sign-off runs its benches on every
+core, one sign-off after the other. The table gives each bench's runs and the time from the first
+to the last file of each run, summed (sweeps/bench_times.py, printed at the end of the CI log),
+with the e609da5 run's sums beside them. The last column is one run alone on this machine
+(design notes, CI time, fourth attempt), which moved by up to 30% in one afternoon: the detect
+deck of e609da5 took 121 s and later 160 s.
 
-| bench | runs | minutes, summed | longest run (min) | one run alone (CPU) |
-|---|---|---|---|---|
-| detect | 9 | 24.3 | 3.14 | 130 to 142 s at tt |
-| trim | 60 | 14.2 | 0.49 | about 12 s a sample at ss |
-| sqoff | 210 | 7.0 | 0.07 | 1 to 2 s |
-| startup | 5 | 5.4 | 2.43 | 84 s at tt, 8 s at ss |
-| sqgain, jured | 5 | 2.6 | 0.62 | 29 s at tt |
-| model | 5 | 2.4 | 0.57 | 28 s at tt |
-| flow | 1 | 2.2 | 2.24 | |
-| dac | 70 | 1.9 | 0.07 | |
-| noise | 5 | 1.6 | 0.34 | about 20 s |
-| power | 1 | 1.3 | 1.27 | |
-| logic | 2 | 1.2 | 0.60 | |
-| faults (cmfb, dac, logic) | 5 | 0.9 | 0.58 | |
-| sqgain, jured_sq (gain only) | 5 | 0.9 | 0.18 | 14 s at tt |
-| integ | 5 | 0.8 | 0.18 | |
-| every other bench | 33 | 1.2 | | |
-| all runs | 421 | 67.8 | | |
+| bench | runs | minutes, summed | e609da5 | longest run (min) | one run alone (CPU) |
+|---|---|---|---|---|---|
+| detect | 9 | 21.0 | 24.3 | 2.58 | 97 to 103 s at tt (e609da5's deck 121 to 160 s) |
+| trim | 60 | 15.5 | 14.2 | 0.50 | about 10 s a sample at ss |
+| sqoff | 210 | 6.0 | 7.0 | 0.07 | 1.2 s at tt |
+| sqgain, jured | 5 | 2.8 | 2.6 | 0.61 | 29 s at tt |
+| model | 5 | 2.4 | 2.4 | 0.52 | 28 s at tt |
+| flow | 1 | 2.1 | 2.2 | 2.09 | |
+| dac | 70 | 1.9 | 1.9 | 0.07 | |
+| noise | 5 | 1.6 | 1.6 | 0.37 | about 20 s |
+| logic | 2 | 1.2 | 1.2 | 0.65 | |
+| power | 1 | 1.1 | 1.3 | 1.09 | |
+| faults (cmfb, dac, logic) | 5 | 1.0 | 0.9 | 0.67 | |
+| sqgain, jured_sq (gain only) | 5 | 0.9 | 0.9 | 0.21 | 14 s at tt |
+| integ | 5 | 0.8 | 0.8 | 0.18 | |
+| startup | 5 | 0.7 | 5.4 | 0.17 | 6 s at tt (69 s before) |
+| every other bench | 33 | 1.2 | 1.2 | | |
+| all runs | 421 | 60.1 | 67.8 | | |
 
-The README's main job, `make detect` (one detect transient at tt with its build), took 2.2
-minutes of wall time, 129.7 s of user and 1.7 s of system time, on one core (`taskset -c 0
-/usr/bin/time -v make detect` on a clean clone of dd0d786, whose detect bench is the CI run's). CI does not run it apart: the
+The README's main job, `make detect` (one detect transient at tt with its build), took 2:11.7
+minutes of wall time, 129.4 s of user and 2.0 s of system time, on one core (`taskset -c 0
+/usr/bin/time -v make detect` on the clean clone of d81aa27 after its CI run). CI does not run it apart: the
 detect bench in the sign-off runs the same transient.
 
 ## Open figures

@@ -157,6 +157,8 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   case that searches a part needing coarse 60 on the Icarus 4-frame build
   (test_sequence_deck_retrims_after_recal) ends on it, so the first decision there is not
   misled; why the two decks differ at their start was not traced.
+  Later the bench solved its operating point at the reset codes instead (CI time, fourth
+  attempt), and went back to the 4-frame wait.
 
 ## CI time
 
@@ -324,6 +326,68 @@ the sqoff starting guess is written differently, with the same figures), took 11
 3961.9 + 167.8 s = 68.8 core-minutes, with every bench about 20% slower (detect 24.3, trim 14.2,
 sqoff 7.0). The machine's speed moves by that much between runs, so the target is met in one run
 and missed in the next, and ci_time stays listed with both figures.
+
+### Fourth attempt
+
+The CI of e609da5 took 68.8 core-minutes, of which the detect bench's nine runs were 24.3 and the
+start-up bench's five 5.4. Each change below was checked on one bench at tt against the run
+before it; the time figures are CPU seconds of one run alone on this machine.
+
+- **The pulse as an expression of time.** The detect bench's pulses were PWL sources with a
+  corner every 5 ps over 10 sigma of each pulse. Each corner is a breakpoint, after which ngspice
+  restarts at a tenth of the step with first-order integration, so the two pulse frames took
+  8,771 time points each against about 300 for any other frame: a third of the run. The pulse is
+  now a B source, the same sum as the PWL samples (benches/stimulus.py, pytest), with a zero
+  PWL source whose corners every 25 ps over each pulse keep the steps short there. On the tt deck
+  of the CI run of e609da5, run alone outside signoff:
+
+  | source | CPU s | time points | S mV | 20 mVp S mV | pulse margin mV | empty margin mV |
+  |---|---|---|---|---|---|---|
+  | PWL every 5 ps (before) | 121 | 50,877 | 29.903 | 13.247 | 15.132 | 14.770 |
+  | expression, no guard | 84 | 33,937 | 29.726 | 7.772 | 14.955 | 14.764 |
+  | expression, guard every 25 ps | 88 | 37,317 | 29.918 | 13.246 | 15.148 | 14.770 |
+  | expression, guard every 50 ps | 87 | 35,633 | 29.744 | 13.141 | 14.974 | 14.746 |
+  | expression, guard every 100 ps | 85 | 34,781 | 29.009 | 12.743 | 14.239 | 14.759 |
+
+  Without a guard the transient stepped over part of the 20 mVp pulse. The 25 ps guard moves S by
+  0.05%, and every margin by less than 0.02 mV.
+- **The operating point at the reset codes.** The detect bench waited 20 frames for the step
+  from the operating point's zero codes to the reset codes to settle (System benches). The deck
+  now forces the controller's reset state (coarse 64, fine 8, cal and the integrator's reset) on
+  its outputs through an OR until 10 ns, after the first clock edge has set the same values in the
+  controller, so the operating point is the state that the product's 1400-frame wait ends in, and
+  the bench's controller waits 4 frames again (jured_ctrl_settled). The run is 97 frames instead
+  of 113. `signoff sim signoff/jured.toml detect --corner tt` on e6de155 (both changes) against
+  the CI run of e609da5: the tt run and the three mismatch samples end on the same codes
+  (coarse 64, 61, 74 and 63, fine 12, 9, 22 and 18), S moves by at most 0.07 mV and the margins
+  by at most 0.16 mV
+  (tt: S 29.929 against 29.917 mV, pulse margin 15.294 against 15.131 mV, empty margin 14.635
+  against 14.785 mV), and the five runs at once took 89 to 92 s each against 175 to 190 s in that
+  CI (the forced-offset case ran at tt there, at ss in CI). A run at tt is 33,193 accepted time
+  points against 50,877.
+- **Start-up at vntol 1e-4.** Of the start-up run's 69 s at tt, the first 3 us took 23,412 Newton
+  iterations for 960 time points, 24 a point, while the coarse DAC's reference starts and its
+  unit-to-cascode nodes (xu, spu0 to spu6) pass through 0 V in the transient. There the default
+  vntol of 1 uV is the whole of Newton's tolerance, while reltol 1e-3 already allows 100 uV at
+  0.1 V. With vntol 1e-4 V the same 3 us took 3,316 iterations for 232 points, and the whole run
+  6.2 s (27 s at 1e-5 V). The figures at tt: common mode at 2 us 1.708 against 2.149 mV (limit
+  40), Vod at 2 us 0.619 against 0.614 mV, common mode at the end of the wait 1.564 against 1.571 mV,
+  Vod at the end of the wait 0.005526 against 0.005534 S (limit 2). vntol adds no conductance
+  (unlike gmin, third attempt) and abstol still resolves the start-up sense's tens of nA to 1 pA.
+- **Tried and left out.** vntol 1e-4 in the detect run: 95.6 s against 98.5 s, 134,521 against
+  138,089 iterations (3.4 a time point), so there Newton was not the cost. A sqoff sample at tt
+  took 1.2 s with no gmin stepping either way.
+
+The clean-clone CI of d81aa27 (`env -u HOME /usr/bin/time -v bash .ci/run`, 8 cores) took 10.3
+minutes of wall time and 3484.3 + 166.4 s = 60.8 core-minutes, against 60: detect 21.0 minutes
+summed (longest run 2.6), start-up 0.7, and the unchanged trim bench 15.5 against 14.2 in the CI of
+e609da5 and 12.3 in that of dd0d786. The machine ran slower than in either (the e609da5 detect
+deck alone took 121 s in the morning and 160 s in the afternoon), so the detect runs' share of
+about 0.63 in runs alone shows as 21.0 against 24.3 minutes. The target is missed by 0.8
+core-minutes and ci_time stays listed. What is left is the trim bench's 60 samples (two ngspice
+starts, 46 operating points, the tone and the model's 893-frame search each), the detect bench's
+nine runs of 97 frames at about 300 time points a frame, set by the digital edges, and the 421
+parses of the kit.
 
 ## Behavioural model
 
