@@ -257,8 +257,9 @@ aadc [rst_n recal q] [d_rst_n d_recal d_q] adc_in
 .model adc_in adc_bridge in_low={half} in_high={half} rise_delay=1n fall_delay=1n
 
 * controller behind bridges with stated edges
-* The controller can't step back. Its outputs follow each clock edge by 1 ns, more than the
-* largest time step, so ngspice never has to cut short a step that it has already run past.
+* The controller can't step back. Its outputs follow each clock edge by 1 ns, no less than the
+* longest time step of these decks, so ngspice never has to cut short a step that it has already
+* run past.
 actrl [d_clk d_rst_n d_recal d_q] [d_int d_rst d_stb d_cal d_c6 d_c5 d_c4 d_c3 d_c2 d_c1 d_c0
 + d_t5 d_t4 d_t3 d_t2 d_t1 d_t0 d_half d_det d_done d_rail] ctrl
 {cosim}
@@ -297,7 +298,9 @@ def search_deck(params, offset, noise=None, threshold=0.012, vdd=1.8, model_dir=
              "* to resolve, and 7 moves no end code (design notes, CI time).",
              "set xtrtol=7",
              "save o_p o_n q done rail h c6 c5 c4 c3 c2 c1 c0 t5 t4 t3 t2 t1 t0",
-             f"tran 0.1n {number(frame_start(frames))} 0 0.5n",
+             "* A 1 ns step limit ends every one of the 60 trim samples on the codes of 0.5 ns and moves",
+             "* the offset after the search by at most 0.38% of S against 0.25 ns (design notes, CI time).",
+             f"tran 0.1n {number(frame_start(frames))} 0 1n",
              "let vout = v(o_p) - v(o_n)",
              f"let ccode = ({coarse_sum})/{number(vdd)}",
              f"let fcode = ({fine_sum})/{number(vdd)}",

@@ -389,6 +389,54 @@ starts, 46 operating points, the tone and the model's 893-frame search each), th
 nine runs of 97 frames at about 300 time points a frame, set by the digital edges, and the 421
 parses of the kit.
 
+### Fifth attempt
+
+The CIs of d81aa27 and 5c685ad took 60.8 and 60.9 core-minutes and that of 2bb9860, the same
+runs, 57.4: the limit was met in one run of three. Each change below was checked against the
+benches' outputs in the clean-clone CI of 2bb9860, rerun from its own decks.
+
+- **The model's search at a 1 ns step limit.** Of the model deck's time, about 40% is spent
+  outside the model: ngspice enters an OpenMP parallel region for each of the four Verilog-A
+  device types at every iteration, and even with one thread each costs two futex calls
+  (2.26 million in one search, strace). The step limit sets the iterations: 135,281 time points
+  for the 893 frames at 0.5 ns. The model decks of all 60 trim samples of that CI were rerun at
+  step limits of 0.25, 0.5, 1 and 2 ns:
+
+  | step limit | end codes as at 0.5 ns | largest move of the offset after the search against 0.25 ns | offset_trim at -40 / 85 C | CPU s, 60 decks |
+  |---|---|---|---|---|
+  | 0.25 ns | 60 of 60 | | 105.78% / 107.53% | |
+  | 0.5 ns (before) | | 0.10% of S | 105.69% / 107.44% | 307 |
+  | 1 ns (kept) | 60 of 60 | 0.38% of S | 105.43% / 107.21% | 205 |
+  | 2 ns | 60 of 60 | 0.37% of S | 105.43% / 107.21% | 168 |
+
+  The row's figure moves by 0.35 points of its 25% limit, a seventieth. 2 ns would run past the
+  controller's 1 ns output delay, which keeps ngspice from stepping past an output it has not
+  yet seen, so 1 ns is kept.
+- **The integ deck at a 200 ps step limit.** The 504 ns integ transient ran at 50 ps, which an
+  earlier integrator needed to pass the int falling edge without a timestep failure. At 200 ps
+  (`signoff sim signoff/jured.toml integ`, every corner) int_linearity reads 2.2056 to 2.5514%
+  against 2.2088 to 2.5510% (limit 10), int_reset 0.0003 to 0.0173 mV against 0.0001 to
+  0.0180 mV (limit 3), S within 0.002% and the reset time constant within 0.6% (ss); the model
+  bench at tt, which runs the same deck for its parameters, reads model_agreement 0.737%
+  against 0.739%. A tt run took 4.5 s of CPU instead of 10.2 s, in the integ bench and in the
+  model bench at each corner.
+- **Tried and left out.**
+  - trtol 7 in the detect run (again, now that the step guard holds the steps over each
+    pulse): 84 s instead of 124 s at tt with the same codes and S 29.977 against 29.929 mV. At
+    every corner (`signoff sim signoff/jured.toml detect`) the search ended one fine code
+    apart at ss (11 against 12) and sf (12 against 11), and at sf the comparator flagged the
+    empty window with its output 4.8 mV below the threshold. The StrongARM's regeneration needs
+    the kit's trtol.
+  - A shorter trim tone: its average over 12 to 20 ns reads 1% below that over 20 to 30 ns,
+    and the sqgain tone is still rising 0.27% between 40 to 50 and 50 to 60 ns, so neither
+    tone is shortened. reltol 1e-3 for the trim tone alone read it 2% low.
+  - A committed starting guess for the trim samples in place of the start deck: between the
+    30 samples at one temperature the comparator's latch sits at either rail and the
+    integrator's cascodes move by up to 640 mV, so one guess cannot start them all.
+  - Not tried: the expression source for the nominal S deck. In the detect deck it moved S by
+    0.05%, an eighth of nominal_s's margin (0.41%), and the six runs of that deck would save
+    about 0.4 core-minutes.
+
 ## Behavioural model
 
 The Verilog-A model (model/, compiled by OpenVAF) takes its squarer and integrator parameters from
@@ -401,7 +449,8 @@ sample's own readings in the trim bench.
   its own, and a 30 mVp pulse integrates within 0.3% of the analytic value.
 - **Icarus time reversal in the model's search.** With d_cosim's delay at 10 ps and 0.5 to 1 ns
   steps, ngspice printed time-reversal errors from the Icarus shim. The model's search deck uses
-  a 1 ns d_cosim delay and a 0.5 ns step limit; every read time sits mid-cycle.
+  a 1 ns d_cosim delay and a 0.5 ns step limit (1 ns since the fifth attempt of CI time, with
+  the controller in Verilator); every read time sits mid-cycle.
 - **Coarse bit weights do not add.** Fed with the coarse weights read one bit at a time from code
   0, the model's noiseless search ended three coarse codes away from the transistors' DC search
   (sample 1 at ss, -40 C, trim bench run by hand on the CI run's header and netlist: 52 against 55), because the coarse stage shifts the copy loads' gates
