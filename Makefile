@@ -2,6 +2,11 @@
 PYTHON ?= python3
 BUILD := build
 
+# The sign-off runs a bench on every core at once, each on one core. numpy's OpenBLAS would start
+# a thread for every core at each import, 0.75 s of CPU in every Python bench run; none of the
+# benches' arrays is large enough to gain from threads.
+export OPENBLAS_NUM_THREADS := 1
+
 .PHONY: all rtl netlist stimulus tables test signoff check detect budget clean
 
 all: rtl netlist stimulus layout extracted model

@@ -24,22 +24,23 @@ Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd_sq 0 jured_sq
 
 * coarse trim at a set code, mid-scale unless told
-.param ccode=64
-.func cbit(k) {floor(ccode/2**k) - 2*floor(ccode/2**(k+1))}
-vc6 c6 0 {vdd*cbit(6)}
-vc5 c5 0 {vdd*cbit(5)}
-vc4 c4 0 {vdd*cbit(4)}
-vc3 c3 0 {vdd*cbit(3)}
-vc2 c2 0 {vdd*cbit(2)}
-vc1 c1 0 {vdd*cbit(1)}
-vc0 c0 0 {vdd*cbit(0)}
-vcb6 cb6 0 {vdd*(1-cbit(6))}
-vcb5 cb5 0 {vdd*(1-cbit(5))}
-vcb4 cb4 0 {vdd*(1-cbit(4))}
-vcb3 cb3 0 {vdd*(1-cbit(3))}
-vcb2 cb2 0 {vdd*(1-cbit(2))}
-vcb1 cb1 0 {vdd*(1-cbit(1))}
-vcb0 cb0 0 {vdd*(1-cbit(0))}
+* The voltage of vccode is the code, so that the control block changes it with alter: an
+* alterparam needs a reset, which parses the circuit again (0.15 s each).
+vccode ccode 0 64
+bc6 c6 0 v = {vdd}*(floor((v(ccode)+0.5)/64) - 2*floor((v(ccode)+0.5)/128))
+bc5 c5 0 v = {vdd}*(floor((v(ccode)+0.5)/32) - 2*floor((v(ccode)+0.5)/64))
+bc4 c4 0 v = {vdd}*(floor((v(ccode)+0.5)/16) - 2*floor((v(ccode)+0.5)/32))
+bc3 c3 0 v = {vdd}*(floor((v(ccode)+0.5)/8) - 2*floor((v(ccode)+0.5)/16))
+bc2 c2 0 v = {vdd}*(floor((v(ccode)+0.5)/4) - 2*floor((v(ccode)+0.5)/8))
+bc1 c1 0 v = {vdd}*(floor((v(ccode)+0.5)/2) - 2*floor((v(ccode)+0.5)/4))
+bc0 c0 0 v = {vdd}*(floor((v(ccode)+0.5)/1) - 2*floor((v(ccode)+0.5)/2))
+bcb6 cb6 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/64) - 2*floor((v(ccode)+0.5)/128)))
+bcb5 cb5 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/32) - 2*floor((v(ccode)+0.5)/64)))
+bcb4 cb4 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/16) - 2*floor((v(ccode)+0.5)/32)))
+bcb3 cb3 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/8) - 2*floor((v(ccode)+0.5)/16)))
+bcb2 cb2 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/4) - 2*floor((v(ccode)+0.5)/8)))
+bcb1 cb1 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/2) - 2*floor((v(ccode)+0.5)/4)))
+bcb0 cb0 0 v = {vdd}*(1 - (floor((v(ccode)+0.5)/1) - 2*floor((v(ccode)+0.5)/2)))
 Xcdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd_sq 0 jured_cdac
 
 * load: integrator held in reset, fine DAC at a set code, 31 unless told
@@ -88,20 +89,17 @@ let rdiff = 1e-3/($isc64 - (vmp#branch - vmn#branch)/2)
 set rdiff = $&rdiff
 alter vmp dc = 0
 alter vmn dc = 0
-alterparam ccode=63
-reset
+alter vccode dc = 63
 op
 let isc63 = (vmp#branch - vmn#branch)/2
 set isc63 = $&isc63
 
 * coarse trim at both end codes: how far it reaches on either side
-alterparam ccode=0
-reset
+alter vccode dc = 0
 op
 let isc_low = (vmp#branch - vmn#branch)/2
 set isc_low = $&isc_low
-alterparam ccode=127
-reset
+alter vccode dc = 127
 op
 let isc_high = (vmp#branch - vmn#branch)/2
 

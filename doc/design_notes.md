@@ -420,6 +420,17 @@ benches' outputs in the clean-clone CI of 2bb9860, rerun from its own decks.
   bench at tt, which runs the same deck for its parameters, reads model_agreement 0.737%
   against 0.739%. A tt run took 4.5 s of CPU instead of 10.2 s, in the integ bench and in the
   model bench at each corner.
+- **sqoff's codes by alter, not by reset.** Each sqoff run set the coarse code three times
+  with `alterparam` and `reset`, and each reset parses the circuit again, mismatch and all
+  (0.15 s each; the same draws come back, checked). The code is now the voltage of one source,
+  decoded into bits by B sources as in the trim bench, and `alter` changes it. The 30 samples at
+  ff (`signoff sim signoff/jured.toml sqoff --corner ff`) read every figure within 6e-6 of the CI
+  of 2bb9860, and one sample took 0.89 s of CPU instead of 1.32 to 1.55 s (best of three).
+- **One BLAS thread a Python bench.** Importing numpy started a thread of OpenBLAS on each of
+  the 8 cores: `import trim` took 0.97 s of user time for 0.29 s of wall time, and 0.20 s with
+  OPENBLAS_NUM_THREADS=1. Every trim sample and every nominal, noise and model run imports it.
+  The Makefile exports OPENBLAS_NUM_THREADS=1 to everything that it starts, the sign-off
+  included.
 - **Tried and left out.**
   - trtol 7 in the detect run (again, now that the step guard holds the steps over each
     pulse): 84 s instead of 124 s at tt with the same codes and S 29.977 against 29.929 mV. At
