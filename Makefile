@@ -7,6 +7,11 @@ BUILD := build
 # benches' arrays is large enough to gain from threads.
 export OPENBLAS_NUM_THREADS := 1
 
+# Most runs are short and spend their system time faulting in the pages of the kit's models; with
+# huge pages for malloc's heap the 60 sqoff runs at tt took 6.3 s of system time instead of 16 s,
+# with every figure the same to the last printed digit.
+export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
+
 .PHONY: all rtl netlist stimulus tables test signoff check detect budget clean
 
 all: rtl netlist stimulus layout extracted model

@@ -431,6 +431,13 @@ benches' outputs in the clean-clone CI of 2bb9860, rerun from its own decks.
   OPENBLAS_NUM_THREADS=1. Every trim sample and every nominal, noise and model run imports it.
   The Makefile exports OPENBLAS_NUM_THREADS=1 to everything that it starts, the sign-off
   included.
+- **Huge pages for malloc.** A sqoff run spent a tenth of its CPU time in the kernel, most of
+  it faulting in 43,000 pages while the kit's models load; with glibc's malloc on transparent
+  huge pages (GLIBC_TUNABLES=glibc.malloc.hugetlb=1, exported by the Makefile) one run faults
+  about 2,000. `signoff sim signoff/jured.toml sqoff --corner tt` (60 runs) took 86.5 + 6.3 and
+  81.5 + 6.3 s of user and system time against 91.6 + 16.0 and 88.0 + 15.5 s without, with the
+  same figures to the last printed digit. In the trim bench (60 samples, about 15 s each) the
+  difference was within the machine's drift.
 - **Tried and left out.**
   - trtol 7 in the detect run (again, now that the step guard holds the steps over each
     pulse): 84 s instead of 124 s at tt with the same codes and S 29.977 against 29.929 mV. At
