@@ -234,12 +234,13 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - At most 60 core-minutes for the whole of CI and no run over 10 minutes, with every row's
        corners and samples kept. Each run is made cheaper instead (see the design notes,
        "CI time").
-     - The clean-clone ``bash .ci/run`` of commit d81aa27 timed with ``/usr/bin/time -v`` on 8
-       cores, empty HOME: 10.3 minutes, 60.8 core-minutes (3484.3 s user, 166.4 s system),
-       longest run 2.6 minutes, so the 60 core-minutes are missed by 0.8 and listed (ci_time);
-       earlier runs took 68.8 (e609da5) and 55.6 (dd0d786) core-minutes on the same machine at
-       other speeds. ``make detect`` is timed on one core (README). The CI log prints each
-       bench's summed run time and the CPU time of the whole (datasheet, "How it was run").
+     - The clean-clone ``bash .ci/run`` of commit 83860f1 timed with ``/usr/bin/time -v`` on 8
+       cores, empty HOME: 9.1 minutes, 52.7 core-minutes (3055.4 s user, 108.1 s system),
+       longest run 2.4 minutes. The same rows took 57.4 to 61.2 core-minutes in four earlier
+       runs before the last cuts, and 53.0 in one with all but the last, on the same machine at
+       other speeds (design notes, CI time). ``make detect`` is timed
+       on one core (README). The CI log prints each bench's summed run time and the CPU time of
+       the whole (datasheet, "How it was run").
    * - D7
      - int and rst are decoded from the frame counter through gates, so a skew between the
        counter's flops can pulse rst during integration.

@@ -52,7 +52,7 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
 figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a clean
-clone (run: `bash .ci/run` on commit d81aa27, "the CI run"), unless another run is named. The
+clone (run: `bash .ci/run` on commit 83860f1, "the CI run"), unless another run is named. The
 squarer is simulated from its extracted layout (Magic, capacitance, parallel units merged) and
 every other block from its schematic with junction areas and estimated wire loads; the figures
 are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff
@@ -76,13 +76,13 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 | int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
 | startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.71 | 5.04 | -1.24 | 1.82 | 1.96 |
 | startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 |
-| int_linearity (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 |
-| int_reset, residue after 10 ns (mV) | <= 3 | 0.0001 | 0.018 | 0.0001 | 0.0001 | 0.0001 |
+| int_linearity (%) | <= 10 | 2.47 | 2.41 | 2.44 | 2.55 | 2.21 |
+| int_reset, residue after 10 ns (mV) | <= 3 | 0.0005 | 0.017 | 0.0006 | 0.0003 | 0.0003 |
 | cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
 | cmp_decide, decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
 | power (mW) | <= 1.8 | 1.66 | | | | |
-| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.74 | 0.39 | 4.42 | 0.24 | 1.10 |
+| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.74 | 0.40 | 4.42 | 0.24 | 1.10 |
 | nominal_s, S of the nominal squarer and integrator against the trim bench's unit of 30.13 mV (%) | +-0.5 | -0.087 | | | | |
 | noise_sigma, whole-chain window noise over 32 ns (S, .noise estimate from 1 kHz) | <= 0.6 | 0.903, missed | 0.726 | 1.139 | 0.895 | 0.908 |
 | window noise over 16 ns / 8 ns (S, same estimate) | | 0.493 / 0.270 | 0.394 / 0.213 | 0.627 / 0.349 | 0.488 / 0.268 | 0.496 / 0.272 |
@@ -92,16 +92,14 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-That CI run took 10.3 minutes of wall time on 8 cores and 3484.3 s of user and 166.4 s of
-system time (`/usr/bin/time -v`, empty HOME), 60.8 core-minutes against the 60 that CI is to
-take, so ci_time stays listed. The detect bench's pulse source and starting point and the
-start-up bench's vntol (design notes, CI time, fourth attempt) cut those runs to about 0.63 and
-0.1 of their time in runs alone, but this machine ran slower than in the earlier CI runs: the
-trim bench, which did not change, took 15.5 minutes summed against 14.2 (e609da5, 68.8
-core-minutes in all) and 12.3 (dd0d786, 55.6). No run took more than 2.6 minutes. The main
-job, `make detect` with its build, took 2:11.7 minutes of wall time on one core on the same clean
-clone after that CI (129.4 s user, 2.0 s system, `taskset -c 0 /usr/bin/time -v`). The datasheet gives
-the time of every bench.
+That CI run took 9.1 minutes of wall time on 8 cores and 3055.4 s of user and 108.1 s of system
+time (`/usr/bin/time -v`, empty HOME), 52.7 core-minutes against the 60 that CI is to take. Before
+the fifth round of cuts (design notes, CI time) the same rows took 57.4 to 60.9 core-minutes in
+three runs, and 61.2 in a run with the first two cuts on a slower afternoon; this machine's speed
+moves by about a tenth between runs, and the design notes list every run. No run took more than 2.4
+minutes. The main job, `make detect` with its build, took 2:06.7 minutes of wall time on one core
+on the same clean clone after that CI (124.6 s user, 1.8 s system, `taskset -c 0 /usr/bin/time
+-v`). The datasheet gives the time of every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
 referred to the squarer output, is 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and
@@ -121,7 +119,7 @@ over the same samples is 0.037 to 0.339 LSB, every sample monotonic (row dac_dnl
 search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual: 17.2 and 15.4 mV).
 The row offset_trim comes from the Verilog-A model, which runs the controller's search in
 d_cosim over each sample's offset, measured steps and a noise record from the same sample's
-.noise run: mean and three sigma of the offset after trim is 105.7% of S at -40 C and 107.4% at
+.noise run: mean and three sigma of the offset after trim is 105.4% of S at -40 C and 107.2% at
 85 C against a limit of 25% (232% and 200% before the quieter squarer). It is out of reach by
 analysis, and signoff reports it so with the three records that the lock names; the fourth,
 on this squarer, is doc/attempts/offset_trim_quieter_squarer.txt.

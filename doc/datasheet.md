@@ -78,13 +78,13 @@ det stays low and the comparator runs in cal (threshold zero).
 | CMFB crossover (MHz) |  | 15.8 | 21.5 | 13.6 | 15.8 | 15.6 | extracted |
 | output common mode less vref (mV) | +-40 | 1.56 | 5.03 | -1.57 | 1.90 | 1.28 | extracted |
 | integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
-| integrator: error against linear up to 8 S (%) | <= 10 | 2.48 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
-| integrator: reset residue after 10 ns (mV) | <= 3 | 0.0001 | 0.0180 | 0.0001 | 0.0001 | 0.0001 | schematic |
+| integrator: error against linear up to 8 S (%) | <= 10 | 2.47 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
+| integrator: reset residue after 10 ns (mV) | <= 3 | 0.0005 | 0.0173 | 0.0006 | 0.0003 | 0.0003 | schematic |
 | start-up: common mode 2 us after the ramp (mV) | +-40 | 1.71 | 5.04 | -1.24 | 1.82 | 1.96 | extracted |
 | start-up: Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 | extracted |
 | coarse trim voltage drift (ppm/K) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 | schematic |
 | fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
-| model against transistors, 30 mVp pulse (%) | <= 15 | 0.74 | 0.39 | 4.42 | 0.24 | 1.10 | model and extracted |
+| model against transistors, 30 mVp pulse (%) | <= 15 | 0.74 | 0.40 | 4.42 | 0.24 | 1.10 | model and extracted |
 | comparator: decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
 
@@ -132,7 +132,7 @@ squarer, CI run):
 | output common mode at the final code, less vref (mV) | -2.4 to +11.0 | -4.1 to +9.4 | extracted |
 | squarer gain at the final code (dB) | 8.1 to 10.4 | 6.1 to 7.9 | extracted |
 | integrator gain G T/C of the sample | 10.6 to 18.0 | 9.3 to 13.5 | schematic |
-| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -1.6, 104 (worst side 105.7%) | -2.0, 105 (worst side 107.4%) | model |
+| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -1.6, 104 (worst side 105.4%) | -2.0, 105 (worst side 107.2%) | model |
 
 The fine DAC's bits are each one device of m=N mult=N, which draws the same spread as N units.
 The DNL row comes from the dac bench on the same 30 samples; every sample is monotonic, and the
@@ -234,7 +234,7 @@ bench), and for a trim sample from that sample's own readings.
 | integrator soft limit (V), from integ | 0.93 | 0.84 | 1.05 | 0.92 | 0.98 |
 | S of the transistors, squarer and integrator (mV) | 30.10 | 33.17 | 24.83 | 31.40 | 28.57 |
 | S of the model (mV) | 30.33 | 33.04 | 25.92 | 31.48 | 28.88 |
-| model less transistors (%) | +0.74 | -0.39 | +4.42 | +0.24 | +1.10 |
+| model less transistors (%) | +0.74 | -0.40 | +4.42 | +0.24 | +1.10 |
 
 A 30 mVp pulse integrated by the model agrees with the transistors within the 15% of the
 specification at every corner (row model_agreement). At start-up (`make records` before the
@@ -270,41 +270,40 @@ in rows of their own. Extracted wiring adds 3.27 pF over all nets.
 
 ## How it was run
 
-The CI run is `bash .ci/run` on a clean clone of commit d81aa27 with an empty HOME, on a machine
-of 8 cores: 10.3 minutes of wall time, 3484.3 s of user time and 166.4 s of system time
-(`/usr/bin/time -v`), so 60.8 core-minutes against the 60 that CI is to take (listed as ci_time),
-and no run over 2.6 minutes. The earlier runs of e609da5 and dd0d786 took 68.8 and 55.6
-core-minutes; the trim bench, unchanged since, took 15.5 minutes summed in this run against 14.2
-and 12.3 there, so the machine ran slower than in either. Each sign-off runs its benches on every
-core, one sign-off after the other. The table gives each bench's runs and the time from the first
-to the last file of each run, summed (sweeps/bench_times.py, printed at the end of the CI log),
-with the e609da5 run's sums beside them. The last column is one run alone on this machine
-(design notes, CI time, fourth attempt), which moved by up to 30% in one afternoon: the detect
-deck of e609da5 took 121 s and later 160 s.
+The CI run is `bash .ci/run` on a clean clone of commit 83860f1 with an empty HOME, on a machine
+of 8 cores: 9.1 minutes of wall time, 3055.4 s of user time and 108.1 s of system time
+(`/usr/bin/time -v`), so 52.7 core-minutes against the 60 that CI is to take, and no run over
+2.4 minutes. The same rows took 57.4 core-minutes in the CI of 2bb9860, before the fifth round of
+cuts (design notes, CI time), and 60.8 and 60.9 in those of d81aa27 and 5c685ad on slower days.
+Each sign-off runs its benches on every core, one sign-off after the other. The table gives each
+bench's runs and the time from the first to the last file of each run, summed
+(sweeps/bench_times.py, printed at the end of the CI log), with the 2bb9860 run's sums beside
+them. The last column is one run alone on this machine, whose speed moved by up to 30% in one
+afternoon (the detect deck of e609da5 took 121 s and later 160 s).
 
-| bench | runs | minutes, summed | e609da5 | longest run (min) | one run alone (CPU) |
+| bench | runs | minutes, summed | 2bb9860 | longest run (min) | one run alone (CPU) |
 |---|---|---|---|---|---|
-| detect | 9 | 21.0 | 24.3 | 2.58 | 97 to 103 s at tt (e609da5's deck 121 to 160 s) |
-| trim | 60 | 15.5 | 14.2 | 0.50 | about 10 s a sample at ss |
-| sqoff | 210 | 6.0 | 7.0 | 0.07 | 1.2 s at tt |
-| sqgain, jured | 5 | 2.8 | 2.6 | 0.61 | 29 s at tt |
-| model | 5 | 2.4 | 2.4 | 0.52 | 28 s at tt |
-| flow | 1 | 2.1 | 2.2 | 2.09 | |
-| dac | 70 | 1.9 | 1.9 | 0.07 | |
-| noise | 5 | 1.6 | 1.6 | 0.37 | about 20 s |
-| logic | 2 | 1.2 | 1.2 | 0.65 | |
-| power | 1 | 1.1 | 1.3 | 1.09 | |
-| faults (cmfb, dac, logic) | 5 | 1.0 | 0.9 | 0.67 | |
-| sqgain, jured_sq (gain only) | 5 | 0.9 | 0.9 | 0.21 | 14 s at tt |
-| integ | 5 | 0.8 | 0.8 | 0.18 | |
-| startup | 5 | 0.7 | 5.4 | 0.17 | 6 s at tt (69 s before) |
+| detect | 9 | 17.8 | 17.7 | 2.12 | 97 to 124 s at tt |
+| trim | 60 | 14.3 | 14.1 | 0.48 | about 10 s a sample at ss, 3 s of it the model's search |
+| sqoff | 210 | 3.9 | 7.0 | 0.05 | 0.9 s at ff (1.3 to 1.6 s before) |
+| sqgain, jured | 5 | 2.5 | 2.4 | 0.56 | 29 s at tt |
+| flow | 1 | 2.1 | 2.3 | 2.11 | |
+| model | 5 | 2.0 | 2.3 | 0.48 | 25 s at tt |
+| dac | 70 | 1.7 | 2.0 | 0.04 | |
+| noise | 5 | 1.6 | 1.6 | 0.36 | about 20 s |
+| logic | 2 | 1.3 | 1.3 | 0.63 | |
+| power | 1 | 1.0 | 1.3 | 1.00 | |
+| faults (cmfb, dac, logic) | 5 | 0.9 | 1.0 | 0.64 | |
+| sqgain, jured_sq (gain only) | 5 | 0.9 | 1.1 | 0.21 | 14 s at tt |
+| startup | 5 | 0.6 | 0.6 | 0.17 | 6 s at tt |
+| integ | 5 | 0.5 | 0.8 | 0.11 | 4.5 s at tt (10.2 s before) |
 | every other bench | 33 | 1.2 | 1.2 | | |
-| all runs | 421 | 60.1 | 67.8 | | |
+| all runs | 421 | 52.1 | 56.5 | | |
 
-The README's main job, `make detect` (one detect transient at tt with its build), took 2:11.7
-minutes of wall time, 129.4 s of user and 2.0 s of system time, on one core (`taskset -c 0
-/usr/bin/time -v make detect` on the clean clone of d81aa27 after its CI run). CI does not run it apart: the
-detect bench in the sign-off runs the same transient.
+The README's main job, `make detect` (one detect transient at tt with its build), took 2:06.7
+minutes of wall time, 124.6 s of user and 1.8 s of system time, on one core (`taskset -c 0
+/usr/bin/time -v make detect` on the clean clone of 83860f1 after its CI run). CI does not run it
+apart: the detect bench in the sign-off runs the same transient.
 
 ## Open figures
 
@@ -312,6 +311,6 @@ Rows that are not met are listed with their reasons in signoff/pending, and thei
 doc/design_notes.md: the offset after trim (offset_trim, out of reach), one sample's DC residual
 (trim_residual), the whole chain's window noise against 0.6 S (noise_sigma) and against the
 budget's 0.03 S (noise_budget), the drift of a trimmed part with temperature and with supply,
-the move of the model's trim figure by the DAC bit-weight fault, and the time of CI. The
+and the move of the model's trim figure by the DAC bit-weight fault. The
 stretch rows missed are the 6 dB gain at ff, the 20 mVp detection at tt and ff, and the 1.5 ns
 output time constant that an 8 ns window needs, at every corner.

@@ -455,6 +455,20 @@ benches' outputs in the clean-clone CI of 2bb9860, rerun from its own decks.
     0.05%, an eighth of nominal_s's margin (0.41%), and the six runs of that deck would save
     about 0.4 core-minutes.
 
+Clean-clone CIs (`env -u HOME /usr/bin/time -v bash .ci/run`, 8 cores) of this round:
+
+| commit | changes in | wall | user + system (s) | core-minutes | detect, summed (min) | trim | sqoff |
+|---|---|---|---|---|---|---|---|
+| 2bb9860 | none (the runs of d81aa27) | 10:05 | 3287.3 + 154.2 | 57.4 | 17.7 | 14.1 | 7.0 |
+| 1b4739b | the model's step, the integ step | 10:22 | 3508.5 + 162.9 | 61.2 | 20.1 | 15.4 | 7.3 |
+| 3e12d21 | and sqoff by alter, one BLAS thread | 9:18 | 3037.3 + 140.9 | 53.0 | 18.3 | 13.9 | 4.5 |
+| 83860f1 | and malloc on huge pages | 9:04 | 3055.4 + 108.1 | 52.7 | 17.8 | 14.3 | 3.9 |
+
+The detect bench, which did not change, took 17.7 to 20.1 minutes summed, so the machine ran about
+a tenth slower in the run of 1b4739b than in the others. The run of 83860f1 is within the 60
+core-minutes by 7.3, more than that spread, and ci_time has left the pending list. Every figure of
+the README moved as the checks above say and no other (sqoff's sigma at ss by 1e-5 of itself).
+
 ## Behavioural model
 
 The Verilog-A model (model/, compiled by OpenVAF) takes its squarer and integrator parameters from
