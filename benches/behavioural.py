@@ -8,6 +8,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
+import timing  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_DIR = ROOT / "build" / "model"
@@ -30,13 +31,13 @@ FINE_BITS = 6
 # must match -GSETTLE_FRAMES in the Makefile's jured_ctrl_model.so rule
 SETTLE_FRAMES = 4
 
-CLOCK_S = 8e-9
-FRAME_CYCLES = 7
+CLOCK_S = timing.CLOCK_S
+FRAME_CYCLES = timing.FRAME_CYCLES
 FIRST_EDGE_S = 8e-9
 FRAME_S = FRAME_CYCLES * CLOCK_S
-RESET_CYCLES = (0, 1)
-WINDOW_CYCLES = (2, 3, 4, 5)
-STROBE_CYCLES = (6,)
+RESET_CYCLES = tuple(range(timing.RESET_CYCLES))
+WINDOW_CYCLES = tuple(range(timing.RESET_CYCLES, timing.RESET_CYCLES + round(timing.SEARCH_WINDOW_S / CLOCK_S)))
+STROBE_CYCLES = (FRAME_CYCLES - 1,)
 EDGE_S = 100e-12
 SAMPLE_S = 51e-9
 NOISE_STEP_S = 20e-9

@@ -8,10 +8,11 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import behavioural  # noqa: E402
+import timing  # noqa: E402
 import trim  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
-WINDOW_S = 32e-9
+WINDOW_S = timing.SEARCH_WINDOW_S
 PULSE_PEAK = 0.030
 # Beyond this the integrator reads as linear: a tanh limit this far out bends 8 S by under 0.1%.
 LINEAR_LIMIT_V = 50.0

@@ -16,6 +16,7 @@ import behavioural  # noqa: E402
 import noise  # noqa: E402
 from simulate import gain_only  # noqa: E402,F401
 import stimulus  # noqa: E402
+import timing  # noqa: E402
 
 COARSE_BITS = 7
 FINE_BITS = 6
@@ -28,7 +29,6 @@ TEST_VOD = 1e-3
 TONE_PEAK = 0.025
 PULSE_PEAK = 0.03
 ENVELOPE_NS = 1.71
-WINDOW_NS = 32.0
 LINEAR_S = 8.0
 # S, the typical integrated 30 mVp signal: the nominal part at tt integrating one pulse against an
 # empty window (nominal_deck). The nominal bench checks it in every sign-off run (row nominal_s).
@@ -39,7 +39,6 @@ OTHER_SUPPLY = {1.62: 1.98}
 NOISE_START = 1e3
 NOISE_STOP = 100e9
 SPECTRUM = "noise_spectrum.txt"
-FRAME_S = 56e-9
 SAVE = "save out_p out_n o_p o_n vc vref vmp#branch vmn#branch"
 
 REFERENCES = """\
@@ -555,7 +554,7 @@ def noise_record(spectrum_path, gain, frames, seed):
     psd = np.sqrt(psd)
     if not (math.isclose(freq[0], NOISE_START, rel_tol=1e-3) and math.isclose(freq[-1], NOISE_STOP, rel_tol=1e-3)):
         raise ValueError(f"the .noise run spans {freq[0]:g} to {freq[-1]:g} Hz")
-    slow, fast = noise.window_noise_record(freq, psd, WINDOW_NS * 1e-9, FRAME_S, frames,
+    slow, fast = noise.window_noise_record(freq, psd, timing.SEARCH_WINDOW_S, timing.FRAME_S, frames,
                                            np.random.default_rng(seed))
     return gain * slow, gain * fast
 

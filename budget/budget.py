@@ -22,7 +22,7 @@ ROOT = Path(__file__).resolve().parents[1]
 # pulse and frame
 AMPLITUDE = 0.030
 SIGMA_T = 0.966e-9
-WINDOW = 32e-9
+WINDOW = chain_noise.WINDOW
 PULSE_AREA_S = SIGMA_T * math.sqrt(math.pi)
 
 AVT = offset.AVT

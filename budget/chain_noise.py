@@ -10,12 +10,13 @@ import noise
 
 sys.path.append(str(Path(__file__).resolve().parents[1] / "benches"))
 import stimulus  # noqa: E402
+import timing  # noqa: E402
 
 NOISE_START = 1e3
 NOISE_STOP = 100e9
 POINTS_PER_DECADE = 40
-WINDOWS = (8e-9, 16e-9, 32e-9)
-WINDOW = 32e-9
+WINDOWS = timing.WINDOWS_S
+WINDOW = timing.SEARCH_WINDOW_S
 PULSE_PEAK = 0.030
 PULSE_AT = 12.0025e-9
 ERROR_RATE = 1e-3

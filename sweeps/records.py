@@ -21,6 +21,7 @@ import behavioural  # noqa: E402
 import budget  # noqa: E402
 import noise  # noqa: E402
 import offset_trim_records  # noqa: E402
+import timing  # noqa: E402
 import trim  # noqa: E402
 
 OUT = ROOT / "build" / "records"
@@ -37,7 +38,7 @@ PULSE_V = 0.030
 TARGET_RATE = 1e-3
 # Ten errors expected at the target rate pin it to about +-30% (one sigma of a Poisson count).
 RESOLVED_COUNT = 10
-WINDOW_S = 32e-9
+WINDOW_S = timing.SEARCH_WINDOW_S
 TT_VDD = 1.8
 SAMPLE_VDD = 1.62
 MODEL_FIGURES = ("k_per_v", "tau_ns", "gain_int", "v_lin_v", "tau_rst_ns", "s_transistors_mv")
