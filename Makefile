@@ -67,6 +67,12 @@ stimulus: $(BUILD)/stim/detect_pulses.spice
 $(BUILD)/stim/detect_pulses.spice: benches/stimulus.py Makefile
 	$(PYTHON) benches/stimulus.py --pulse 0.030@5242.0025e-9 --pulse 0.020@5354.0025e-9 --out $@
 
+# pulses and integrate line of the short-window bench, whose deck reads the same frames
+stimulus: $(BUILD)/stim/window_frames.spice
+
+$(BUILD)/stim/window_frames.spice: benches/window_frames.py benches/stimulus.py Makefile
+	$(PYTHON) benches/window_frames.py --out $@
+
 tables:
 	$(PYTHON) budget/sweep_tables.py --out tables
 
