@@ -40,12 +40,14 @@ xdut in_p in_n ibias vref thr_p thr_n clk int_d rst_d strobe_d cal_d
 + code_low code_low code_high code_high code_low code_low code_high q sq_p sq_n vdd 0 jured_top
 xq_load q 0 0 vdd vdd q_next sky130_fd_sc_hd__inv_2
 
-.option reltol=1e-3 klu noopiter
+* reltol 1e-3 read every S_T about 1% high (s_t_32ns_4ns 30.16 mV against 29.82), whatever
+* the step limit; 1e-4 with a 250 ps limit agrees with 1e-4 and 100 ps within 0.03%.
+.option reltol=1e-4 klu noopiter
 
 .control
 set num_threads=1
 save xdut.o_p xdut.o_n
-tran 20p 1180n 0 1n
+tran 20p 1180n 0 250p
 let vod = v(xdut.o_p) - v(xdut.o_n)
 
 * each output read in the hold cycle, 3 ns after the window closes and before the strobe
