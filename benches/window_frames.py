@@ -6,18 +6,19 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 import stimulus  # noqa: E402
+import timing  # noqa: E402
 
 FIRST_FRAME_S = 8e-9
-FRAME_S = 56e-9
-RESET_S = 16e-9
-SPAN_END_S = 48e-9
+FRAME_S = timing.FRAME_S
+RESET_S = timing.RESET_S
+SPAN_END_S = timing.RESET_S + timing.SPAN_S
 EDGE_S = 100e-12
 # Control edges start 50 ps after the clock edge, as a flop's output would, and stay on the
 # 50 ps grid while every pulse peak sits 2.5 ps off the 5 ps grid, so that no corner of the step
 # guard falls on a control edge.
 EDGE_DELAY_S = 50e-12
 PEAK_OFFSET_S = 2.5e-12
-WINDOWS_NS = (8, 16, 32)
+WINDOWS_NS = tuple(round(length * 1e9) for length in timing.WINDOWS_S)
 LEADS_NS = (1, 2, 4)
 AMPLITUDE_V = 0.030
 
@@ -39,9 +40,8 @@ def frame_start(index):
 
 def window_open(index, window_ns):
     """The window closes where the 32 ns span ends, so every window is read after the same hold."""
-    if not 0 < window_ns * 1e-9 <= SPAN_END_S - RESET_S + 1e-15:
-        raise ValueError(f"a {window_ns} ns window does not fit the integration span")
-    return frame_start(index) + SPAN_END_S - window_ns * 1e-9
+    start, length = timing.window(window_ns * 1e-9, timing.SPAN_S - window_ns * 1e-9)
+    return frame_start(index) + RESET_S + start
 
 
 def pulse_peak(index, window_ns, lead_ns):
