@@ -160,6 +160,34 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   Later the bench solved its operating point at the reset codes instead (CI time, fourth
   attempt), and went back to the 4-frame wait.
 
+## Short windows and the comparator's offset
+
+The window bench (benches/window.sp) integrates one 30 mVp pulse in 8, 16 and 32 ns windows on
+the whole core at the tt end codes, and the cmpoff bench finds each mismatch sample's trip point
+in cal mode by successive approximation over one-strobe transients.
+
+- **The first frame after a change of window reads off.** The first empty 16 ns frame after 8 ns
+  frames read -2.56 mV against -3.08 mV settled, which took 0.45 mV off S at 16 ns and 1 ns of
+  lead. Each window length now gets a lead-in frame. A controller that changes the window length
+  must likewise discard one frame.
+- **A pulse frame leaves a trace.** An empty frame after a pulse frame reads 0.06 to 0.08 mV
+  higher than one after an empty frame, so every pulse frame follows an empty frame and is set
+  against the first empty frame of its window, which also follows an empty one.
+- **reltol 1e-3 reads S_T 1% high.** At reltol 1e-3, s_t_32ns_4ns read 30.16 mV against 29.82 mV
+  at 1e-4, whatever the step limit; 1e-4 at a 250 ps limit agrees with 100 ps within 0.03%. The
+  bench keeps 1e-4 and 250 ps, 71 s of CPU at tt.
+- **The strobe never fired.** The cmpoff strobe copied `r=0` from the cmp bench's source, which
+  repeated its first 1.1 ns for ever, so every decision read low. The source no longer repeats.
+- **A vector made after a transient is lost at the next.** ngspice keeps it in that run's plot,
+  so the search's trip point vanished; every loop vector is now made before the first transient.
+- **The offset is twice the review's estimate.** The first search spanned +-25.6 mV and one
+  sample lies at 20 mV: sigma is 7.13 mV at tt (30 samples, schematic), against 3.4 mV estimated
+  for one pair. In cal mode both the signal and the threshold pair count (four W 4 / L 0.5
+  devices, 4.75 mV from Vt alone), the kit's mismatch covers more than Vt (6.2 mV for the input
+  devices alone, in copies with every other device's mismatch suppressed), and the latch adds
+  3.05 mV. The search now spans +-51.2 mV in 0.025 mV steps. At about 28 mV a unit of S that is
+  0.25 S, and 0.19 S left in an 8 ns window, so the fine search at each window length is needed.
+
 ## CI time
 
 A clean-clone CI of 583b3f4 took 590 core-minutes on one machine, most of it in the trim bench
