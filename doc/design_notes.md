@@ -188,6 +188,30 @@ in cal mode by successive approximation over one-strobe transients.
   3.05 mV. The search now spans +-51.2 mV in 0.025 mV steps. At about 28 mV a unit of S that is
   0.25 S, and 0.19 S left in an 8 ns window, so the fine search at each window length is needed.
 
+## Threshold DAC
+
+jured_tdac sets the comparator's threshold from vref: a servo forces vref/4 across a resistor of
+res_high_po segments, 50 nA units copy it, and six binary bits steer PMOS and NMOS units into two
+legs of the same segments, 0.75 mV a step in the low range and 3.0 mV with the range bit. The
+threshold is vref times ratios of segments and of units, so it follows neither the resistor's
+corner nor its temperature coefficient (and does not track S). The range bit selects a range; it
+is not the top bit of one monotonic code.
+
+- **The code sweep with the real bias block took 25 s a run.** jured_bias does not converge by
+  Newton at any DC point and stepped gmin at all 128 codes. The bench feeds vbd from a copy of its
+  diode at 1 uA, as the dac bench does; with jured_bias at tt, ss and ff every figure moved by
+  less than 0.1 mV.
+- **reltol 1e-3 made the comparator decide wrongly** (tdac_decide 0) and ran slower, so the deck
+  keeps the sign-off's 1e-4.
+- **Clear bits dumped to the rails doubled the supply current at low codes** (9.2 uA at code 20).
+  They now steer into vref, 6.8 uA at every code.
+
+Outside CI (scratch configurations, since removed): 10 mismatch samples at tt and 10 at ss read
+steps of 0.53 to 0.88 mV, every one monotonic, full scale 186.8 to 195.1 mV and drift within
+0.24 steps; the corners crossed (ss at 85 C, ff at -40 C) meet every row; the servo's loop gain,
+broken at the amplifier's input in a copy of the cell, crosses unity at 1.8 MHz with 84 degrees
+of phase margin at tt (2.1 MHz at ss). No row shows that stability yet (pending).
+
 ## CI time
 
 A clean-clone CI of 583b3f4 took 590 core-minutes on one machine, most of it in the trim bench
