@@ -35,6 +35,7 @@ residual. Its main figure is detection of a single 30 mVp pulse at every corner.
 | jured_dac | cells/jured_dac.spice | 63 steered units, one fixed unit on out_n (zero at code 31), one half-step unit |
 | jured_int | cells/jured_int.spice | degenerated gm stage, MIM hold capacitors, transmission-gate reset, common-mode loop |
 | jured_cmp | cells/jured_cmp.spice | StrongARM with signal and threshold pairs, NAND SR latch |
+| jured_tdac | cells/jured_tdac.spice | threshold DAC from vref, 6 bits in two ranges (0.75 and 3.0 mV steps); own bench, not yet in jured_top |
 | jured_ctrl | rtl/jured_ctrl.sv | frames, 1400-frame settling wait, coarse then fine search with votes and settling waits, half step, recal, detection flag |
 | jured_top | cells/jured_top.spice | the blocks and their kit-cell drivers, included by the system benches |
 | behavioural model | model/*.va | Verilog-A squarer, trim stages, integrator and comparator, compiled by OpenVAF (`make model`) |
@@ -147,6 +148,17 @@ retrim_temperature and retrim_supply). These figures come from the trim samples 
 readings at the other temperature and supply run outside CI (`make trim_drift`) and were not
 rerun on this squarer. Crossings of the ranges (passives against transistors, ff at 1.62 V) are
 in `doc/design_notes.md`; they were run before the quieter squarer and not since.
+
+Toward the modes (the programmable window and the on-chip threshold, not yet in the product's
+controller or core; listed). The window bench integrates one 30 mVp pulse on the whole core at
+fixed codes (tt, extracted squarer): an 8 ns window holds 0.91, 0.87 and 0.74 of the 32 ns
+figure with the pulse peak 1, 2 and 4 ns after it opens, a 16 ns window 0.99 to 0.995, because
+the squarer's output pole (3.0 ns) spreads the squared pulse. The comparator's trip point in cal
+mode has a sigma of 7.13 mV over 30 mismatch samples (cmpoff bench, schematic), twice the review's
+estimate, so the fine search must run again at each window length. The threshold DAC jured_tdac
+(tdac bench, schematic, every corner) reaches 187.5 to 189.5 mV in steps of 0.75 mV (low range)
+and 3.0 mV (high range), monotonic within each range, drifts by at most 0.15 step from -40 to 85
+C, settles after a strobe within 9.4 ns and draws 10 to 14 uW.
 
 ## Running it
 

@@ -218,6 +218,51 @@ mVp both counts are consistent with 1e-3, and 3000 frames cannot resolve it (abo
 of each kind are expected). So the part detects a single 30 mVp pulse only without noise: with
 it, a window is decided right about 72% of the time, and 1e-3 needs about 70 mVp.
 
+## Short windows and the threshold DAC
+
+These are the first parts of the programmable window and the on-chip threshold. The product's
+controller still integrates over the whole 32 ns, the threshold still comes from the pins, and
+jured_tdac is not yet in the core (signoff/pending).
+
+A short window holds only part of the pulse, because the squarer's output pole (3.0 ns at tt)
+spreads the 1.7 ns squared pulse. The window bench integrates one 30 mVp pulse on the whole core
+at the tt end codes (tt, extracted squarer, every window closing 48 ns into its frame) and sets
+it against an empty window of the same length:
+
+| window | peak 1 ns after it opens | 2 ns | 4 ns |
+|---|---|---|---|
+| 8 ns, S_T (mV) and share of 32 ns | 27.01, 0.906 | 25.89, 0.868 | 22.04, 0.739 |
+| 16 ns | 29.67, 0.995 | 29.64, 0.994 | 29.42, 0.986 |
+| 32 ns | 29.47, 0.988 | 29.78, 0.999 | 29.82, 1 |
+
+A single pole of 3.03 ns gives 0.892, 0.858 and 0.726 for the 8 ns window, within 0.015. The
+first frame after a change of window length reads up to 0.5 mV off, so a controller that changes
+the length should discard one frame.
+
+The comparator's trip point in cal mode, over 30 mismatch samples at tt (cmpoff bench,
+schematic), has a sigma of 7.13 mV, with one sample at 20 mV. The 32 ns search cancels it
+together with the squarer's offset, but a window of length T keeps (1 - T/32 ns) of it, 0.19 S at
+8 ns, so the fine search must run again at each length.
+
+jured_tdac sets thr_p - thr_n from vref with six bits in two ranges. Its threshold is vref times
+ratios of res_high_po segments and of current units, so it follows neither the resistor's corner
+nor its temperature coefficient. The range bit selects a range and is not the top bit of one
+monotonic code. Figures of the tdac bench (schematic, loaded by the comparator):
+
+| figure | limit | tt | ss | ff | sf | fs |
+|---|---|---|---|---|---|---|
+| full scale, high range (mV) | >= 164 | 189.3 | 187.5 | 189.5 | 189.5 | 188.9 |
+| largest step, low range (mV) | <= 1.0 | 0.754 | 0.748 | 0.754 | 0.755 | 0.753 |
+| smallest step, both ranges (mV) | > 0 | 0.732 | 0.690 | 0.746 | 0.738 | 0.715 |
+| drift at code 20 (15 mV), -40 to 85 C (steps) | +-0.5 | 0.055 | 0.153 | 0.004 | 0.051 | 0.030 |
+| settling after a strobe to a quarter step (ns) | <= 50 | 8.6 | 7.0 | 6.2 | 9.4 | 6.2 |
+| power (uW) | <= 30 | 12.2 | 10.3 | 14.4 | 12.2 | 12.2 |
+| current when disabled (nA) | <= 10 | 0.11 | 0.08 | 0.33 | 0.11 | 0.10 |
+
+The limit of 164 mV is five times the largest S of the five corners (32.7 mV at ss): 3.1 times
+the largest window noise with the frozen trim error in quadrature. Disabled, it leaves the pins'
+own threshold within 0.002 uV (row tdac_release).
+
 ## Model
 
 The Verilog-A model (squarer with its output pole and an offset input, both trim stages with
