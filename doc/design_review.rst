@@ -191,27 +191,31 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - major
      - S is measured for each window and lead, noise and margins are quoted against it, and the
        8 ns window is offered only with tau at most 1.5 ns.
-     - The first half is run: the sqgain bench prints tau at every corner (row sq_tau_8ns,
-       stretch, at most 1.5 ns), 3.03 ns at tt and 2.68 to 3.27 ns over the corners in the CI run
-       of commit e609da5 (extracted squarer), so the 8 ns window cannot be offered yet. No run
-       covers the second half: a transient bench at tt will print S for 8, 16 and 32 ns windows at
-       leads of 1, 2 and 4 ns.
+     - The sqgain bench prints tau at every corner (row sq_tau_8ns, stretch, at most 1.5 ns),
+       3.03 ns at tt and 2.68 to 3.27 ns over the corners (extracted squarer), so the 8 ns window
+       cannot be offered yet. The window bench prints S_T at tt for 8, 16 and 32 ns windows at
+       leads of 1, 2 and 4 ns (rows s_t_* and capture_*, printed): 0.91, 0.87 and 0.74 of the
+       32 ns figure for the 8 ns window. Noise and margins against S_T come with the window
+       modes.
    * - D2
      - The 32 ns search nulls the comparator's offset together with the squarer's, so a shorter
        window keeps V_cmp (1 - T/32 ns), sigma about 0.09 S at 8 ns.
      - major
      - The fine search and half step run at each window length, and the controller keeps one
        fine code a length.
-     - No run covers it yet. A comparator Monte Carlo row (30 seeds, trip point at threshold
-       zero) and detect runs with mismatch seeds at 8 and 16 ns will.
+     - The cmpoff bench's row cmp_offset_sigma (30 seeds, trip point in cal mode, schematic)
+       reads 7.13 mV at tt, twice the estimate, so the fix is needed. Detect runs with mismatch
+       seeds at 8 and 16 ns come with the controller's window modes; no run covers them yet.
    * - D3
      - A threshold DAC of 0 to 1.2 S cannot reach the 3.1 sigma that a false-flag rate of 1e-3
        needs (4.1 S at 32 ns with today's noise).
      - major
      - Full scale at least 3.1 times the largest window sigma at the worst corner with the frozen
        trim error in quadrature, steps of 0.04 S or less near S/2.
-     - No run covers it yet. The threshold DAC bench (full scale, step, monotonicity, drift at
-       every corner) and a model record of at least 3000 empty frames will.
+     - The tdac bench's rows at every corner (schematic): full scale 187.5 to 189.5 mV against
+       164, steps of at most 0.755 mV in the low range against 1.0, monotonic in each range,
+       drift within 0.15 step. No model record of 3000 empty frames at the code nearest 3.1
+       sigma yet.
    * - D4
      - Tracking cannot tell an idle window from a pulse, and each search adds its own frozen
        noise: pulses in 20% of the votes settle the code 0.42 S low.
