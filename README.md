@@ -100,7 +100,9 @@ three runs, and 61.2 in a run with the first two cuts on a slower afternoon; thi
 moves by about a tenth between runs, and the design notes list every run. No run took more than 2.4
 minutes. The main job, `make detect` with its build, took 2:06.7 minutes of wall time on one core
 on the same clean clone after that CI (124.6 s user, 1.8 s system, `taskset -c 0 /usr/bin/time
--v`). The datasheet gives the time of every bench.
+-v`). The CI of b06a81d, which adds the window, cmpoff and tdac benches and changes no earlier
+figure, took 8.6 minutes and 2941.4 s of user and 102.1 s of system time, 50.7 core-minutes, on a
+faster hour. The datasheet gives the time of every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
 referred to the squarer output, is 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and

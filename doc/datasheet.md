@@ -345,6 +345,12 @@ afternoon (the detect deck of e609da5 took 121 s and later 160 s).
 | every other bench | 33 | 1.2 | 1.2 | | |
 | all runs | 421 | 52.1 | 56.5 | | |
 
+The CI of b06a81d adds the window bench (1 run, 1.0 minute summed, 71 s of CPU alone at tt), the
+cmpoff bench (31 runs, 0.8 minute, about 2 s a sample) and the tdac bench (5 runs, 0.8 minute,
+6 to 12 s a corner), and reads every earlier figure the same. It took 8.6 minutes of wall time
+and 2941.4 s of user and 102.1 s of system time, 50.7 core-minutes, in an hour when the detect
+bench summed 16.0 minutes against 17.8.
+
 The README's main job, `make detect` (one detect transient at tt with its build), took 2:06.7
 minutes of wall time, 124.6 s of user and 1.8 s of system time, on one core (`taskset -c 0
 /usr/bin/time -v make detect` on the clean clone of 83860f1 after its CI run). CI does not run it

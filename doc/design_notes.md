@@ -515,6 +515,7 @@ Clean-clone CIs (`env -u HOME /usr/bin/time -v bash .ci/run`, 8 cores) of this r
 | 1b4739b | the model's step, the integ step | 10:22 | 3508.5 + 162.9 | 61.2 | 20.1 | 15.4 | 7.3 |
 | 3e12d21 | and sqoff by alter, one BLAS thread | 9:18 | 3037.3 + 140.9 | 53.0 | 18.3 | 13.9 | 4.5 |
 | 83860f1 | and malloc on huge pages | 9:04 | 3055.4 + 108.1 | 52.7 | 17.8 | 14.3 | 3.9 |
+| b06a81d | and the window, cmpoff and tdac benches | 8:36 | 2941.4 + 102.1 | 50.7 | 16.0 | 12.7 | 4.1 |
 
 The detect bench, which did not change, took 17.7 to 20.1 minutes summed, so the machine ran about
 a tenth slower in the run of 1b4739b than in the others. The run of 83860f1 is within the 60
