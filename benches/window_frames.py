@@ -40,7 +40,7 @@ def frame_start(index):
 
 def window_open(index, window_ns):
     """The window closes where the 32 ns span ends, so every window is read after the same hold."""
-    start, length = timing.window(window_ns * 1e-9, timing.SPAN_S - window_ns * 1e-9)
+    start, _ = timing.window(window_ns * 1e-9, timing.SPAN_S - window_ns * 1e-9)
     return frame_start(index) + RESET_S + start
 
 

@@ -194,7 +194,7 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - The sqgain bench prints tau at every corner (row sq_tau_8ns, stretch, at most 1.5 ns),
        3.03 ns at tt and 2.68 to 3.27 ns over the corners (extracted squarer), so the 8 ns window
        cannot be offered yet. The window bench prints S_T at tt for 8, 16 and 32 ns windows at
-       leads of 1, 2 and 4 ns (rows s_t_* and capture_*, printed): 0.91, 0.87 and 0.74 of the
+       leads of 1, 2 and 4 ns (rows s_t_* and capture_*, printed, CI run of b06a81d): 0.91, 0.87 and 0.74 of the
        32 ns figure for the 8 ns window. Noise and margins against S_T come with the window
        modes.
    * - D2
@@ -204,7 +204,7 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - The fine search and half step run at each window length, and the controller keeps one
        fine code a length.
      - The cmpoff bench's row cmp_offset_sigma (30 seeds, trip point in cal mode, schematic)
-       reads 7.13 mV at tt, twice the estimate, so the fix is needed. Detect runs with mismatch
+       reads 7.13 mV at tt in the CI run of b06a81d, twice the estimate, so the fix is needed. Detect runs with mismatch
        seeds at 8 and 16 ns come with the controller's window modes; no run covers them yet.
    * - D3
      - A threshold DAC of 0 to 1.2 S cannot reach the 3.1 sigma that a false-flag rate of 1e-3
@@ -212,7 +212,7 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - major
      - Full scale at least 3.1 times the largest window sigma at the worst corner with the frozen
        trim error in quadrature, steps of 0.04 S or less near S/2.
-     - The tdac bench's rows at every corner (schematic): full scale 187.5 to 189.5 mV against
+     - The tdac bench's rows at every corner (schematic, CI run of b06a81d): full scale 187.5 to 189.5 mV against
        164, steps of at most 0.755 mV in the low range against 1.0, monotonic in each range,
        drift within 0.15 step. No model record of 3000 empty frames at the code nearest 3.1
        sigma yet.

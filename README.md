@@ -152,7 +152,7 @@ rerun on this squarer. Crossings of the ranges (passives against transistors, ff
 in `doc/design_notes.md`; they were run before the quieter squarer and not since.
 
 Toward the modes (the programmable window and the on-chip threshold, not yet in the product's
-controller or core; listed). The window bench integrates one 30 mVp pulse on the whole core at
+controller or core; listed; figures from the CI run of b06a81d). The window bench integrates one 30 mVp pulse on the whole core at
 fixed codes (tt, extracted squarer): an 8 ns window holds 0.91, 0.87 and 0.74 of the 32 ns
 figure with the pulse peak 1, 2 and 4 ns after it opens, a 16 ns window 0.99 to 0.995, because
 the squarer's output pole (3.0 ns) spreads the squared pulse. The comparator's trip point in cal

@@ -222,7 +222,8 @@ it, a window is decided right about 72% of the time, and 1e-3 needs about 70 mVp
 
 These are the first parts of the programmable window and the on-chip threshold. The product's
 controller still integrates over the whole 32 ns, the threshold still comes from the pins, and
-jured_tdac is not yet in the core (signoff/pending).
+jured_tdac is not yet in the core (signoff/pending). Every figure of this section comes from the
+CI run of b06a81d, which reads every earlier figure as the CI run of 83860f1 does.
 
 A short window holds only part of the pulse, because the squarer's output pole (3.0 ns at tt)
 spreads the 1.7 ns squared pulse. The window bench integrates one 30 mVp pulse on the whole core

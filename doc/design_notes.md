@@ -517,7 +517,9 @@ Clean-clone CIs (`env -u HOME /usr/bin/time -v bash .ci/run`, 8 cores) of this r
 | 83860f1 | and malloc on huge pages | 9:04 | 3055.4 + 108.1 | 52.7 | 17.8 | 14.3 | 3.9 |
 | b06a81d | and the window, cmpoff and tdac benches | 8:36 | 2941.4 + 102.1 | 50.7 | 16.0 | 12.7 | 4.1 |
 
-The detect bench, which did not change, took 17.7 to 20.1 minutes summed, so the machine ran about
+Run by hand with HOME unset, `make detect` stops in Magic's extraction, which segfaults with or
+without the huge-page setting; .ci/run gives an empty HOME a scratch folder, so CI is not
+affected. The detect bench, which did not change, took 17.7 to 20.1 minutes summed, so the machine ran about
 a tenth slower in the run of 1b4739b than in the others. The run of 83860f1 is within the 60
 core-minutes by 7.3, more than that spread, and ci_time has left the pending list. Every figure of
 the README moved as the checks above say and no other (sqoff's sigma at ss by 1e-5 of itself).
