@@ -96,7 +96,18 @@ signoff: all
 	done; \
 	echo "== signoff/pending"; cat signoff/pending; exit $$status
 
-check: all test signoff budget
+# A whole-circuit detect run, search in the loop, on mismatch sample 18 at ss: the sample whose
+# bias draw the cmfb bench finds worst. Sign-off runs the samples 1 to N of a row, so a detect row
+# on it would cost 18 transients; this reruns the detect bench's nominal ss run folder of the
+# sign-off above with that sample's seed, and fails unless it detects (signoff/pending,
+# detect_worst_sample).
+WORST_SAMPLE := 18
+.PHONY: detect_worst
+detect_worst:
+	$(PYTHON) sweeps/detect_sample.py $(BUILD)/signoff/jured/spec/detect/ss --seed $(WORST_SAMPLE) \
+	    --out $(BUILD)/detect_sample/ss_$(WORST_SAMPLE)
+
+check: all test signoff detect_worst budget
 
 # runs the sqgain deck and the squarer's operating point at tt, sizes from cells/jured_sq.spice, and
 # the noise bench's deck at tt on the extracted squarer

@@ -1,28 +1,46 @@
-* cmfb: squarer common-mode loop, Tian's two injections at the error amplifier output
+* cmfb: squarer common-mode loop, Tian's two injections between the error amplifier and the slices
+* The analog core of jured_top at its mid-scale codes (coarse 64, fine 31, half off, integrator in
+* reset, comparator in cal), with the loop broken at the error amplifier's output. Its instances
+* come in the detect deck's order (three reference capacitors, then bias, squarer, coarse and fine
+* trim, integrator, comparator), so a mismatch sample here draws the same values into the same
+* devices as the same sample of the detect deck, whose operating point solves this same state.
 
-* supplies
-vsq vdd_sq 0 {vdd}
-vbs vdd_b 0 {vdd}
-vld vdd_l 0 {vdd}
+* supply and references through their source impedances, as in the detect deck
+vsup vsup 0 {vdd}
+rsup vsup vdd 0.5
+iref vdd ibias 10u
+vrefs vref_s 0 0.9
+rref vref_s vref 1k
+xcref vref 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vthn thn_s 0 0.9
+rthn thn_s thr_n 1k
+xcthn thr_n 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+vthp thp_s 0 0.912
+rthp thp_s thr_p 1k
+xcthp thr_p 0 sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* bias current, reference and quiet inputs
-ib vdd_b ibias 10u
-vref vrs 0 0.9
-rref vrs vref 1k
-XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-vin vins 0 0.9
-rsp vins in_p 50
-rsn vins in_n 50
+* quiet input through the 100 ohm differential source
+vin src 0 0.9
+rsrc_p src in_p 50
+rsrc_n src in_n 50
 
-Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
+* logic levels: coarse 64, fine 31, half off, integrator reset, cal on, comparator clock low
+vhi hi 0 {vdd}
 
-* loop broken between the error amplifier (ea) and the correction slices (slice); the 0 V
+* jured_top's analog blocks in its own order, the loop broken between ea and slice; the 0 V
 * source keeps it closed for the operating point
-Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl ea slice vdd_sq 0 jured_sq
+xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl ea slice vdd 0 jured_sq
+xcdac hi 0 0 0 0 0 0 0 hi hi hi hi hi hi gln gpl vref vbn vdd 0 jured_cdac
+xdac 0 hi hi hi hi hi hi 0 0 0 0 0 0 hi out_p out_n vbd vdd 0 jured_dac
+xint out_p out_n 0 hi hi 0 vref vbi o_p o_n pcm pcm vdd 0 jured_int
+xcmp o_p o_n thr_p thr_n hi 0 0 q vdd 0 jured_cmp
 vtst slice ea dc 0 ac 1
 itst 0 ea dc 0 ac 0
-Xint out_p out_n 0 vdd_l vdd_l 0 vref vbi o_p o_n pcm pcm vdd_l 0 jured_int
-Xdac 0 vdd_l vdd_l vdd_l vdd_l vdd_l vdd_l 0 0 0 0 0 0 vdd_l out_p out_n vbd vdd_l 0 jured_dac
+
+* jured_top's estimated wire loads on the squarer outputs
+cw_outp out_p 0 10f
+cw_outn out_n 0 10f
 
 .control
 set num_threads=1
@@ -31,8 +49,10 @@ save out_p out_n vref ea slice vtst#branch
 op
 let vcm_err_mv = 1000*((v(out_p)+v(out_n))/2-v(vref))
 let vod_op_mv = 1000*(v(out_p)-v(out_n))
+let vc_v = v(ea)
 set vcm_err_mv = $&vcm_err_mv
 set vod_op_mv = $&vod_op_mv
+set vc_v = $&vc_v
 
 * voltage injection, then current injection
 ac dec 40 1e3 1e11
@@ -48,25 +68,32 @@ let loop_deg = 180*cph(loop)/pi
 * Bode data for the datasheet's loop-gain plot, in the run's own folder
 wrdata loop_gain.txt loop_db loop_deg
 let dc_gain_db = loop_db[0]
-* first fall through 0 dB; a loop that never reaches 0 dB has no margin to speak of, so it reads 0
+* Phase margin: the least over every fall through 0 dB, read at the crossing that sets it; a
+* loop that never reaches 0 dB has no margin to speak of, so it reads 0.
 let pm_deg = 0
 let ugf_mhz = 0
+let crossings = 0
 let k = 1
 let npts = length(loop_db)
 while k < npts
   if (loop_db[k-1] ge 0) and (loop_db[k] lt 0)
     let share = loop_db[k-1]/(loop_db[k-1] - loop_db[k])
-    let pm_deg = 180 + loop_deg[k-1] + share*(loop_deg[k] - loop_deg[k-1])
-    let ugf_mhz = (real(frequency[k-1]) + share*(real(frequency[k]) - real(frequency[k-1])))/1e6
-    let k = npts
+    let pm_k = 180 + loop_deg[k-1] + share*(loop_deg[k] - loop_deg[k-1])
+    if (crossings eq 0) or (pm_k lt pm_deg)
+      let pm_deg = pm_k
+      let ugf_mhz = (real(frequency[k-1]) + share*(real(frequency[k]) - real(frequency[k-1])))/1e6
+    end
+    let crossings = crossings + 1
   end
   let k = k + 1
 end
 
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
+echo "crossings = $&crossings"
 echo "loop_dc_db = $&dc_gain_db"
 echo "vcm_err_mv = $vcm_err_mv"
 echo "vod_op_mv = $vod_op_mv"
+echo "vc_v = $vc_v"
 .endc
 .end

@@ -72,7 +72,7 @@ ioff sq_n sq_p dc {ioff_na*1n}
 
 .control
 set num_threads=1
-save vdd thr_p thr_n in_p in_n xdut.o_p xdut.o_n sq_p sq_n det done rail
+save vdd vref thr_p thr_n in_p in_n xdut.o_p xdut.o_n sq_p sq_n det done rail
 + c6_d c5_d c4_d c3_d c2_d c1_d c0_d t5_d t4_d t3_d t2_d t1_d t0_d half_d q int_d
 * A 1 ns step limit with reltol 1e-3: every figure at tt moved by less than a
 * tenth of its margin against 250 ps and reltol 1e-4 (design notes, CI time).
@@ -96,6 +96,9 @@ meas tran end_code find code at=5416n
 meas tran coarse_code find ccode at=5416n
 meas tran half_v find v(half_d) at=5416n
 meas tran vdd_v find v(vdd) at=5416n
+* squarer output common mode against vref, in the last frame
+let sq_cm_err = (v(sq_p) + v(sq_n))/2 - v(vref)
+meas tran sq_cm_err_v find sq_cm_err at=5416n
 let thr_d = v(thr_p) - v(thr_n)
 meas tran thr_v find thr_d at=5416n
 let mid = vdd_v/2
@@ -124,5 +127,7 @@ echo "s20_mv = $&s20_mv"
 echo "empty_mv = $&empty_mv"
 echo "margin_pulse_mv = $&margin_pulse_mv"
 echo "margin_empty_mv = $&margin_empty_mv"
+let sq_vcm_err_mv = sq_cm_err_v*1000
+echo "sq_vcm_err_mv = $&sq_vcm_err_mv"
 .endc
 .end
