@@ -29,7 +29,7 @@ vhi hi 0 {vdd}
 
 * jured_top's analog blocks in its own order, the loop broken between ea and slice; the 0 V
 * source keeps it closed for the operating point
-xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+xbias ibias vgn vgp vbn vbnc vbpc vbi vbd slice vdd 0 jured_bias
 xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl ea slice vdd 0 jured_sq
 xcdac hi 0 0 0 0 0 0 0 hi hi hi hi hi hi gln gpl vref vbn vdd 0 jured_cdac
 xdac 0 hi hi hi hi hi hi 0 0 0 0 0 0 hi out_p out_n vbd vdd 0 jured_dac
@@ -88,9 +88,33 @@ while k < npts
   let k = k + 1
 end
 
+* Mid-band dip: the least phase below the last fall through 0 dB, as degrees above -180, and the
+* loop gain there. Below zero the loop is conditionally stable, and the gain says how far the
+* loop gain must fall before a crossing lands in the dip.
+let k = 1
+let last = 0
+while k < npts
+  if (loop_db[k-1] ge 0) and (loop_db[k] lt 0)
+    let last = k
+  end
+  let k = k + 1
+end
+let dip_deg = 180 + loop_deg[0]
+let dip_gain_db = loop_db[0]
+let k = 1
+while k < last
+  if 180 + loop_deg[k] lt dip_deg
+    let dip_deg = 180 + loop_deg[k]
+    let dip_gain_db = loop_db[k]
+  end
+  let k = k + 1
+end
+
 echo "pm_deg = $&pm_deg"
 echo "ugf_mhz = $&ugf_mhz"
 echo "crossings = $&crossings"
+echo "dip_deg = $&dip_deg"
+echo "dip_gain_db = $&dip_gain_db"
 echo "loop_dc_db = $&dc_gain_db"
 echo "vcm_err_mv = $vcm_err_mv"
 echo "vod_op_mv = $vod_op_mv"

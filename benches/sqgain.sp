@@ -19,7 +19,7 @@ vsn srcn 0 sin(0.9 {-amp} {freq}) ac 0 180
 rsp srcp in_p 50
 rsn srcn in_n 50
 
-Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vc vdd_b 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd_sq 0 jured_sq
 
 * load: integrator held in reset, DAC at its centre code

@@ -20,7 +20,7 @@ vin vins 0 0.9
 rsp vins in_p 50
 rsn vins in_n 50
 
-Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd_b 0 jured_bias
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vc vdd_b 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd_sq 0 jured_sq
 
 * coarse trim at a set code, mid-scale unless told

@@ -53,7 +53,7 @@ SOURCE = """{sources}
 rsp srcp in_p 50
 rsn srcn in_n 50
 """
-SQUARER = """Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+SQUARER = """Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vc vdd 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
 """
 INTEGRATOR = """xinv1 int_d 0 0 vdd vdd intb sky130_fd_sc_hd__inv_2

@@ -159,7 +159,7 @@ vref vref 0 0.9
 vin in_s 0 0.9
 rp in_s in_p 50
 rn in_s in_n 50
-xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vc vdd 0 jured_bias
 xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
 xdac vdd 0 0 0 0 0 0 vdd vdd vdd vdd vdd 0 vdd out_p out_n vbd vdd 0 jured_dac
 xint out_p out_n 0 vdd vdd 0 vref vbi o_p o_n pcm pcm vdd 0 jured_int

@@ -61,7 +61,7 @@ XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
 rsp srcp in_p 50
 rsn srcn in_n 50
 
-Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd 0 jured_bias
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vc vdd 0 jured_bias
 Xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd 0 jured_sq
 
 * trim stages at coarse {coarse} and fine {fine}, half step off

@@ -4,7 +4,7 @@
 * out_p and out_n, the squarer outputs, are brought out for test access only
 
 * bias, squarer, coarse and fine trim
-xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd vss jured_bias
+xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vc vdd vss jured_bias
 xsq in_p in_n out_p out_n vref vgn vgp vbn vbnc vbpc gln gpl vc vc vdd vss jured_sq
 xcdac c6 c5 c4 c3 c2 c1 c0 cb6 cb5 cb4 cb3 cb2 cb1 cb0 gln gpl vref vbn vdd vss jured_cdac
 xdac t5 t4 t3 t2 t1 t0 tb5 tb4 tb3 tb2 tb1 tb0 h hb out_p out_n vbd vdd vss jured_dac

@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, by hand calculation from the plan's numbers and the
 kit's model parameters, and each finding below was then worked into the design. A second reading
 of the plan added C1 to C4. After the first cut a transistor Monte Carlo and a reading of its
-netlists added F1 to F3, and a review of the revised plan added V1 to V5. A review of revision 3 (window
+netlists added F1 to F3, a Monte Carlo of the common-mode loop added F4, and a review of the
+revised plan added V1 to V5. A review of revision 3 (window
 modes, a quieter squarer, tracking trim, more drawn blocks, CI time) added D1 to D7. "Listed" means the
 row is not met and stands in ``signoff/pending`` with its reason.
 
@@ -133,7 +134,7 @@ row is not met and stands in ``signoff/pending`` with its reason.
        ss sample's common mode at 0.30 V.
      - blocker
      - Seven-bit coarse stage on the copy loads' gates; replicas of twelve units and a larger
-       error amplifier pair, so every sample keeps its common mode.
+       error amplifier pair (F4 keeps the common mode of every sample).
      - ``sqoff`` (30 seeds at every corner and at 1.62 V, ss, -40 and 85 C); ``trim`` rows
        trim_coarse_end, trim_fine_end, trim_common_mode, trim_gain; ``detect`` row
        detect_mismatch (three seeds)
@@ -148,6 +149,12 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - jured_int brings out the sense output (pcm) and the load gates (pcmg), joined one level up,
        so its loop can be broken.
      - ``intcm`` bench at every corner (row int_cmfb_pm)
+   * - F4
+     - Mismatch pushed the CMFB slices out of range or margin (sample 18: -31 degrees at tt,
+       common mode lost at ss).
+     - blocker
+     - A slow loop in jured_bias centres the slices.
+     - ``cmfb`` rows at 30 seeds, tt, ss, cold ff; ``make detect_worst``
    * - V1
      - The coarse residual [-dc, 0) against a fine range centred on zero rails the fine DAC.
      - blocker

@@ -196,7 +196,7 @@ def test_devices_are_flattened_with_their_nodes():
 def test_deck_covers_the_stated_band_and_every_device():
     text, devices = chain_noise.deck([".include header"], 1.8, CELLS + ".subckt jured_sq " + "a " * 16 + "\n.ends\n"
                                      + "".join(f".subckt {cell} {'a ' * count}\n.ends\n" for cell, count in (
-                                         ("jured_bias", 10), ("jured_cdac", 20), ("jured_dac", 19),
+                                         ("jured_bias", 11), ("jured_cdac", 20), ("jured_dac", 19),
                                          ("jured_int", 14), ("jured_cmp", 10), ("sky130_fd_sc_hd__inv_2", 6))))
     line = next(line for line in text.splitlines() if line.startswith("noise "))
     assert [float(word) for word in line.split()[-3:-1]] == [chain_noise.NOISE_START, chain_noise.NOISE_STOP]

@@ -29,7 +29,7 @@ residual. Its main figure is detection of a single 30 mVp pulse at every corner.
 
 | block | file | what it holds |
 |---|---|---|
-| jured_bias | cells/jured_bias.spice | replica biases for the pairs and loads, vbi and vbd |
+| jured_bias | cells/jured_bias.spice | replica biases for the pairs and loads, vbi and vbd, and a slow loop that holds the CMFB slices at their design current |
 | jured_sq | cells/jured_sq.spice, layout/jured_sq.py | complementary squarer, gate links, copy loads, 5T CMFB with two correction slices; drawn in common centroid |
 | jured_cdac | cells/jured_cdac.spice | 7-bit coarse trim: opposite currents into the copy loads' gate networks, from vref/2 over a res_high_po |
 | jured_dac | cells/jured_dac.spice | 63 steered units, one fixed unit on out_n (zero at code 31), one half-step unit |

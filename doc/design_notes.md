@@ -81,6 +81,42 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   crossover 8.8 to 15.8 MHz at tt), since the error amplifier's output pole moved up with its
   current (`signoff sim signoff/jured.toml startup|cmfb --corner C`, extracted).
 
+- **The common-mode loop lost its range and its margin on mismatch.** The slices sink the
+  difference between the PMOS and the NMOS side's current at each output, 38 uA by design, and
+  that difference follows the ratio of the NMOS to the PMOS unit current, set by the replicas
+  and the reference mirrors. The cmfb bench, rebuilt as jured_top's analog blocks at mid-scale
+  codes with its instances in the detect deck's order and run over 30 mismatch seeds (extracted
+  squarer, commit d2c0f9f), found sample 18 at -31.1 degrees at tt (crossover 2.5 MHz, vc 0.53 V,
+  41 dB of DC loop gain against 70), and with the slices out of range at ss (vc 0.014 V, common
+  mode -248.5 mV) and at ff, 1.98 V, -40 C (vc 0.001 V, -396.5 mV); sample 10 read 43.3 degrees
+  there. Rerun with the same seed in the sign-off's ss detect deck (make detect_worst), sample 18
+  missed: S -0.02 mV and the empty window 16.6 mV over the 12 mV threshold. As the slices'
+  current falls, their gm falls and the crossover drops into the loop's mid-band dip near 2 MHz,
+  where the phase already reaches -175 to -180 degrees on the nominal part. A step of 1 mV at
+  each gate in turn (tt, schematic) puts the sigma of vc at 64 mV, 17 uA at each output: XMrn 34%
+  of the variance, XMnpr 23%, XMrp 20%, XMppr 12%, XMngp and the squarer's pairs the rest.
+  Matched units for the four mirror devices alone would have left 14 uA, since the replicas'
+  share is set by their current (sigma falls only as the square root of it), and wider slices
+  cost supply current. The fix is a slow centring loop in jured_bias: a copy of one slice unit on
+  the slice gates against a 3.8 uA reference from pref, integrated on 16 pF, sets a device that
+  takes 0 to 30 uA from the NMOS replica, so the NMOS side settles at the PMOS side less the
+  slices' design current. Over the same 30 seeds vc spans 0.81 to 0.87 V at tt, 0.84 to 0.90 V
+  at ss and 0.81 to 0.87 V at ff at -40 C; the margin reads 79.1 to 91.0, 81.6 to 95.4 and 76.6
+  to 90.6 degrees and the common mode -6.3 to 9.2, -3.0 to 12.7 and -7.4 to 8.0 mV; sample 18
+  detects at ss (S 29.5 mV). With 4 pF the centring loop crossed over near 0.5 MHz and deepened
+  the dip to 37 degrees under -180 on a ff, -40 C sample; 16 pF puts it near 0.14 MHz, and the
+  deepest dip over the 90 samples is 5.8 degrees under -180 with 30.7 dB of loop gain there
+  (before: 2.4 degrees under with 28.0 dB, sample 9 at ff, -40 C). The squarer is unchanged.
+  Supply power rises from 1.652 to 1.670 mW at tt (power bench), the extra replica unit and
+  the reference. The new devices are drawn after the old ones in jured_bias, so every device
+  after the bias now takes other values for the same seed: the squarer's offset sigma reads
+  59.2 S at tt against 51.2 S, and over 100 seeds 56.0 S against 48.1 S. With the loop's devices
+  drawn last instead (a deck edited by hand, not the product's order) the 100 seeds give 48.0 S
+  against 47.8 S, so the change is the draw, not the circuit. On the same draws the trim bench
+  does see the loop: the coarse steps fall by up to 6.6% (the loop now takes up the common-mode
+  part of a coarse step through vgn, which reaches the NMOS copy load at its own gate voltage),
+  offset_trim reads 114.5% against 107.2% and trim_residual -0.534 against -0.507 steps.
+
 ## Trim DAC
 
 - **Unit current 15% low.** The ten-device series stack from vbd gives 84.6 nA, not 100 nA.
