@@ -14,7 +14,7 @@ export GLIBC_TUNABLES ?= glibc.malloc.hugetlb=1
 
 .PHONY: all rtl netlist stimulus tables test signoff check detect budget clean
 
-all: rtl netlist stimulus layout extracted model
+all: rtl netlist stimulus layout extracted model kitcells
 
 rtl: $(BUILD)/rtl/jured_ctrl $(BUILD)/rtl/jured_ctrl_settled
 
@@ -130,6 +130,15 @@ layout:
 
 layout_png: layout
 	$(PYTHON) layout/plot_layout.py $(BUILD)/gds/jured_sq.gds --cell jured_sq --out doc/jured_sq_layout.png
+
+# The kit's standard cells that the power bench holds, each extracted from its own layout with its
+# junction areas and wiring capacitance, and copies of the controller's gate-level netlist and of
+# jured_top that use them
+KIT_SC := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+.PHONY: kitcells
+kitcells: netlist
+	$(PYTHON) flow/kit_cells.py $(BUILD)/rtl/jured_ctrl_gl.spice cells/jured_top.spice --scan benches/power.sp \
+	    --kit-spice $(KIT_SC)/spice/sky130_fd_sc_hd.spice --mag $(KIT_SC)/mag --out $(BUILD)/kitcells
 
 # Magic's extraction of the drawn squarer, with its parallel units merged for the system benches
 .PHONY: extracted
