@@ -117,6 +117,37 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   part of a coarse step through vgn, which reaches the NMOS copy load at its own gate voltage),
   offset_trim reads 114.5% against 107.2% and trim_residual -0.534 against -0.507 steps.
 
+- **Supply power over its limit once the kit cells carried their junction areas.** The kit's plain
+  standard-cell netlists carry no ad, as, pd or ps and none of a cell's own wiring, and the power
+  bench simulated the controller and the drivers on them: 1.670 mW at tt. With every kit cell in
+  the bench extracted by Magic from the kit's own layout, capacitance only (make kitcells,
+  flow/kit_cells.py), it read 1.878 mW against 1.8: the controller 0.333 mW instead of about
+  0.14, the clock and reset buffers 0.058 mW, the core 1.488 mW (power bench, commit 436623b).
+  The controller's share is its 59 flops clocked at 125 MHz; gating their clock would need clock
+  gates in the RTL and through the flow. The cheaper place was the bias: with the slices centred
+  (above), the replicas' mismatch lands in the centring loop's range, so they no longer need their
+  size. Attempts, each with the startup bench at five corners (common mode 2 us after the ramp,
+  limit 40 mV):
+  1. Replicas and their feeds at a third (14 NMOS and 4 PMOS units), the NMOS side 10% over at
+     the ramp: tt read 114.5 mV, the loop still ringing rail to rail at 2 us.
+  2. The same with CK to vdd and the steal range made symmetric (XMst starting fully on): at fs
+     the NMOS side started off and the slices could not sink the PMOS side's current, 376 mV.
+  3. A third, the NMOS side 5.5% over at the ramp: fs 120 mV.
+  4. The PMOS replica back at full size, the NMOS one at a third, and the slices' design current
+     cut to 28 uA through a smaller PMOS unit current: tt 187 mV, fs 403 mV; weaker slices ring
+     longer.
+  5. Replicas at half (20 NMOS and 6 PMOS units), the NMOS side 7% over at the ramp: met, but fs
+     read 33.2 mV and tt -16.9 mV.
+  6. Half, with XMpgn at six units so that the NMOS side is 2.3% over at the ramp: 3.1, 4.9,
+     -1.9, 2.6 and 2.7 mV at tt, ss, ff, sf and fs. This went in. The centring loop can then
+     raise the NMOS side by only about 3% and lower it by over half, so a part whose NMOS side is
+     low keeps its slices above their design current, as before the loop.
+  The power bench reads 1.772 mW at tt (controller 0.333, buffers 0.058, core 1.382 mW); the
+  bias draws 0.150 mW against 0.255 (sqgain). The routed controller's wires and clock tree are
+  in neither figure. Over 30 seeds the common-mode loop reads 80.4 to 92.9 degrees at tt, 82.3 to
+  96.0 at ss and 77.5 to 93.5 at ff, -40 C (cmfb bench), the window noise 0.9013 S at tt
+  (0.9015 before) and K 52.04 V^-1 (52.05).
+
 ## Trim DAC
 
 - **Unit current 15% low.** The ten-device series stack from vbd gives 84.6 nA, not 100 nA.
