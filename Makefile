@@ -79,13 +79,14 @@ tables:
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the sqoff bench's starting guess, benches/sqoff_nodeset.spice, from sample 1 at ss (signoff sim
-# takes two samples or more); remade when the circuit changes, since a stale guess costs time
-# and moves no figure
+# the sqoff bench's starting guess, benches/sqoff_nodeset.spice, from sample 3 at ss, one whose
+# slices the centring loop holds at their design current: samples 1 and 2 leave it at the end of
+# its range, and a guess from sample 1 sent 176 of the 210 runs to gmin stepping. Remade when the
+# circuit changes, since a stale guess costs time and moves no figure.
 .PHONY: sqoff_nodeset
 sqoff_nodeset: all
-	signoff sim signoff/jured.toml sqoff --corner ss --samples 2 --out $(BUILD)/sqoff_nodeset
-	$(PYTHON) benches/sqoff_nodeset.py $(BUILD)/sqoff_nodeset/spec/sqoff/ss_sample_1
+	signoff sim signoff/jured.toml sqoff --corner ss --samples 3 --out $(BUILD)/sqoff_nodeset
+	$(PYTHON) benches/sqoff_nodeset.py $(BUILD)/sqoff_nodeset/spec/sqoff/ss_sample_3
 
 # every configuration in signoff/, whole and one after another, since each takes every core;
 # the pending list is printed whatever the verdict
