@@ -8,8 +8,11 @@ ib vdd ibias 10u
 vref vrs 0 0.9
 rref vrs vref 1k
 XCref vref 0 sky130_fd_pr__cap_mim_m3_1 w=70.7 l=70.7
-* no squarer here: the centring loop has no slice gate to read, so its copy slice is held off
-Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd 0 vdd 0 jured_bias
+* No squarer here, so the centring loop has no slice gate to read: its copy slice sits on vdd,
+* which holds vk low and XMst off, and the bias runs as it does at a supply ramp (the NMOS
+* replica 2.3% over its centred current). With the copy off instead, XMst took the whole replica
+* current and vgn collapsed.
+Xbias ibias vgn vgp vbn vbnc vbpc vbi vbd vdd vdd 0 jured_bias
 
 * coarse code, all ones or all zeros
 .param ccode=127
