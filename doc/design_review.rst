@@ -92,8 +92,8 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - One full fixed unit on out_n centres the DAC's range on code 31. A second unit, into vdd
        during the search and into out_n after it, moves the residual from [-1, 0) to about
        +-1/2 step.
-     - ``dac`` bench (half_step 0.501 at tt); ``trim`` bench (row trim_residual, -0.552 to
-       +0.487 steps, listed); ``logic`` bench (offsets at k + 1/2 +- 0.05 steps, both signs,
+     - ``dac`` bench (half_step 0.501 at tt); ``trim`` bench (row trim_residual, -0.441 to
+       +0.446 steps in the CI run); ``logic`` bench (offsets at k + 1/2 +- 0.05 steps, both signs,
        half steps 0.48 to 0.52: worst residual 0.07 step)
    * - C1
      - With sigma of the offset before trim at 16 to 30 S and a +-9 S DAC range, most parts end
@@ -245,11 +245,10 @@ row is not met and stands in ``signoff/pending`` with its reason.
      - At most 60 core-minutes for the whole of CI and no run over 10 minutes, with every row's
        corners and samples kept. Each run is made cheaper instead (see the design notes,
        "CI time").
-     - The clean-clone ``bash .ci/run`` of commit 83860f1 timed with ``/usr/bin/time -v`` on 8
-       cores, empty HOME: 9.1 minutes, 52.7 core-minutes (3055.4 s user, 108.1 s system),
-       longest run 2.4 minutes. The same rows took 57.4 to 61.2 core-minutes in four earlier
-       runs before the last cuts, and 53.0 in one with all but the last, on the same machine at
-       other speeds (design notes, CI time). ``make detect`` is timed
+     - The clean-clone ``bash .ci/run`` of commit cadfa69 timed with ``/usr/bin/time -v`` on 8
+       cores, empty HOME: 9.9 minutes, 52.1 core-minutes (3049.6 s user, 73.8 s system),
+       longest run 2.0 minutes. Earlier runs took 50.5 to 67.7 core-minutes on the same machine
+       at other speeds and with other rows (design notes, CI time). ``make detect`` is timed
        on one core (README). The CI log prints each bench's summed run time and the CPU time of
        the whole (datasheet, "How it was run").
    * - D7

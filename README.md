@@ -53,7 +53,7 @@ unit transistors merged into m=N devices and every extracted capacitor kept (`ma
 
 The datasheet, doc/datasheet.md, gives every figure with its source and the main curves. Every
 figure below comes from `signoff run signoff/jured.toml` as `bash .ci/run` runs it on a clean
-clone (run: `bash .ci/run` on commit 83860f1, "the CI run"), unless another run is named. The
+clone (run: `bash .ci/run` on commit cadfa69, "the CI run"), unless another run is named. The
 squarer is simulated from its extracted layout (Magic, capacitance, parallel units merged) and
 every other block from its schematic with junction areas and estimated wire loads; the figures
 are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, high R and C), ff
@@ -62,68 +62,84 @@ are marked "extracted squarer". Corners: tt (1.8 V, 27 C), ss (1.62 V, -40 C, hi
 | row | limit | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|---|
 | detect (30 mVp flagged, empty windows quiet, search in the loop) | 1 | 1 | 1 | 1 | 1 | 1 |
-| S, integrated 30 mVp pulse (mV) | | 29.9 | 32.7 | 25.3 | 31.1 | 28.6 |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 15.3 | 26.2 | 11.6 | 20.2 | 19.0 |
-| empty-window margin (mV) | > 0 | 14.6 | 6.3 | 13.7 | 10.9 | 9.6 |
+| S, integrated 30 mVp pulse (mV) | | 29.8 | 32.7 | 25.2 | 30.9 | 28.6 |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 14.6 | 26.4 | 10.9 | 19.2 | 18.7 |
+| empty-window margin (mV) | > 0 | 15.2 | 6.1 | 14.2 | 11.7 | 9.9 |
 | end codes, coarse / fine (cal_rail 0 everywhere) | | 64 / 12 | 64 / 12 | 64 / 15 | 64 / 11 | 64 / 14 |
 | detect_20mv (stretch) | 1 | 0 | 1 | 0 | 1 | 1 |
-| sq_gain (dB) | >= 0 | 8.34 | 10.04 | 5.94 | 8.59 | 8.00 |
-| sq_gain_6db (stretch) | >= 6 | met | met | 5.94, missed | met | met |
-| sq_input_cap, each input at 4 GHz (pF) | <= 0.5 | 0.327 | 0.330 | 0.325 | 0.326 | 0.327 |
-| sq_flat_3g / sq_flat_5g, gain against 4 GHz (dB) | +-1 | +0.59 / -0.70 | +0.58 / -0.67 | +0.72 / -0.71 | +0.59 / -0.68 | +0.60 / -0.67 |
-| sq_tau_8ns, squarer output time constant (ns, stretch) | <= 1.5 | 3.03 | 3.27 | 2.68 | 2.99 | 3.01 |
-| cmfb_pm (deg) | >= 45 | 86.3 | 94.1 | 76.9 | 86.6 | 85.6 |
-| cmfb_vcm (mV) | +-40 | 1.56 | 5.03 | -1.57 | 1.90 | 1.28 |
+| sq_gain (dB) | >= 0 | 8.31 | 10.05 | 5.90 | 8.54 | 7.97 |
+| sq_gain_6db (stretch) | >= 6 | met | met | 5.90, missed | met | met |
+| sq_input_cap, each input at 4 GHz (pF) | <= 0.5 | 0.326 | 0.330 | 0.325 | 0.326 | 0.327 |
+| sq_flat_3g / sq_flat_5g, gain against 4 GHz (dB) | +-1 | +0.59 / -0.70 | +0.58 / -0.67 | +0.72 / -0.71 | +0.60 / -0.68 | +0.60 / -0.67 |
+| sq_tau_8ns, squarer output time constant (ns, stretch) | <= 1.5 | 3.03 | 3.27 | 2.68 | 3.00 | 3.01 |
+| cmfb_pm (deg) | >= 45 | 86.3 | 92.8 | 77.4 | 87.2 | 85.4 |
+| cmfb_vcm (mV) | +-40 | 1.63 | 5.02 | -1.47 | 2.00 | 1.32 |
 | int_cmfb_pm (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 |
-| startup, common mode 2 us after the ramp starts (mV) | +-40 | 1.71 | 5.04 | -1.24 | 1.82 | 1.96 |
+| startup, common mode 2 us after the ramp starts (mV) | +-40 | 3.10 | 4.88 | -1.91 | 2.63 | 2.67 |
 | startup_wait_vod, Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 |
 | int_linearity (%) | <= 10 | 2.47 | 2.41 | 2.44 | 2.55 | 2.21 |
 | int_reset, residue after 10 ns (mV) | <= 3 | 0.0005 | 0.017 | 0.0006 | 0.0003 | 0.0003 |
 | cdac_drift, coarse trim voltage (ppm/K, schematic) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 |
 | dac_dnl, fine DAC's largest step error (LSB, schematic) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 |
 | cmp_decide, decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold (schematic) | 1 | 1 | 1 | 1 | 1 | 1 |
-| power (mW) | <= 1.8 | 1.66 | | | | |
-| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.74 | 0.40 | 4.42 | 0.24 | 1.10 |
-| nominal_s, S of the nominal squarer and integrator against the trim bench's unit of 30.13 mV (%) | +-0.5 | -0.087 | | | | |
-| noise_sigma, whole-chain window noise over 32 ns (S, .noise estimate from 1 kHz) | <= 0.6 | 0.903, missed | 0.726 | 1.139 | 0.895 | 0.908 |
-| window noise over 16 ns / 8 ns (S, same estimate) | | 0.493 / 0.270 | 0.394 / 0.213 | 0.627 / 0.349 | 0.488 / 0.268 | 0.496 / 0.272 |
-| amplitude at which both error rates are 1e-3 over 32 ns (mVp, Gaussian, same estimate) | | 70.9 | 63.5 | 79.6 | 70.5 | 71.1 |
+| power, kit cells as their layouts extract (mW) | <= 1.8 | 1.772 | | | | |
+| power_controller / power_buffers / power_core (mW, stretch) | | 0.333 / 0.058 / 1.382 | | | | |
+| model_agreement, model against transistors on one 30 mVp pulse (%) | <= 15 | 0.62 | 0.56 | 4.28 | 0.13 | 0.96 |
+| nominal_s, S of the nominal squarer and integrator against the trim bench's unit of 30.13 mV (%) | +-0.5 | -0.403 | | | | |
+| noise_sigma, whole-chain window noise over 32 ns (S, .noise estimate from 1 kHz) | <= 0.6 | 0.901, missed | 0.726 | 1.138 | 0.893 | 0.907 |
+| window noise over 16 ns / 8 ns (S, same estimate) | | 0.492 / 0.270 | 0.394 / 0.213 | 0.627 / 0.349 | 0.487 / 0.268 | 0.496 / 0.272 |
+| amplitude at which both error rates are 1e-3 over 32 ns (mVp, Gaussian, same estimate) | | 70.8 | 63.5 | 79.6 | 70.5 | 71.0 |
 | logic_bench, failed checks | 0 | 0 | | | | |
 | logic_reset, unknown outputs after reset (RTL and gate level) | 0 | 0 | | | | |
 | flow_setup / flow_hold, worst slack at slow and fast Liberty, 5% derate (ns) | >= 0 | 2.29 / 0.22 | | | | |
 | flow_violations, routing, DRC and antenna | 0 | 0 | | | | |
 
-That CI run took 9.1 minutes of wall time on 8 cores and 3055.4 s of user and 108.1 s of system
-time (`/usr/bin/time -v`, empty HOME), 52.7 core-minutes against the 60 that CI is to take. Before
-the fifth round of cuts (design notes, CI time) the same rows took 57.4 to 60.9 core-minutes in
-three runs, and 61.2 in a run with the first two cuts on a slower afternoon; this machine's speed
-moves by about a tenth between runs, and the design notes list every run. No run took more than 2.4
-minutes. The main job, `make detect` with its build, took 2:06.7 minutes of wall time on one core
-on the same clean clone after that CI (124.6 s user, 1.8 s system, `taskset -c 0 /usr/bin/time
--v`). The CI of b06a81d, which adds the window, cmpoff and tdac benches and changes no earlier
-figure, took 8.6 minutes and 2941.4 s of user and 102.1 s of system time, 50.7 core-minutes, on a
-faster hour. The datasheet gives the time of every bench.
+That CI run took 9.9 minutes of wall time on 8 cores and 3049.6 s of user and 73.8 s of system
+time (`/usr/bin/time -v`, empty HOME), 52.1 core-minutes against the 60 that CI is to take, with
+no run over 2.0 minutes. It adds the common-mode loop's 90 mismatch runs, a whole-circuit detect
+run on one mismatch sample after the sign-off, and the power bench's extracted kit cells to the
+rows of the CI of 83860f1, which took 52.7 core-minutes; this machine's speed moves by a tenth or
+more between runs, and the design notes list every run. The main job, `make detect` with its
+build, took 1:31.3 minutes of wall time (90.1 s user, 1.0 s system) on one core on the same
+clean clone after that CI (`taskset -c 0 /usr/bin/time -v`). The datasheet gives the time of
+every bench.
 
 Mismatch, 30 fixed seeds (sqoff bench, extracted squarer): sigma of the offset before trim,
-referred to the squarer output, is 51.2 S at tt, 54.4 S at ss, 43.7 S at ff, 52.9 S at sf and
-49.2 S at fs (row sq_offset_sigma, limit 116 S), and sigma of each sample's offset over the
-coarse stage's reach on its side is 0.113 to 0.115 at every corner and at 1.62 V, ss, -40 and
+referred to the squarer output, is 58.6 S at tt, 63.6 S at ss, 49.8 S at ff, 60.5 S at sf and
+56.5 S at fs (row sq_offset_sigma, limit 116 S), and sigma of each sample's offset over the
+coarse stage's reach on its side is 0.128 to 0.130 at every corner and at 1.62 V, ss, -40 and
 85 C (rows sq_offset_reach and sq_offset_reach_low_supply, limit 0.25). The coarse stage reaches
--550 to -429 S and +352 to +453 S at tt.
+-544 to -431 S and +338 to +439 S at tt. The bias's centring loop added devices ahead of the
+squarer's in the order that the seeds draw, so these are other draws than before it: over 100
+seeds the offset sigma at tt read 56.0 S with the loop and 48.1 S without, and 48.0 S with the
+loop drawn last (design notes, the squarer's common-mode loop).
+
+Common-mode loop over mismatch (cmfb bench, 30 fixed seeds, extracted squarer; rows
+cmfb_pm_mismatch and cmfb_vcm_mismatch at tt and ss, and the same at ff, 1.98 V, -40 C): the
+margin reads 80.4 to 92.9 degrees at tt, 82.3 to 96.0 at ss and 77.5 to 93.5 at ff, -40 C
+(limit 45), and the output common mode -7.4 to +12.7 mV (limit 40). A slow loop in jured_bias
+holds the slices at their design current; without it one seed in 30 lost the common mode at ss
+(-248.5 mV) and at ff, -40 C, and read -31 degrees at tt. Its phase dips under -180 degrees near
+1.5 MHz on some samples, by at most 4.1 degrees, with at least 31 dB of loop gain there (printed
+as dip_deg and dip_gain_db). That seed, 18, detects at ss in the whole circuit with the search in
+the loop (`make detect_worst`, run after the sign-off in CI: S 29.8 mV, margins 16.7 and 12.9 mV).
 
 After trim (trim bench, extracted squarer, 30 seeds at 1.62 V, ss, -40 and 85 C): every sample
-ends off both rails of both stages (coarse 51 to 79, fine 8 to 49), with the output common mode
-within -4.1 to +11.0 mV and the gain at the final code from 6.1 to 10.4 dB. The DC residual after
-the half step is -0.507 to +0.476 fine steps, so one sample (1 at -40 C, whose search ended more
-than one mean fine step below zero) misses row trim_residual; it is listed. The fine DAC's DNL
+ends off both rails of both stages (coarse 39 to 81, fine 10 to 46), with the output common mode
+within -5.1 to +10.6 mV and the gain at the final code from 6.0 to 10.3 dB. The DC residual after
+the half step is -0.441 to +0.446 fine steps (row trim_residual, limit 0.5). The fine DAC's DNL
 over the same samples is 0.037 to 0.339 LSB, every sample monotonic (row dac_dnl_mismatch, limit
 0.5, schematic). Detection with mismatch holds on the three tt seeds (row detect_mismatch: coarse
-61, 74 and 63, pulse margins 14.7 to 20.6 mV, empty margins 9.9 to 15.1 mV) and with the coarse
-search forced 0.9 of a coarse step below zero at ss (row detect_deep_residual: 17.2 and 15.4 mV).
+75, 64 and 64; the held pulse reads 29.3, 32.9 and 20.7 mV over the threshold and the empty window
+0.8, -2.8 and 8.1 mV under it at the integrator's output, which leaves out the comparator's own
+offset that the search in cal mode trims with the rest, so seed 2's empty window is quiet though
+it reads over the threshold there) and with the coarse search forced 0.9 of a coarse step below
+zero at ss (row detect_deep_residual: 17.5 and 15.1 mV).
 The row offset_trim comes from the Verilog-A model, which runs the controller's search in
 d_cosim over each sample's offset, measured steps and a noise record from the same sample's
-.noise run: mean and three sigma of the offset after trim is 105.4% of S at -40 C and 107.2% at
-85 C against a limit of 25% (232% and 200% before the quieter squarer). It is out of reach by
+.noise run: mean and three sigma of the offset after trim is 135.2% of S at -40 C and 102.7% at
+85 C against a limit of 25% (105.4% and 107.2% on the earlier draws, 232% and 200% before the
+quieter squarer). It is out of reach by
 analysis, and signoff reports it so with the three records that the lock names; the fourth,
 on this squarer, is doc/attempts/offset_trim_quieter_squarer.txt.
 
@@ -136,7 +152,8 @@ load (27%) and each half of the NMOS pair (13%). ngspice's transient devices are
 every detect row above is noiseless. The model counts the error rates with a seeded noise record
 drawn from the whole chain's spectrum at tt (white and 1/f parts, frames as long as the
 product's; `make rates`, doc/records/detection_rates.txt, model figures on commit beb7492, whose
-circuit is the CI run's): at 30 mVp and the 12 mV threshold, 849 false flags in 3000 empty
+squarer is the CI run's and whose bias gave 0.903 S of window noise against 0.901 S now): at
+30 mVp and the 12 mV threshold, 849 false flags in 3000 empty
 frames (28.3%, 26.7 to 29.9% at 95%, Gaussian estimate 33%) and 835 misses in 3000 pulse frames
 (27.8%, 26.2 to 29.5%, estimate 25%); at 70.2 mVp with an 83.1 mV threshold, where the Gaussian
 estimate puts both at 1e-3, 3 false flags (0.02 to 0.29%) and 4 misses (0.04 to 0.34%) in 3000
@@ -176,13 +193,15 @@ The main job, one whole-circuit detect transient at the typical corner, search i
 
 The tests: Python packages, build, pytest, the error budget, `signoff run` on every
 configuration in `signoff/` (its detect bench runs the main job's transient at tt among its
-runs), the pending list, and the run time of every bench with the CPU time of the whole:
+runs), the pending list, the detect run on mismatch sample 18 at ss (`make detect_worst`, which
+fails unless it detects), and the run time of every bench with the CPU time of the whole:
 
     bash .ci/run
 
 Besides ngspice, Icarus and Yosys, the build and the benches use OpenVAF and Verilator (the
 model and the controller that its search runs), OpenROAD with OpenROAD-flow-scripts under
-`FLOW_HOME` and KLayout (the flow), and Magic and netgen (the drawn squarer). Outside CI,
+`FLOW_HOME` and KLayout (the flow), and Magic and netgen (the drawn squarer, and the kit
+cells that the power bench extracts from the kit's layouts, `make kitcells`). Outside CI,
 `make rates` counts the model's error rates at tt into `doc/records/detection_rates.txt`,
 `make trim_drift` reads every trim sample at the other temperature and supply as well,
 `make records` then runs the model's long records (detection rates, retrim over temperature with

@@ -63,37 +63,43 @@ det stays low and the comparator runs in cal (threshold zero).
 | figure | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
 | detect: 30 mVp flagged, empty windows quiet, search in the loop | 1 | 1 | 1 | 1 | 1 | 1 | extracted |
-| S, integrated 30 mVp pulse (mV) |  | 29.9 | 32.7 | 25.3 | 31.1 | 28.6 | extracted |
-| pulse margin over the 12 mV threshold (mV) | > 0 | 15.3 | 26.2 | 11.6 | 20.2 | 19.0 | extracted |
-| empty-window margin (mV) | > 0 | 14.6 | 6.3 | 13.7 | 10.9 | 9.6 | extracted |
+| S, integrated 30 mVp pulse (mV) |  | 29.8 | 32.7 | 25.2 | 30.9 | 28.6 | extracted |
+| pulse margin over the 12 mV threshold (mV) | > 0 | 14.6 | 26.4 | 10.9 | 19.2 | 18.7 | extracted |
+| empty-window margin (mV) | > 0 | 15.2 | 6.1 | 14.2 | 11.7 | 9.9 | extracted |
 | fine end code of the search | 1 to 62 | 12 | 12 | 15 | 11 | 14 | extracted |
 | detect_20mv, stretch | 1 | 0 | 1 | 0 | 1 | 1 | extracted |
-| squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.34 | 10.04 | 5.94 | 8.59 | 8.00 | extracted |
-| squarer gain at 3 GHz less at 4 GHz (dB) | +-1 | +0.59 | +0.58 | +0.72 | +0.59 | +0.60 | extracted |
+| squarer gain, 50 mVp 4 GHz tone (dB) | >= 0 | 8.31 | 10.05 | 5.90 | 8.54 | 7.97 | extracted |
+| squarer gain at 3 GHz less at 4 GHz (dB) | +-1 | +0.59 | +0.58 | +0.72 | +0.60 | +0.60 | extracted |
 | squarer gain at 5 GHz less at 4 GHz (dB) | +-1 | -0.70 | -0.67 | -0.71 | -0.68 | -0.67 | extracted |
-| capacitance each input presents at 4 GHz (pF) | <= 0.5 | 0.327 | 0.330 | 0.325 | 0.326 | 0.327 | extracted |
-| squarer conversion K (1/V) |  | 52.3 | 63.5 | 39.6 | 53.8 | 50.2 | extracted |
-| squarer output time constant (ns), stretch row for the 8 ns window | <= 1.5 | 3.03 | 3.27 | 2.68 | 2.99 | 3.01 | extracted |
-| CMFB phase margin (deg) | >= 45 | 86.3 | 94.1 | 76.9 | 86.6 | 85.6 | extracted |
-| CMFB crossover (MHz) |  | 15.8 | 21.5 | 13.6 | 15.8 | 15.6 | extracted |
-| output common mode less vref (mV) | +-40 | 1.56 | 5.03 | -1.57 | 1.90 | 1.28 | extracted |
+| capacitance each input presents at 4 GHz (pF) | <= 0.5 | 0.326 | 0.330 | 0.325 | 0.326 | 0.327 | extracted |
+| squarer conversion K (1/V) |  | 52.0 | 63.6 | 39.4 | 53.4 | 50.1 | extracted |
+| squarer output time constant (ns), stretch row for the 8 ns window | <= 1.5 | 3.03 | 3.27 | 2.68 | 3.00 | 3.01 | extracted |
+| CMFB phase margin (deg) | >= 45 | 86.3 | 92.8 | 77.4 | 87.2 | 85.4 | extracted |
+| CMFB crossover (MHz) |  | 15.5 | 19.7 | 13.2 | 15.7 | 15.1 | extracted |
+| CMFB mid-band dip, degrees above -180, and the loop gain there (dB) |  | 4.4, 33.4 | 5.7, 34.1 | 4.8, 31.2 | 5.2, 32.6 | 3.7, 32.9 | extracted |
+| output common mode less vref (mV) | +-40 | 1.63 | 5.02 | -1.47 | 2.00 | 1.32 | extracted |
 | integrator CM loop phase margin (deg) | >= 45 | 49.0 | 51.3 | 49.3 | 47.5 | 51.1 | schematic |
 | integrator: error against linear up to 8 S (%) | <= 10 | 2.47 | 2.41 | 2.44 | 2.55 | 2.21 | schematic |
 | integrator: reset residue after 10 ns (mV) | <= 3 | 0.0005 | 0.0173 | 0.0006 | 0.0003 | 0.0003 | schematic |
-| start-up: common mode 2 us after the ramp (mV) | +-40 | 1.71 | 5.04 | -1.24 | 1.82 | 1.96 | extracted |
+| start-up: common mode 2 us after the ramp (mV) | +-40 | 3.10 | 4.88 | -1.91 | 2.63 | 2.67 | extracted |
 | start-up: Vod at the end of the wait less settled (S) | +-2 | 0.006 | 0.008 | 0.002 | 0.007 | 0.004 | extracted |
 | coarse trim voltage drift (ppm/K) | +-100 | -14.5 | -1.1 | -15.5 | -11.5 | -15.9 | schematic |
 | fine DAC's DNL, nominal (LSB) | <= 0.5 | 0.019 | 0.023 | 0.028 | 0.040 | 0.009 | schematic |
-| model against transistors, 30 mVp pulse (%) | <= 15 | 0.74 | 0.40 | 4.42 | 0.24 | 1.10 | model and extracted |
+| model against transistors, 30 mVp pulse (%) | <= 15 | 0.62 | 0.56 | 4.28 | 0.13 | 0.96 | model and extracted |
 | comparator: decisions 0.5 mV about a zero and 1 mV about a 10 mV threshold, row cmp_decide | 1 | 1 | 1 | 1 | 1 | 1 | schematic |
 | comparator: clk to q (ns) |  | 0.55 | 1.01 | 0.47 | 0.53 | 0.64 | schematic |
 
 The comparator's inputs come through 10 kohm and 1 pF, as the held integrator presents them; its
 clk-to-q delay is printed by the cmp bench and gates nothing.
 
-Power is 1.66 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, with the
-controller as kit transistors, averaged over frame 1 of the wait). The squarer takes 0.86 mW,
-its bias 0.24 mW and the integrator 0.33 mW (sqgain and integ benches, tt).
+Power is 1.772 mW at tt, 1.8 V, 27 C with the search idle (limit 1.8 mW, extracted, averaged
+over frame 1 of the wait): the controller 0.333 mW, the bench's clock and reset buffers
+0.058 mW and jured_top 1.382 mW (rows power_controller, power_buffers and power_core). Every kit
+standard cell in that run, the controller's, jured_top's drivers and the buffers, is the Magic
+extraction of the kit's own cell layout with its junction areas and the wiring inside the cell
+(`make kitcells`); the routed controller's wires and clock tree between cells are not in it.
+The squarer takes 0.86 mW, its bias 0.15 mW and the integrator 0.33 mW (sqgain and integ
+benches, tt).
 
 The squarer gain at tt rises with the tone amplitude as a square law should, crossing 0 dB just
 under 20 mVp, and stays within
@@ -108,46 +114,66 @@ sq_flat_5g; `make plots` draws the sweeps, extracted).
 
 ![loop gains](loop_gains.png)
 
-The CMFB loop's phase dips to about -170 degrees near 1 MHz, where its gain is still about
-40 dB, and recovers before the crossing, so the loop is stable with the margins in the table.
-The plots are made by doc/plots.py (`make plots`) from the bench logs of the CI run and from
-`signoff sim` sweeps of the sqgain bench at tt (made on dd0d786, whose squarer and sqgain bench
-are the CI run's).
+The CMFB loop's phase dips near 1.5 MHz, where its gain is still 30 to 35 dB, and recovers before
+the crossing, so the loop is stable with the margins in the table; at ff, 1.98 V, -40 C the dip
+passes -180 degrees (conditional stability) with over 30 dB of gain left, and a slow loop in the
+bias holds the slices, and so that gain, at their design current. The plots are made by
+doc/plots.py (`make plots`) from the bench logs of the CI run and from `signoff sim` sweeps of
+the sqgain bench at tt on the CI run's commit.
+
+Over mismatch (cmfb bench, 30 fixed seeds, extracted squarer):
+
+| figure | limit | tt | ss | ff, 1.98 V, -40 C | source |
+|---|---|---|---|---|---|
+| CMFB phase margin, every sample (deg) | >= 45 | 80.4 to 92.9 | 82.3 to 96.0 | 77.5 to 93.5 | extracted |
+| output common mode less vref, every sample (mV) | +-40 | -6.2 to +9.2 | -3.0 to +12.7 | -7.4 to +8.0 | extracted |
+| slice gate voltage vc (V) |  | 0.81 to 0.91 | 0.84 to 0.93 | 0.81 to 0.90 | extracted |
+
+The slices sink the difference between the PMOS and the NMOS side's current at each output, 38 uA
+by design, and the replicas' and reference mirrors' mismatch moves that difference. The slow loop
+in jured_bias lowers the NMOS side against a part that would starve the slices, by up to over
+half; a part whose NMOS side is already low keeps its slices above their design current (vc up to
+0.93 V), which only adds loop gain. Mismatch sample 18, whose bias draw lost the common mode
+before the loop (-248.5 mV at ss), detects at ss with the search in the loop (`make
+detect_worst`).
 
 ## Trim
 
-Mismatch leaves the squarer with an offset of sigma 51.2 S at tt before trim (sqoff, 30
-samples, extracted), which the 7-bit coarse stage reaches to -429 to -550 S and +352 to +453 S.
+Mismatch leaves the squarer with an offset of sigma 58.6 S at tt before trim (sqoff, 30
+samples, extracted), which the 7-bit coarse stage reaches to -431 to -544 S and +338 to +439 S.
 The 6-bit fine DAC and the half-step unit then leave a DC residual within about half a fine step.
 The trim bench reads each sample at 1.62 V, ss, -40 and 85 C (30 samples each, extracted
 squarer, CI run):
 
 | figure | -40 C | 85 C | source |
 |---|---|---|---|
-| coarse end codes | 51 to 78 | 52 to 79 | extracted |
-| fine end codes | 9 to 45 | 8 to 49 | extracted |
-| fine step (S) | 0.158 to 0.281 | 0.132 to 0.209 | extracted |
+| coarse end codes | 39 to 81 | 39 to 80 | extracted |
+| fine end codes | 10 to 44 | 11 to 46 | extracted |
+| fine step (S) | 0.160 to 0.304 | 0.128 to 0.204 | extracted |
 | fine DAC's DNL (LSB), row dac_dnl_mismatch, limit 0.5 | 0.052 to 0.339 | 0.037 to 0.242 | schematic, dac bench |
-| DC residual after the half step (fine steps), row trim_residual, limit 0.5 | -0.507 to +0.476 (one sample over) | -0.487 to +0.463 | extracted |
-| output common mode at the final code, less vref (mV) | -2.4 to +11.0 | -4.1 to +9.4 | extracted |
-| squarer gain at the final code (dB) | 8.1 to 10.4 | 6.1 to 7.9 | extracted |
-| integrator gain G T/C of the sample | 10.6 to 18.0 | 9.3 to 13.5 | schematic |
-| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | -1.6, 104 (worst side 105.4%) | -2.0, 105 (worst side 107.2%) | model |
+| DC residual after the half step (fine steps), row trim_residual, limit 0.5 | -0.386 to +0.446 | -0.441 to +0.424 | extracted |
+| output common mode at the final code, less vref (mV) | -3.4 to +10.6 | -5.1 to +8.8 | extracted |
+| squarer gain at the final code (dB) | 7.9 to 10.3 | 6.0 to 7.8 | extracted |
+| integrator gain G T/C of the sample | 10.7 to 17.6 | 9.4 to 13.7 | schematic |
+| offset after the search with the window noise, mean and 3 sigma (% of S), row offset_trim, limit 25% | +0.9, 134 (worst side 135.2%) | -4.3, 98 (worst side 102.7%) | model |
 
 The fine DAC's bits are each one device of m=N mult=N, which draws the same spread as N units.
 The DNL row comes from the dac bench on the same 30 samples; every sample is monotonic, and the
 nominal DAC reads 0.009 to 0.040 LSB at the five corners (row dac_dnl). A DAC with bit 3 drawn
 at ten units instead of eight reads 1.98 LSB and is caught by that row (fault dac_bit3_weight).
-The residual row is missed by one sample whose search ended more than one mean fine step below
-zero, where the step at its end code is larger than the mean, and it is listed: the window after
-the half step is bounded by the local step, not by half a mean step.
+The residual row is met on these samples. On the draws before the bias's centring loop one sample
+missed it (-0.507 steps): its search ended more than one mean fine step below zero, where the
+step at its end code is larger than the mean, and the window after the half step is bounded by
+the local step, not by half a mean step; nothing in the circuit has removed that cause, so a
+part can still miss it.
 
 With the window noise the fine code moves by several steps, because most of the noise lies
 between 100 kHz and 9 MHz and is common to many of a decision's 63 votes, so offset_trim is out
 of reach. Its three records on the earlier squarer (doc/attempts, `make offset_trim_records`)
 give 232% and 200% at 63 votes, 191% and 147% with 255 votes and 104% and 108% with the noise
 halved in the model; the fourth, on this squarer (doc/attempts/offset_trim_quieter_squarer.txt,
-`make offset_trim_record4`), is the trim bench's own output above.
+`make offset_trim_record4`, 105.7% and 107.4%), was made on the draws before the bias's centring
+loop; the trim bench's own output above, on the present draws, reads 135.2% and 102.7%.
 
 The drift figures below come from the samples of an earlier trim run (`signoff sim
 signoff/jured.toml trim --corner ss` on commit 6d46ea2, before the DAC's bits were merged and
@@ -190,18 +216,19 @@ detect figure above is noiseless.
 
 | figure | limit | tt | ss | ff | sf | fs | source |
 |---|---|---|---|---|---|---|---|
-| window noise over 32 ns (S) | <= 0.6 at tt | 0.903, missed | 0.726 | 1.139 | 0.895 | 0.908 | model (.noise estimate from 1 kHz, extracted squarer) |
-| window noise over 16 ns (S) |  | 0.493 | 0.394 | 0.627 | 0.488 | 0.496 | the same |
+| window noise over 32 ns (S) | <= 0.6 at tt | 0.901, missed | 0.726 | 1.138 | 0.893 | 0.907 | model (.noise estimate from 1 kHz, extracted squarer) |
+| window noise over 16 ns (S) |  | 0.492 | 0.394 | 0.627 | 0.487 | 0.496 | the same |
 | window noise over 8 ns (S) |  | 0.270 | 0.213 | 0.349 | 0.268 | 0.272 | the same |
-| largest device's share over 32 ns (NMOS copy load, %) |  | 26.7 | 30.0 | 24.7 | 26.7 | 26.8 | the same |
-| second and third (the NMOS pair's halves, % each) |  | 13.5 | 15.2 | 12.5 | 13.5 | 13.5 | the same |
-| amplitude at which both error rates are 1e-3 over 32 ns, threshold placed to suit (mVp) |  | 70.9 | 63.5 | 79.6 | 70.5 | 71.1 | the same, Gaussian |
+| largest device's share over 32 ns (NMOS copy load, %) |  | 26.6 | 30.1 | 24.6 | 26.5 | 26.7 | the same |
+| second and third (the NMOS pair's halves, % each) |  | 13.4 | 15.2 | 12.4 | 13.4 | 13.5 | the same |
+| amplitude at which both error rates are 1e-3 over 32 ns, threshold placed to suit (mVp) |  | 70.8 | 63.5 | 79.6 | 70.5 | 71.0 | the same, Gaussian |
 
 The quieter squarer brought the tt figure from 1.49 S to 0.90 S; the target of 0.6 S is missed
 and listed (noise_sigma, four attempts in doc/design_notes.md).
 
 Counted rates (model, tt, `make rates`, doc/records/detection_rates.txt, commit beb7492, whose
-circuit is the CI run's): the model chain with its parameters from the tt block benches, and a
+squarer is the CI run's; its bias, since changed, gave 0.903 S of window noise against 0.901 S):
+the model chain with its parameters from the tt block benches, and a
 seeded per-frame noise record drawn from the whole chain's .noise spectrum at tt (white and 1/f
 parts, the 1/f part correlated over the record, frames as long as the product's, seed 1).
 
@@ -223,7 +250,8 @@ it, a window is decided right about 72% of the time, and 1e-3 needs about 70 mVp
 These are the first parts of the programmable window and the on-chip threshold. The product's
 controller still integrates over the whole 32 ns, the threshold still comes from the pins, and
 jured_tdac is not yet in the core (signoff/pending). Every figure of this section comes from the
-CI run of b06a81d, which reads every earlier figure as the CI run of 83860f1 does.
+CI run of cadfa69; the comparator's and the threshold DAC's are those of b06a81d, where these
+benches first ran, and the window's moved by under 0.5% with the bias since then.
 
 A short window holds only part of the pulse, because the squarer's output pole (3.0 ns at tt)
 spreads the 1.7 ns squared pulse. The window bench integrates one 30 mVp pulse on the whole core
@@ -232,9 +260,9 @@ it against an empty window of the same length:
 
 | window | peak 1 ns after it opens | 2 ns | 4 ns |
 |---|---|---|---|
-| 8 ns, S_T (mV) and share of 32 ns | 27.01, 0.906 | 25.89, 0.868 | 22.04, 0.739 |
-| 16 ns | 29.67, 0.995 | 29.64, 0.994 | 29.42, 0.986 |
-| 32 ns | 29.47, 0.988 | 29.78, 0.999 | 29.82, 1 |
+| 8 ns, S_T (mV) and share of 32 ns | 26.89, 0.905 | 25.78, 0.868 | 21.94, 0.739 |
+| 16 ns | 29.54, 0.995 | 29.51, 0.994 | 29.29, 0.986 |
+| 32 ns | 29.34, 0.988 | 29.65, 0.999 | 29.70, 1 |
 
 A single pole of 3.03 ns gives 0.892, 0.858 and 0.726 for the 8 ns window, within 0.015. The
 first frame after a change of window length reads up to 0.5 mV off, so a controller that changes
@@ -274,13 +302,13 @@ bench), and for a trim sample from that sample's own readings.
 
 | figure | tt | ss | ff | sf | fs |
 |---|---|---|---|---|---|
-| K (1/V), from sqgain | 52.3 | 63.5 | 39.6 | 53.8 | 50.2 |
-| output pole (ns), from sqgain | 3.03 | 3.27 | 2.68 | 2.99 | 3.01 |
+| K (1/V), from sqgain | 52.0 | 63.6 | 39.4 | 53.4 | 50.1 |
+| output pole (ns), from sqgain | 3.03 | 3.27 | 2.68 | 3.00 | 3.01 |
 | integrator gain G T/C, from integ | 12.09 | 10.85 | 13.63 | 12.20 | 11.98 |
 | integrator soft limit (V), from integ | 0.93 | 0.84 | 1.05 | 0.92 | 0.98 |
-| S of the transistors, squarer and integrator (mV) | 30.10 | 33.17 | 24.83 | 31.40 | 28.57 |
-| S of the model (mV) | 30.33 | 33.04 | 25.92 | 31.48 | 28.88 |
-| model less transistors (%) | +0.74 | -0.40 | +4.42 | +0.24 | +1.10 |
+| S of the transistors, squarer and integrator (mV) | 30.01 | 33.25 | 24.73 | 31.25 | 28.52 |
+| S of the model (mV) | 30.19 | 33.07 | 25.79 | 31.29 | 28.80 |
+| model less transistors (%) | +0.62 | -0.56 | +4.28 | +0.13 | +0.96 |
 
 A 30 mVp pulse integrated by the model agrees with the transistors within the 15% of the
 specification at every corner (row model_agreement). At start-up (`make records` before the
@@ -316,52 +344,56 @@ in rows of their own. Extracted wiring adds 3.27 pF over all nets.
 
 ## How it was run
 
-The CI run is `bash .ci/run` on a clean clone of commit 83860f1 with an empty HOME, on a machine
-of 8 cores: 9.1 minutes of wall time, 3055.4 s of user time and 108.1 s of system time
-(`/usr/bin/time -v`), so 52.7 core-minutes against the 60 that CI is to take, and no run over
-2.4 minutes. The same rows took 57.4 core-minutes in the CI of 2bb9860, before the fifth round of
-cuts (design notes, CI time), and 60.8 and 60.9 in those of d81aa27 and 5c685ad on slower days.
-Each sign-off runs its benches on every core, one sign-off after the other. The table gives each
+The CI run is `bash .ci/run` on a clean clone of commit cadfa69 with an empty HOME, on a machine
+of 8 cores: 9.9 minutes of wall time, 3049.6 s of user time and 73.8 s of system time
+(`/usr/bin/time -v`), so 52.1 core-minutes against the 60 that CI is to take, and no run over
+2.0 minutes. The CI of 83860f1, before the common-mode loop's mismatch rows, the whole-circuit
+detect run on mismatch sample 18 and the power bench's extracted kit cells, took 52.7
+core-minutes on a slower hour; a run of 5a71b33, whose sqoff bench started most operating points
+with gmin stepping and whose cmfb bench still held the comparator, took 67.7 core-minutes at a
+time when the window bench, whose deck and circuit are this run's, summed 1.32 minutes against
+0.85 here. Each
+sign-off runs its benches on every core, one sign-off after the other. The table gives each
 bench's runs and the time from the first to the last file of each run, summed
-(sweeps/bench_times.py, printed at the end of the CI log), with the 2bb9860 run's sums beside
+(sweeps/bench_times.py, printed at the end of the CI log), with the 83860f1 run's sums beside
 them. The last column is one run alone on this machine, whose speed moved by up to 30% in one
 afternoon (the detect deck of e609da5 took 121 s and later 160 s).
 
-| bench | runs | minutes, summed | 2bb9860 | longest run (min) | one run alone (CPU) |
+| bench | runs | minutes, summed | 83860f1 | longest run (min) | one run alone (CPU) |
 |---|---|---|---|---|---|
-| detect | 9 | 17.8 | 17.7 | 2.12 | 97 to 124 s at tt |
-| trim | 60 | 14.3 | 14.1 | 0.48 | about 10 s a sample at ss, 3 s of it the model's search |
-| sqoff | 210 | 3.9 | 7.0 | 0.05 | 0.9 s at ff (1.3 to 1.6 s before) |
-| sqgain, jured | 5 | 2.5 | 2.4 | 0.56 | 29 s at tt |
-| flow | 1 | 2.1 | 2.3 | 2.11 | |
-| model | 5 | 2.0 | 2.3 | 0.48 | 25 s at tt |
-| dac | 70 | 1.7 | 2.0 | 0.04 | |
-| noise | 5 | 1.6 | 1.6 | 0.36 | about 20 s |
-| logic | 2 | 1.3 | 1.3 | 0.63 | |
-| power | 1 | 1.0 | 1.3 | 1.00 | |
-| faults (cmfb, dac, logic) | 5 | 0.9 | 1.0 | 0.64 | |
-| sqgain, jured_sq (gain only) | 5 | 0.9 | 1.1 | 0.21 | 14 s at tt |
-| startup | 5 | 0.6 | 0.6 | 0.17 | 6 s at tt |
-| integ | 5 | 0.5 | 0.8 | 0.11 | 4.5 s at tt (10.2 s before) |
-| every other bench | 33 | 1.2 | 1.2 | | |
-| all runs | 421 | 52.1 | 56.5 | | |
+| detect | 9 | 16.5 | 17.8 | 1.95 | 97 to 124 s at tt |
+| trim | 60 | 10.9 | 14.3 | 0.51 | about 10 s a sample at ss, 3 s of it the model's search |
+| sqoff | 210 | 4.0 | 3.9 | 0.05 | 0.9 s at ff |
+| cmfb | 100 | 3.8 | | 0.06 | about 1.2 s a sample at tt |
+| sqgain, jured | 5 | 2.1 | 2.5 | 0.55 | 29 s at tt |
+| flow | 1 | 1.8 | 2.1 | 1.83 | |
+| noise | 5 | 1.4 | 1.6 | 0.31 | about 20 s |
+| model | 5 | 1.3 | 2.0 | 0.28 | 25 s at tt |
+| dac | 70 | 1.3 | 1.7 | 0.04 | |
+| logic | 2 | 0.9 | 1.3 | 0.47 | |
+| power | 1 | 0.9 | 1.0 | 0.93 | |
+| window | 1 | 0.9 | | 0.85 | 63 s at tt |
+| sqgain, jured_sq (gain only) | 5 | 0.8 | 0.9 | 0.20 | 14 s at tt |
+| faults (cmfb, dac, logic) | 5 | 0.7 | 0.9 | 0.47 | |
+| cmpoff | 31 | 0.6 | | 0.02 | about 2 s a sample |
+| tdac | 5 | 0.6 | | 0.14 | 6 to 12 s a corner |
+| startup | 5 | 0.5 | 0.6 | 0.11 | 6 s at tt |
+| integ | 5 | 0.3 | 0.5 | 0.06 | 4.5 s at tt |
+| every other bench | 23 | 0.6 | 1.2 | | |
+| all runs | 548 | 50.2 | 52.1 | | |
 
-The CI of b06a81d adds the window bench (1 run, 1.0 minute summed, 71 s of CPU alone at tt), the
-cmpoff bench (31 runs, 0.8 minute, about 2 s a sample) and the tdac bench (5 runs, 0.8 minute,
-6 to 12 s a corner), and reads every earlier figure the same. It took 8.6 minutes of wall time
-and 2941.4 s of user and 102.1 s of system time, 50.7 core-minutes, in an hour when the detect
-bench summed 16.0 minutes against 17.8.
+After the sign-off, `make detect_worst` runs the detect deck once more at ss on mismatch sample 18
+(not in the table; about 100 s of CPU), and `make kitcells` in the build extracts the 40 kit
+cells of the power bench in a few seconds.
 
-The README's main job, `make detect` (one detect transient at tt with its build), took 2:06.7
-minutes of wall time, 124.6 s of user and 1.8 s of system time, on one core (`taskset -c 0
-/usr/bin/time -v make detect` on the clean clone of 83860f1 after its CI run). CI does not run it
-apart: the detect bench in the sign-off runs the same transient.
+The README's main job, `make detect` (one detect transient at tt with its build), took 1:31.3
+minutes of wall time, 90.1 s of user and 1.0 s of system time, on one core (`taskset -c 0 /usr/bin/time -v make detect` on the clean clone of cadfa69 after its
+CI run). CI does not run it apart: the detect bench in the sign-off runs the same transient.
 
 ## Open figures
 
 Rows that are not met are listed with their reasons in signoff/pending, and their attempts in
-doc/design_notes.md: the offset after trim (offset_trim, out of reach), one sample's DC residual
-(trim_residual), the whole chain's window noise against 0.6 S (noise_sigma) and against the
+doc/design_notes.md: the offset after trim (offset_trim, out of reach), the whole chain's window noise against 0.6 S (noise_sigma) and against the
 budget's 0.03 S (noise_budget), the drift of a trimmed part with temperature and with supply,
 and the move of the model's trim figure by the DAC bit-weight fault. The
 stretch rows missed are the 6 dB gain at ff, the 20 mVp detection at tt and ff, and the 1.5 ns

@@ -148,6 +148,13 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   96.0 at ss and 77.5 to 93.5 at ff, -40 C (cmfb bench), the window noise 0.9013 S at tt
   (0.9015 before) and K 52.04 V^-1 (52.05).
 
+- **The cdac bench lost its gate-network return with the centring loop.** The cdac bench holds
+  jured_bias but no squarer, so the centring loop has no slice gate to read. With the copy slice
+  held off, vk rose to vdd, XMst took the whole NMOS replica current and vgn, to which the
+  bench's gate networks return, collapsed: cdac_drift read +14.3 to +23.1 ppm/K (CI of 5a71b33)
+  against -1.1 to -15.9. The copy slice now sits on vdd, which holds XMst off as at a supply
+  ramp, and the bench reads -14.49, -1.06, -15.52, -11.49 and -15.86 ppm/K as before the loop.
+
 ## Trim DAC
 
 - **Unit current 15% low.** The ten-device series stack from vbd gives 84.6 nA, not 100 nA.
@@ -590,6 +597,27 @@ affected. The detect bench, which did not change, took 17.7 to 20.1 minutes summ
 a tenth slower in the run of 1b4739b than in the others. The run of 83860f1 is within the 60
 core-minutes by 7.3, more than that spread, and ci_time has left the pending list. Every figure of
 the README moved as the checks above say and no other (sqoff's sigma at ss by 1e-5 of itself).
+
+### With the common-mode loop's mismatch rows
+
+The rows of the squarer's common-mode loop over mismatch (90 cmfb runs), the detect run on
+mismatch sample 18 after the sign-off (one detect transient at ss, about 100 s) and the power
+bench's extracted kit cells (about 45 s more) came in with the centring loop. The clean-clone CI
+of 5a71b33 then took 67.7 core-minutes (3960.4 s user, 99.2 s system, 12.7 minutes of wall time).
+Two of its benches had grown with the circuit:
+- sqoff summed 7.5 minutes against 3.9: its starting guess came from ss sample 1, where the
+  centring loop sits at the end of its range (vk 0.07 V), and 176 of the 210 runs stepped gmin.
+  From ss sample 3, which the loop centres (vk 0.66 V), gmin stepping fell from 3.1 to 0.47 a
+  run at tt and from 3.7 to 1.2 at ss (`signoff sim`, same figures). A larger Newton iteration
+  limit (itl1 300) alone took one ff sample from 1.68 s to 1.25 s.
+- cmfb took 1.5 to 2.7 s a run, half of it the comparator's operating point. The comparator,
+  last of jured_top's blocks, loads only the integrator; without it the loop reads 86.347
+  degrees at tt as with it and a run takes about 1.2 s. A .nodeset from a solved run did not
+  spare the cmfb deck its three gmin steppings.
+The window bench, whose deck and circuit did not change, summed 1.32 minutes in that run and
+0.85 in the next, so that machine hour was also about a third slower. The CI of cadfa69, with
+both changes, took 52.1 core-minutes (3049.6 s user, 73.8 s system, 9.9 minutes of wall time);
+every row value equals that of 5a71b33 within 0.001 but cdac_drift, whose bench was mended.
 
 ## Behavioural model
 
