@@ -74,6 +74,7 @@ let dc_gain_db = loop_db[0]
 let pm_deg = 0
 let ugf_mhz = 0
 let crossings = 0
+let last = 0
 let k = 1
 let npts = length(loop_db)
 while k < npts
@@ -85,6 +86,7 @@ while k < npts
       let ugf_mhz = (real(frequency[k-1]) + share*(real(frequency[k]) - real(frequency[k-1])))/1e6
     end
     let crossings = crossings + 1
+    let last = k
   end
   let k = k + 1
 end
@@ -92,14 +94,6 @@ end
 * Mid-band dip: the least phase below the last fall through 0 dB, as degrees above -180, and the
 * loop gain there. Below zero the loop is conditionally stable, and the gain says how far the
 * loop gain must fall before a crossing lands in the dip.
-let k = 1
-let last = 0
-while k < npts
-  if (loop_db[k-1] ge 0) and (loop_db[k] lt 0)
-    let last = k
-  end
-  let k = k + 1
-end
 let dip_deg = 180 + loop_deg[0]
 let dip_gain_db = loop_db[0]
 let k = 1
