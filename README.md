@@ -111,15 +111,17 @@ coarse stage's reach on its side is 0.128 to 0.130 at every corner and at 1.62 V
 85 C (rows sq_offset_reach and sq_offset_reach_low_supply, limit 0.25). The coarse stage reaches
 -544 to -431 S and +338 to +439 S at tt. The bias's centring loop added devices ahead of the
 squarer's in the order that the seeds draw, so these are other draws than before it: over 100
-seeds the offset sigma at tt read 56.0 S with the loop and 48.1 S without, and 48.0 S with the
-loop drawn last (design notes, the squarer's common-mode loop).
+seeds the offset sigma at tt read 56.0 S with the loop (commit 1ab69aa) and 48.1 S without it
+(d2c0f9f), and 48.0 S with the loop drawn last in a deck edited by hand (`signoff sim ... sqoff
+--corner tt --samples 100`, extracted squarer; design notes, the squarer's common-mode loop).
 
 Common-mode loop over mismatch (cmfb bench, 30 fixed seeds, extracted squarer; rows
 cmfb_pm_mismatch and cmfb_vcm_mismatch at tt and ss, and the same at ff, 1.98 V, -40 C): the
 margin reads 80.4 to 92.9 degrees at tt, 82.3 to 96.0 at ss and 77.5 to 93.5 at ff, -40 C
 (limit 45), and the output common mode -7.4 to +12.7 mV (limit 40). A slow loop in jured_bias
-holds the slices at their design current; without it one seed in 30 lost the common mode at ss
-(-248.5 mV) and at ff, -40 C, and read -31 degrees at tt. Its phase dips under -180 degrees near
+holds the slices at their design current; without it (cmfb bench on commit d2c0f9f, extracted
+squarer) one seed in 30 lost the common mode at ss (-248.5 mV) and at ff, -40 C, and read -31
+degrees at tt. Its phase dips under -180 degrees near
 1.5 MHz on some samples, by at most 4.1 degrees, with at least 31 dB of loop gain there (printed
 as dip_deg and dip_gain_db). That seed, 18, detects at ss in the whole circuit with the search in
 the loop (`make detect_worst`, run after the sign-off in CI: S 29.8 mV, margins 16.7 and 12.9 mV).
@@ -138,8 +140,8 @@ zero at ss (row detect_deep_residual: 17.5 and 15.1 mV).
 The row offset_trim comes from the Verilog-A model, which runs the controller's search in
 d_cosim over each sample's offset, measured steps and a noise record from the same sample's
 .noise run: mean and three sigma of the offset after trim is 135.2% of S at -40 C and 102.7% at
-85 C against a limit of 25% (105.4% and 107.2% on the earlier draws, 232% and 200% before the
-quieter squarer). It is out of reach by
+85 C against a limit of 25% (105.4% and 107.2% on the earlier draws in the CI run of 83860f1,
+232% and 200% before the quieter squarer). It is out of reach by
 analysis, and signoff reports it so with the three records that the lock names; the fourth,
 on this squarer, is doc/attempts/offset_trim_quieter_squarer.txt.
 

@@ -134,8 +134,9 @@ by design, and the replicas' and reference mirrors' mismatch moves that differen
 in jured_bias lowers the NMOS side against a part that would starve the slices, by up to over
 half; a part whose NMOS side is already low keeps its slices above their design current (vc up to
 0.93 V), which only adds loop gain. Mismatch sample 18, whose bias draw lost the common mode
-before the loop (-248.5 mV at ss), detects at ss with the search in the loop (`make
-detect_worst`).
+before the loop (-248.5 mV at ss, cmfb bench on commit d2c0f9f, extracted), detects at ss with
+the search in the loop (`make detect_worst` in the CI run, extracted: S 29.8 mV, margins 16.7 and
+12.9 mV).
 
 ## Trim
 
@@ -162,7 +163,7 @@ The DNL row comes from the dac bench on the same 30 samples; every sample is mon
 nominal DAC reads 0.009 to 0.040 LSB at the five corners (row dac_dnl). A DAC with bit 3 drawn
 at ten units instead of eight reads 1.98 LSB and is caught by that row (fault dac_bit3_weight).
 The residual row is met on these samples. On the draws before the bias's centring loop one sample
-missed it (-0.507 steps): its search ended more than one mean fine step below zero, where the
+missed it (-0.507 steps, CI run of 83860f1, extracted): its search ended more than one mean fine step below zero, where the
 step at its end code is larger than the mean, and the window after the half step is bounded by
 the local step, not by half a mean step; nothing in the circuit has removed that cause, so a
 part can still miss it.
@@ -393,8 +394,10 @@ CI run). CI does not run it apart: the detect bench in the sign-off runs the sam
 ## Open figures
 
 Rows that are not met are listed with their reasons in signoff/pending, and their attempts in
-doc/design_notes.md: the offset after trim (offset_trim, out of reach), the whole chain's window noise against 0.6 S (noise_sigma) and against the
-budget's 0.03 S (noise_budget), the drift of a trimmed part with temperature and with supply,
-and the move of the model's trim figure by the DAC bit-weight fault. The
-stretch rows missed are the 6 dB gain at ff, the 20 mVp detection at tt and ff, and the 1.5 ns
-output time constant that an 8 ns window needs, at every corner.
+doc/design_notes.md: the offset after trim (offset_trim, out of reach), the whole chain's window
+noise against 0.6 S (noise_sigma) and against the budget's 0.03 S (noise_budget), the drift of a
+trimmed part with temperature and with supply, and the move of the model's trim figure by the DAC
+bit-weight fault. The stretch rows missed, listed there as well, are the 6 dB gain at ff, the
+20 mVp detection at tt and ff, and the 1.5 ns output time constant that an 8 ns window needs, at
+every corner. The detect run on mismatch sample 18 stands in for a sign-off row that signoff
+cannot run on one chosen sample (detect_worst_sample).

@@ -100,18 +100,19 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   cost supply current. The fix is a slow centring loop in jured_bias: a copy of one slice unit on
   the slice gates against a 3.8 uA reference from pref, integrated on 16 pF, sets a device that
   takes 0 to 30 uA from the NMOS replica, so the NMOS side settles at the PMOS side less the
-  slices' design current. Over the same 30 seeds vc spans 0.81 to 0.87 V at tt, 0.84 to 0.90 V
+  slices' design current. Over the same 30 seeds (`signoff sim`, commit 1ab69aa) vc spans 0.81 to 0.87 V at tt, 0.84 to 0.90 V
   at ss and 0.81 to 0.87 V at ff at -40 C; the margin reads 79.1 to 91.0, 81.6 to 95.4 and 76.6
   to 90.6 degrees and the common mode -6.3 to 9.2, -3.0 to 12.7 and -7.4 to 8.0 mV; sample 18
   detects at ss (S 29.5 mV). With 4 pF the centring loop crossed over near 0.5 MHz and deepened
   the dip to 37 degrees under -180 on a ff, -40 C sample; 16 pF puts it near 0.14 MHz, and the
   deepest dip over the 90 samples is 5.8 degrees under -180 with 30.7 dB of loop gain there
   (before: 2.4 degrees under with 28.0 dB, sample 9 at ff, -40 C). The squarer is unchanged.
-  Supply power rises from 1.652 to 1.670 mW at tt (power bench), the extra replica unit and
+  Supply power rises from 1.652 to 1.670 mW at tt (power bench, kit's plain cell netlists), the extra replica unit and
   the reference. The new devices are drawn after the old ones in jured_bias, so every device
   after the bias now takes other values for the same seed: the squarer's offset sigma reads
-  59.2 S at tt against 51.2 S, and over 100 seeds 56.0 S against 48.1 S. With the loop's devices
-  drawn last instead (a deck edited by hand, not the product's order) the 100 seeds give 48.0 S
+  59.2 S at tt against 51.2 S, and over 100 seeds 56.0 S against 48.1 S (`signoff sim ... sqoff
+  --corner tt --samples 100` on 1ab69aa and on d2c0f9f). With the loop's devices
+  drawn last instead (the 1ab69aa decks edited by hand, not the product's order) the 100 seeds give 48.0 S
   against 47.8 S, so the change is the draw, not the circuit. On the same draws the trim bench
   does see the loop: the coarse steps fall by up to 6.6% (the loop now takes up the common-mode
   part of a coarse step through vgn, which reaches the NMOS copy load at its own gate voltage),
@@ -127,12 +128,14 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   gates in the RTL and through the flow. The cheaper place was the bias: with the slices centred
   (above), the replicas' mismatch lands in the centring loop's range, so they no longer need their
   size. Attempts, each with the startup bench at five corners (common mode 2 us after the ramp,
-  limit 40 mV):
+  limit 40 mV; `signoff sim`, extracted squarer, working tree between 436623b and 5a71b33):
   1. Replicas and their feeds at a third (14 NMOS and 4 PMOS units), the NMOS side 10% over at
      the ramp: tt read 114.5 mV, the loop still ringing rail to rail at 2 us.
   2. The same with CK to vdd and the steal range made symmetric (XMst starting fully on): at fs
      the NMOS side started off and the slices could not sink the PMOS side's current, 376 mV.
-  3. A third, the NMOS side 5.5% over at the ramp: fs 120 mV.
+  3. A third, the NMOS side 5.5% over at the ramp: fs 120 mV. Its copy slice was half a unit
+     (w 0.5) against a half reference; the narrow device's threshold centred the slices high
+     (vc 0.872 V against 0.834 V at tt), so the copy went back to a whole unit.
   4. The PMOS replica back at full size, the NMOS one at a third, and the slices' design current
      cut to 28 uA through a smaller PMOS unit current: tt 187 mV, fs 403 mV; weaker slices ring
      longer.
@@ -233,6 +236,19 @@ simulates its extracted netlist (marked "extracted"). Noise figures are from the
   misled; why the two decks differ at their start was not traced.
   Later the bench solved its operating point at the reset codes instead (CI time, fourth
   attempt), and went back to the 4-frame wait.
+
+- **A capital letter in the project's path hangs the model's d_cosim decks (open).**
+  benches/behavioural.py writes the controller's absolute path into each model deck's d_cosim
+  line, and ngspice lowercases it. In a clone under /tmp/ciB, vvp could not open
+  /tmp/cib/main/build/rtl/jured_ctrl_settled, the Icarus thread waited without end, and
+  test_sequence_deck_retrims_after_recal failed only at its 30-minute time-out. The sign-off's
+  decks link the controller into each run folder and name the link, so they are unaffected. The
+  fix, the same link for each model deck, is not made yet; CI runs from lowercase paths here.
+- **The worst sample's detect run read the kit's models without the sign-off's ngspice setup.**
+  sweeps/detect_sample.py first passed the sign-off's spice folder to ngspice as a path relative
+  to the project, while ngspice ran in the sample's own folder; without ng_nomodcheck the kit's
+  parameter check stopped the transient (Pclm not positive on a DAC device). The folder is now
+  resolved to an absolute path.
 
 ## Short windows and the comparator's offset
 
